@@ -1,0 +1,205 @@
+Design review of the 6T plan
+============================
+
+The plan of the 6T sizing tool, cell, array and sign-off (ishlobe architecture)
+was given, with the requirements, to three reviewers who had no part in it.
+Each worked concrete cases through it by reading and hand calculation, and
+each hunted one kind of fault (ordinary operation, the limits with errors and
+mode changes, or the budgets). Every finding came with its failing case. The
+fixes are now part of the plan.
+
+Findings
+--------
+
+The table gives every finding with what covers it in the repository today. A
+name of the form ``unbuilt:...`` is a row of the pending list
+(``signoff/pending``), which CI prints and which holds the part until it is
+built. The figures of the signoff run come from
+``signoff run signoff/sram6t.toml`` on the extracted leaf cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ff_hot the read butterfly of the all-minimum cell ends its low output
+       at about 0.3 V for Vin = VDD (about 0.6 V with the access_widened
+       fault), so an end check that wants a level near 0 returns
+       ``SNM_RANGE``. Read SNM then has no figure at any corner, and the fault
+       ends in an error instead of a catch.
+     - high
+     - The extractor takes the case and the supply. Every curve must start
+       near VDD. A hold curve must end near 0, and a read curve only below
+       VDD/2. A monostable pair is left to the crossing count.
+     - Not built yet (``unbuilt:snm_extractor``). The planned extractor tests
+       pass read curves ending at 0.3 V and 0.6 V and expect ``SNM_RANGE``
+       from a hold curve ending at 0.4 V.
+   * - R2
+     - The pulldown_narrowed fault cannot fail read SNM on the all-minimum
+       cell. Its pull-downs already sit at the 0.42 um logic-rule minimum, and
+       a 0.36 um pull-down under a 0.42 um access still gives 191 mV at ff_hot
+       on the schematic.
+     - high
+     - None that keeps the smallest cell. Cell A is drawn, Cell T is reported
+       with its price, and the fault at 0.36 um stays a listed miss. See
+       `R2. Smallest cell against a testable pull-down`_.
+     - Not built yet. The Cell T and fault columns of the sizing report wait
+       on ``unbuilt:sizing_tool``, and the ``faults`` check of ``signoff``
+       waits on ``unbuilt:fault_pulldown_narrowed``.
+   * - R3
+     - ``.meas`` gives the bit-line trip in volts (about 0.545 at ss_cold for
+       the all-minimum cell), so against the specification's limit of 250 mV
+       the write_margin row fails at every corner.
+     - high
+     - The trips are measured as ``trip_q`` and ``trip_qb``, and the control
+       block prints ``write_margin`` as 1000 times the smaller one, in mV.
+     - The write bench (``benches/write.sp``) met the row at all seven
+       corners in the signoff run on the extracted cell (533.7 mV worst at
+       ss_hot, 548.6 mV at ss_cold). The ``write`` suite checks the bench
+       against a slow transient ramp at ss_cold (``write:tran_agrees``). The
+       table test with values just past 250 mV is not built yet
+       (``unbuilt:sizing_tool``).
+   * - R4
+     - A deck with one instance and ``.nodeset`` Q = 1 starts the mirror sweep
+       of BLB with QB at 0, because the nodeset is applied again before every
+       sweep. That cell never trips, and its failed measure voids the run.
+     - medium
+     - The deck holds two instances, one storing a 1 on Q and one a 1 on QB,
+       each with its own nodeset and its own bit-line sources. BL of the first
+       and BLB of the second are swept from VDD to 0 in 1 mV steps, each in a
+       sweep of its own. In one shared sweep the flip of one cell dragged the
+       other through a false crossing: on the unequal cell
+       ``tests/cases/sram6t_cell_wide_q.spice`` at ss_cold it gave 612.5 mV
+       for the QB side, where a sweep of its own gives 577.6 mV.
+     - The signoff run printed both trips at all seven corners. The
+       ``write`` suite checks that the smaller trip is taken in both orders
+       on two unequal cells (``write:min_both_orders``), and that a cell with
+       a side that never flips prints no margin (``write:no_flip_fails``,
+       ``write:one_side_fails``).
+   * - R5
+     - Without mismatch the pair stays bistable down to about 50 mV at 27 C
+       and 60 mV at 125 C, so a DRV search that stops at 100 mV prints 100 mV
+       for any cell. A search for the lowest passing supply can also step over
+       a failure above it.
+     - medium
+     - DRV is the worst of 40 mismatch samples at every corner. The sweep goes
+       down to 20 mV with its step and end levels scaled to the supply, DRV is
+       one step above the highest failing supply, and a sample that still
+       holds at the floor is an error.
+     - Not built yet (``unbuilt:drv_bench``). Planned are the drv bench and
+       the retention tests (pass and fail lists in both orders, and a pass
+       below a failure).
+   * - R6
+     - The sizing tool reads every binding row, including ``pattern_errors``,
+       which no sizing recipe measures, so either every candidate fails or the
+       row is dropped without a word. The rows ``read_snm`` and
+       ``read_snm_mc`` also share the figure ``snm.read_snm``, so a lookup by
+       figure mixes the 150 mV and 50 mV limits.
+     - medium
+     - Rows are taken by name. The tool judges hold_snm, read_snm,
+       write_margin and cell_area, and its report names ``pattern_errors`` as
+       judged by ``signoff`` alone.
+     - Not built yet (``unbuilt:sizing_tool``). The planned sizing test
+       requires every binding row in the report with a figure or the reason
+       it has none.
+   * - R7
+     - The full grid run in one process per corner, with the plots of every
+       candidate kept, grows by 0.4 to 1.6 MB a candidate, to about 13 GB for
+       seven corners on a 23 GB machine. Its run time had not been measured.
+     - medium
+     - ``destroy`` the plots after ``wrdata``, filter the grid through the
+       area model before simulating, run batches in parallel and load the
+       models as includes.
+     - Not built yet (``unbuilt:sizing_tool``). The planned sizing benchmark
+       reports the time and peak memory of the default grid.
+   * - R8
+     - Measured as ``signoff`` measures it (the lone cell's bounding box over
+       every layer, with implant growth and whole shared shapes), the
+       all-minimum cell comes to about 8.2 um2 by hand estimate with its taps
+       on opposite edges, over the specification's 8 um2.
+     - medium
+     - Both taps go on one edge (about 6.7 um2 by the same estimate), and the
+       area model gives the lone bounding box.
+     - The drawn cell has both taps butted on its bottom edge and measured
+       6.8961 um2 (``sram6t_cell.area_um2``) in the signoff run. The area model
+       and its planned test against that figure (within 1%) are not built yet
+       (``unbuilt:sizing_tool``).
+   * - R9
+     - Ideal piecewise-linear inverters on a 5 mV grid, whose middle crossing
+       at (0.9 V, 0.9 V) is a data point of both curves, give
+       ``SNM_CROSSINGS 6`` on a valid butterfly, because the note's inclusive
+       test finds that crossing on two segments of each curve.
+     - medium
+     - Segments are half-open, bounding boxes inclusive, and crossings closer
+       than 1 uV are merged.
+     - Not built yet (``unbuilt:snm_extractor``). A planned extractor test
+       uses this butterfly.
+   * - R10
+     - In a read at ss_cold on 8 rows, the bit line (about 4 to 6 fF) is
+       discharged by 50 to 100 uA and reaches full swing within 0.2 ns, so any
+       strobe sees full swing. A read that upsets a cell after the strobe is
+       hidden by the next write.
+     - low
+     - Each bit line carries the load of a 128-cell column taken from the
+       extracted bit-line capacitance of one cell, the strobe is at a fixed
+       time, and each pattern is read twice before the next write.
+     - Not built yet (``unbuilt:sram6t_array``, ``unbuilt:pattern_bench``).
+       Planned is ``read_dv`` of the pattern bench at every corner.
+   * - R11
+     - A simulated butterfly committed as a test input is a committed waveform.
+     - low
+     - The cross-check test simulates its own butterfly with ngspice and runs
+       both extractors on it.
+     - Not built yet (``unbuilt:snm_rotated``). Planned is the cross-check
+       test.
+
+R2. Smallest cell against a testable pull-down
+----------------------------------------------
+
+The requirements ask for the smallest cell that meets the table, and for a
+narrowed pull-down that fails read SNM. The drawn cell uses the all-minimum
+widths (0.42 um for every device), which the plan's first schematic sweep
+places inside every row. Its pull-downs cannot be narrowed under the
+logic-rule minimum (diff/tap.2), and the narrowest width the kit models is
+0.36 um. On the schematic at ff_hot, a 0.36 um pull-down under a 0.42 um
+access still gives 191 mV, above the specification's 150 mV. Read SNM falls
+below the limit only once the access is about 0.58 um wide over a 0.42 um
+pull-down (138 mV at 0.60 um, 156 mV at 0.56 um).
+
+A sizing constraint of at least 0.70 um on the access device would make the
+fault fail, but that cell is larger, and every wider cell tried lost 10
+to 16 mV of hold SNM at ss_hot (660 mV for the all-minimum cell against 644 to
+650 mV). That trades area and hold SNM for a caught fault, which the project
+does not do, so no fix keeps both requirements.
+
+The all-minimum cell is therefore drawn as Cell A, and the sizing tool must
+confirm that choice. The sizing report will add Cell T, the smallest cell in
+which both planted faults fail read SNM, with its area and figures as the
+price of testability. The pull-down fault will be planted at 0.36 um and,
+while it misses, will stay in the pending list as a listed miss with this
+analysis and three recorded attempts. The cell datasheet
+(``doc/sram6t_cell.rst``) must state the conflict once the fault is built.
+
+Every figure in this section comes from the first schematic sweep given in
+ishlobe architecture (sections Bit cell, Choice of cell and Sign-off). The
+project has not reproduced them yet, because the butterfly bench and the SNM
+extractor are not built.
+
+R8. Drawn cell and area model
+-----------------------------
+
+The drawn cell answers R8 for itself, since its area was measured by
+``signoff`` with both taps on one edge. The area model is still needed,
+because the sizing tool filters its grid through it. When you build the
+model, it must match 6.8961 um2 within 1% at the drawn widths.
+
+Later changes
+-------------
+
+If you change the architecture, the change gets the same review before design
+work on it starts, and its findings are added to this table.

@@ -1,0 +1,264 @@
+# ngspice runs
+
+package require Tcl 8.6
+package require json
+package provide ishlobe::sim 0.1
+
+namespace eval ishlobe::sim {
+    variable limits signoff/sram6t.limits.toml
+    variable runs build/tests
+    variable minutes 10
+
+    # Lines that void a run. A failed measure is one of them, so a figure that rests on it is never read.
+    variable errors {
+        {^\s*(Error|ERROR|Fatal|FATAL)\M}
+        {error:}
+        {failed!?\s*$}
+        {checkvalid}
+        {no such command}
+        {simulation\(s\) aborted}
+        {Timestep too small}
+        {Could not find}
+        {Unable to open}
+        {^\s*Undefined parameter}
+        {unknown subckt}
+        {^\s*Too (few|many) parameters}
+    }
+}
+
+# Read the corners of a limits file
+proc ishlobe::sim::corners {{path ""}} {
+    variable limits
+    if {$path eq ""} {
+        set path $limits
+    }
+    if {![file isfile $path]} {
+        error "no limits file $path"
+    }
+
+    # Convert TOML to JSON, because tcllib reads no TOML
+    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
+    if {[catch {exec python3 -c $script $path 2>@1} text]} {
+        set lines [lsearch -all -inline -not -exact [split [string trim $text] \n] "child process exited abnormally"]
+        error "cannot read $path: [lindex $lines end]"
+    }
+    if {[catch {json::json2dict $text} table]} {
+        error "cannot parse the JSON of $path: $table"
+    }
+
+    if {![dict exists $table corner]} {
+        error "$path has no corners"
+    }
+    set result [dict create]
+    foreach entry [dict get $table corner] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $entry $key]} {
+                error "a corner of $path has no $key"
+            }
+        }
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $entry $key]]} {
+                error "corner [dict get $entry name] of $path has $key [dict get $entry $key], not a number"
+            }
+        }
+        dict set result [dict get $entry name] [dict filter $entry key name process vdd temp]
+    }
+    return $result
+}
+
+# Read one corner
+proc ishlobe::sim::corner {name {path ""}} {
+    variable limits
+    if {$path eq ""} {
+        set path $limits
+    }
+    set all [corners $path]
+    if {![dict exists $all $name]} {
+        error "no corner $name in $path"
+    }
+    return [dict get $all $name]
+}
+
+# Find the kit's model library
+proc ishlobe::sim::library {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $path]} {
+        error "no model library $path"
+    }
+    return $path
+}
+
+# Collect the cards of one library section, with whole paths
+proc ishlobe::sim::section {path name} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Find the section start
+    set start [lsearch -regexp $lines "^\\.lib\\s+[regsub -all {\W} $name {\\&}]\\s*$"]
+    if {$start < 0} {
+        error "no section $name in $path"
+    }
+    set cards {}
+    set folder [file dirname $path]
+    foreach line [lrange $lines $start+1 end] {
+        set words [regexp -all -inline {\S+} [regsub -all {["']} $line {}]]
+        if {[regexp {^\.endl} $line]} {
+            return $cards
+        } elseif {[regexp {^\.lib\s} $line]} {
+            lappend cards {*}[section [file join $folder [lindex $words 1]] [lindex $words 2]]
+        } elseif {[regexp {^\.include\s} $line]} {
+            lappend cards ".include [file join $folder [lindex $words 1]]"
+        } elseif {[regexp {^\.param\s} $line]} {
+            lappend cards [string trim $line]
+        }
+    }
+    error "section $name of $path has no .endl"
+}
+
+# Write the model header of a corner
+proc ishlobe::sim::header {corner} {
+    foreach key {process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "the corner has no $key"
+        }
+    }
+    set process [dict get $corner process]
+    if {![regexp {^\w+$} $process]} {
+        error "process name '$process' is not a word"
+    }
+    set cards [section [library] $process]
+    if {[lsearch -regexp $cards {^\.include}] < 0} {
+        error "section $process of [library] includes no models"
+    }
+    lappend cards ".option seed=1" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    return [join $cards \n]\n
+}
+
+# Assemble a deck from the header, cell netlists and a bench
+proc ishlobe::sim::deck {corner cells bench} {
+    foreach path [list {*}$cells $bench] {
+        if {![file isfile $path]} {
+            error "no deck or netlist $path"
+        }
+    }
+    set channel [open $bench]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Drop the title line and .end, as signoff does
+    set title [lindex $lines 0]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp -nocase {^\s*\.end\s*$} $line]} {
+            lappend body $line
+        }
+    }
+
+    set header [header $corner]
+    set label [expr {[dict exists $corner name] ? [dict get $corner name] : [dict get $corner process]}]
+    set text "* $title at $label, [dict get $corner vdd] V, [dict get $corner temp] C\n"
+    append text $header
+    foreach path $cells {
+        append text ".include [file normalize $path]\n"
+    }
+    append text [join $body \n]\n
+
+    # Repeat the supply after the body, because a bench's own default .param vdd would override the header.
+    append text ".param vdd=[dict get $corner vdd]\n.end\n"
+    return $text
+}
+
+# Name the run folder
+proc ishlobe::sim::folder {name} {
+    variable runs
+    if {![regexp {^[\w.-]+(/[\w.-]+)*$} $name] || [lsearch [split $name /] ..] >= 0} {
+        error "run name '$name' is not a plain relative path"
+    }
+    return [file join $runs $name]
+}
+
+# Run a deck in its own folder and return the log
+proc ishlobe::sim::run {name text} {
+    variable minutes
+    variable errors
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+
+    # Write the deck and start-up file
+    set folder [file normalize [folder $name]]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
+
+    # Run ngspice on one thread
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set status 0
+    try {
+        exec env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder \
+            timeout [expr {60 * $minutes}] stdbuf -oL ngspice -b run.sp >& $log
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $here
+    }
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+
+    # Check the log
+    set shown [file join [folder $name] run.log]
+    if {$status == 124} {
+        error "ngspice timed out after $minutes min, see $shown"
+    }
+    foreach line [split $output \n] {
+        foreach pattern $errors {
+            if {[regexp $pattern $line]} {
+                error "ngspice: [string trim $line] (see $shown)"
+            }
+        }
+    }
+    if {$status != 0} {
+        error "ngspice exited with status $status, see $shown"
+    }
+    return $output
+}
+
+# Parse name = number lines
+proc ishlobe::sim::figures {output} {
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "figure $name has no number: [string trim $line]"
+            }
+            dict set result [string tolower $name] $value
+        }
+    }
+    return $result
+}
+
+# Read one figure
+proc ishlobe::sim::figure {output name} {
+    set all [figures $output]
+    if {![dict exists $all $name]} {
+        error "no figure $name in the output"
+    }
+    return [dict get $all $name]
+}
+
+# Run a bench at a corner
+proc ishlobe::sim::simulate {name corner cells bench} {
+    return [run $name [deck $corner $cells $bench]]
+}

@@ -1,0 +1,4 @@
+# corner list cut off, hand-written
+[[corner]]
+name = "tt"
+process = 

@@ -1,0 +1,14 @@
+* 6T bit cell that cannot be written
+* Both pull-ups are 8 um, so neither node can be pulled low through a 0.42 um access at ss_cold.
+* At 4 um the cell still flips at a bit line of 139 mV, and at 5.5 um it no longer does.
+.subckt sram6t_cell BL BLB WL VDD VSS
+* Q side
+XPU0 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XPD0 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XAX0 BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* QB side
+XPU1 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XPD1 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XAX1 BLB WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends sram6t_cell

@@ -1,0 +1,39 @@
+# ishlobe
+
+ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`. Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners.
+
+## Set-up on a fresh machine
+
+You need the sky130A PDK in `$PDK_ROOT` and these tools on the path: `ngspice`, `magic`, `netgen`, `klayout`, `tclsh` (8.6, with tcllib), `python3` (3.11 or later) and `signoff`, the sign-off command installed on the machine (read `signoff help`). `make` installs tcllib from Debian where `package require json` fails, and stops with the name of any other missing tool.
+
+```
+make signoff    # signs off the cell: DRC, LVS, extraction and the benches at every corner
+make check      # runs every test of the project, then the sign-off
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault that is not met or not built yet. CI runs `bash .ci/run`, which runs `make check` and prints that list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | hand-written schematics |
+| `layout/` | hand-drawn Magic layouts |
+| `benches/` | ngspice testbenches that `signoff` runs at each corner |
+| `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
+| `tcl/ishlobe/` | the project's Tcl package |
+| `tools/` | set-up and study scripts |
+| `tests/` | the project's tests, with their inputs in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
+| `doc/` | datasheet and design review |
+
+## Tests
+
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl write`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+
+## Corner crossings
+
+The specification's corners leave out some combinations of its process, supply and temperature ranges (ss at the high supply, ff at the low supply, and the skewed sf and fs processes). `make crossings` runs the write bench at each of them on the extracted cell. It is run outside CI, before the corners count as closed, and its results are recorded in the datasheet.
+
+## Specification
+
+The limits live in `signoff/sram6t.limits.toml`, an unchanged copy of the locked specification. Never edit it: `signoff` compares it with the locked file on every run.
