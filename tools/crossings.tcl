@@ -1,9 +1,5 @@
 # Corner crossings
-#
-# Usage: tclsh tools/crossings.tcl BENCH [--list] [--config CONFIG]
-# Runs BENCH on the extracted cell at the corners that the specification's
-# ranges allow but its corner list leaves out, and prints each figure.
-# With --list it prints the crossings and runs nothing.
+
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require ishlobe::sim
 
