@@ -23,6 +23,17 @@ proc note {text} {
     lappend ::notes $text
 }
 
+# Require a script to fail with a message matching a glob pattern
+proc expect_error {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error raised"
+    }
+    if {![string match $pattern $message]} {
+        error "wrong error: [lindex [split $message \n] 0]"
+    }
+    return $message
+}
+
 proc first_line {text} {
     set text [string trim $text]
     if {$text eq ""} {

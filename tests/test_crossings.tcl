@@ -22,23 +22,14 @@ case crossings list_from_spec {
     }
 }
 
-proc expect_crossing_error {config pattern} {
-    if {![catch {crossing_list $config} message]} {
-        error "$config passed"
-    }
-    if {![string match $pattern $message]} {
-        error "wrong error: [lindex [split $message \n] 0]"
-    }
-}
-
 case crossings missing_limits_fails {
-    expect_crossing_error tests/cases/nothing.toml "*no limits file tests/cases/nothing.limits.toml*"
+    expect_error {crossing_list tests/cases/nothing.toml} "*no limits file tests/cases/nothing.limits.toml*"
 }
 
 case crossings garbled_limits_fails {
-    expect_crossing_error tests/cases/garbled.toml "*cannot read tests/cases/garbled.limits.toml*"
+    expect_error {crossing_list tests/cases/garbled.toml} "*cannot read tests/cases/garbled.limits.toml*"
 }
 
 case crossings corner_without_supply_fails {
-    expect_crossing_error tests/cases/novdd.toml "*a corner of tests/cases/novdd.limits.toml has no vdd*"
+    expect_error {crossing_list tests/cases/novdd.toml} "*a corner of tests/cases/novdd.limits.toml has no vdd*"
 }

@@ -1,16 +1,6 @@
 # Layout label tests
 package require ishlobe::layout
 
-proc expect_error {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error raised"
-    }
-    if {![string match $pattern $message]} {
-        error "wrong error: $message"
-    }
-    return $message
-}
-
 # extract the drawn cell and check its storage labels
 case layout storage_labels {
     set log [exec signoff extract signoff/sram6t.toml sram6t_cell 2>@1]

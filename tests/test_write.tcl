@@ -153,22 +153,12 @@ case write one_side_fails {
 
 case write missing_deck_fails {
     set corner [ishlobe::sim::corner ss_cold]
-    if {![catch {ishlobe::sim::simulate write/missing_deck $corner \
-            [list $write_tests::cell] tests/cases/no_such_deck.sp} message]} {
-        error "a missing deck ran"
-    }
-    if {![string match *no_such_deck.sp* $message]} {
-        error "wrong error: $message"
-    }
+    expect_error {ishlobe::sim::simulate write/missing_deck $corner \
+        [list $write_tests::cell] tests/cases/no_such_deck.sp} *no_such_deck.sp*
 }
 
 case write nokit_fails {
     set corner [dict create name nokit process nokit vdd 1.8 temp 27]
-    if {![catch {ishlobe::sim::simulate write/nokit $corner \
-            [list $write_tests::cell] $write_tests::bench} message]} {
-        error "process nokit ran"
-    }
-    if {![string match "*no section nokit*" $message]} {
-        error "wrong error: $message"
-    }
+    expect_error {ishlobe::sim::simulate write/nokit $corner \
+        [list $write_tests::cell] $write_tests::bench} "*no section nokit*"
 }
