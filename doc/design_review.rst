@@ -5,8 +5,9 @@ The plan of the 6T sizing tool, cell, array and sign-off (ishlobe architecture)
 was given, with the requirements, to three reviewers who had no part in it.
 Each worked concrete cases through it by reading and hand calculation, and
 each hunted one kind of fault (ordinary operation, the limits with errors and
-mode changes, or the budgets). Every finding came with its failing case. The
-fixes are now part of the plan.
+mode changes, or the budgets). Findings R12 to R17 came from a second round,
+in which one reviewer also read the landed leaf cell and the next work items.
+Every finding came with its failing case. The fixes are now part of the plan.
 
 Findings
 --------
@@ -36,9 +37,13 @@ built. The figures of the signoff run come from
      - The extractor takes the case and the supply. Every curve must start
        near VDD. A hold curve must end near 0, and a read curve only below
        VDD/2. A monostable pair is left to the crossing count.
-     - Not built yet (``unbuilt:snm_extractor``). The planned extractor tests
-       pass read curves ending at 0.3 V and 0.6 V and expect ``SNM_RANGE``
-       from a hold curve ending at 0.4 V.
+     - The extractor (``tcl/ishlobe/snm.tcl``) takes the case and supply.
+       The tests ``snm:read_ends_at_0v3`` and ``snm:read_ends_at_0v6`` pass
+       with a figure, ``snm:hold_ends_at_0v4`` gives ``SNM_RANGE``, and
+       ``snm:end_levels_at_limits`` tries each window 1 mV inside and outside.
+       In the signoff run the extracted leaf's read curves end at 0.30 to
+       0.44 V and read_snm has a figure at every corner (204.0 mV worst, at
+       ff_hot).
    * - R2
      - The pulldown_narrowed fault cannot fail read SNM on the all-minimum
        cell. Its pull-downs already sit at the 0.42 um logic-rule minimum, and
@@ -48,9 +53,11 @@ built. The figures of the signoff run come from
      - None that keeps the smallest cell. Cell A is drawn, Cell T is reported
        with its price, and the fault at 0.36 um stays a listed miss. See
        `R2. Smallest cell against a testable pull-down`_.
-     - Not built yet. The Cell T and fault columns of the sizing report wait
-       on ``unbuilt:sizing_tool``, and the ``faults`` check of ``signoff``
-       waits on ``unbuilt:fault_pulldown_narrowed``.
+     - The ``faults`` check of ``signoff`` runs pulldown_narrowed, which
+       ends in ngspice's "could not find a valid modelname" at every corner
+       and stays the listed miss ``sram6t:faults:pulldown_narrowed``. Its
+       three attempts are in ``doc/faults.rst``. The Cell T column of the
+       sizing report waits on ``unbuilt:sizing_tool``.
    * - R3
      - ``.meas`` gives the bit-line trip in volts (about 0.545 at ss_cold for
        the all-minimum cell), so against the specification's limit of 250 mV
@@ -137,8 +144,10 @@ built. The figures of the signoff run come from
      - medium
      - Segments are half-open, bounding boxes inclusive, and crossings closer
        than 1 uV are merged.
-     - Not built yet (``unbuilt:snm_extractor``). A planned extractor test
-       uses this butterfly.
+     - ``snm:crossing_on_shared_point`` counts three crossings on this
+       butterfly, with the middle one at (0.9 V, 0.9 V), and an SNM of
+       800 mV. The rotated-axes method agrees on it
+       (``crosscheck:analytic_curves``).
    * - R10
      - In a read at ss_cold on 8 rows, the bit line (about 4 to 6 fF) is
        discharged by 50 to 100 uA and reaches full swing within 0.2 ns, so any
@@ -155,8 +164,68 @@ built. The figures of the signoff run come from
      - low
      - The cross-check test simulates its own butterfly with ngspice and runs
        both extractors on it.
-     - Not built yet (``unbuilt:snm_rotated``). Planned is the cross-check
-       test.
+     - ``crosscheck:simulated_butterfly`` simulates the schematic at ff_hot
+       with ``benches/snm.sp`` and gives 221.189 mV read and 665.438 mV hold
+       from both the extractor and ``tools/snm_rotated.py``. No curve is
+       committed.
+
+   * - R12
+     - The hold butterfly of the extracted leaf at ff_hot and 300 mV has three
+       crossings and a 3.8 mV lobe, but its low end sits at 152 mV, so an end
+       check before the crossing count stops the DRV search long before the
+       state is lost.
+     - high
+     - The DRV post step checks end levels at 800 mV only, and below it a
+       supply holds when the pair has three crossings and a lobe above zero.
+     - Not built yet (``unbuilt:drv_bench``).
+   * - R13
+     - A transient retention check with a 10 ns ramp and a fixed hold measures
+       the ramp and the hold time, not retention.
+     - high
+     - Write the state whose lobe closes first through the bit lines, ramp
+       over at least 1 us, hold until the nodes settle and judge the state at
+       the end of the hold.
+     - Not built yet (``unbuilt:drv_bench``).
+   * - R14
+     - Making the leaf tile moves the word-line contact and the shared
+       diffusion, so fault patches and an area test made on the present leaf
+       go stale.
+     - medium
+     - The leaf is made to tile before sizing, and the patches and the area
+       test follow the tileable leaf.
+     - Not built yet (``unbuilt:sram6t_array``). The fault patches under
+       ``tests/faults/`` are made on the present leaf and must be regenerated
+       with it.
+   * - R15
+     - The sizing and CI budgets leave out the write sweeps, the Tcl
+       extraction, the DRV and the pattern test, which together could take
+       the spec stage from 20 to 41 minutes.
+     - medium
+     - A crossing search that tries only segments whose ranges meet,
+       screening before confirmation, faults in area order, and measured CI
+       times in each closing note.
+     - The extractor's crossing search walks the bitbar curve along with the
+       bit curve. The sizing benchmark is not built yet
+       (``unbuilt:sizing_tool``).
+   * - R16
+     - A column load built from the wiring capacitance alone misses the access
+       junctions and overlaps and overstates read_dv by 1.5 to 1.75 times.
+     - low
+     - The bench measures the whole bit-line capacitance of the extracted
+       array by a known-current ramp.
+     - Not built yet (``unbuilt:pattern_bench``).
+   * - R17
+     - At sf and -40 C, at both supplies, the read butterfly of the
+       all-minimum cell crosses five times, so read SNM has no figure at a
+       combination that the specification's ranges allow.
+     - high
+     - The sizing report names the smallest cell with three crossings at
+       every crossing, or lists each crossing that the drawn cell fails.
+     - Not built yet (``unbuilt:sizing_tool``). The signoff run of the snm
+       bench found the same third equilibrium at a specified corner: 2 of the
+       40 mismatch samples at ff_cold cross five times in read, so the
+       stretch rows read_snm_mc and hold_snm_mc have no figure
+       (``unbuilt:mismatch_rows``).
 
 R2. Smallest cell against a testable pull-down
 ----------------------------------------------
@@ -165,8 +234,8 @@ The requirements ask for the smallest cell that meets the table, and for a
 narrowed pull-down that fails read SNM. The drawn cell uses the all-minimum
 widths (0.42 um for every device), which the plan's first schematic sweep
 places inside every row. Its pull-downs cannot be narrowed under the
-logic-rule minimum (diff/tap.2), and the narrowest width the kit models is
-0.36 um. On the schematic at ff_hot, a 0.36 um pull-down under a 0.42 um
+logic-rule minimum (diff/tap.2). The kit models nfet_01v8 from 0.42 um up, and
+only special_nfet_01v8, a device of the SRAM core rules, down to 0.36 um. On the schematic at ff_hot, a 0.36 um special_nfet_01v8 pull-down under a 0.42 um
 access still gives 191 mV, above the specification's 150 mV. Read SNM falls
 below the limit only once the access is about 0.58 um wide over a 0.42 um
 pull-down (138 mV at 0.60 um, 156 mV at 0.56 um).
@@ -180,15 +249,22 @@ does not do, so no fix keeps both requirements.
 The all-minimum cell is therefore drawn as Cell A, and the sizing tool must
 confirm that choice. The sizing report will add Cell T, the smallest cell in
 which both planted faults fail read SNM, with its area and figures as the
-price of testability. The pull-down fault will be planted at 0.36 um and,
-while it misses, will stay in the pending list as a listed miss with this
-analysis and three recorded attempts. The cell datasheet
-(``doc/sram6t_cell.rst``) must state the conflict once the fault is built.
+price of testability. The pull-down fault is planted at 0.36 um and stays in
+the pending list as a listed miss with this analysis and three recorded
+attempts (``doc/faults.rst``). The cell datasheet (``doc/sram6t_cell.rst``,
+section Planted faults) states the conflict.
 
-Every figure in this section comes from the first schematic sweep given in
-ishlobe architecture (sections Bit cell, Choice of cell and Sign-off). The
-project has not reproduced them yet, because the butterfly bench and the SNM
-extractor are not built.
+The figures above come from the first schematic sweep given in ishlobe
+architecture (sections Bit cell, Choice of cell and Sign-off). The project's
+snm bench reproduces 221.2 mV of read SNM at ff_hot and 660.6 mV of hold SNM
+at ss_hot on the schematic, and 191.0 mV for 0.36 um special_nfet_01v8
+pull-downs (``doc/faults.rst``). The kit has no nfet_01v8 model under
+0.42 um, so the drawn fault at 0.36 um ends in an ngspice error at every
+corner, which is no catch either. The access_widened fault does not give the
+plan's 100 mV at ff_hot: its read butterfly crosses five times there, so the
+extractor rejects it. It reads 135.1 mV at tt_hot, and the project's test
+``faults:access_widened_fails_read`` stands in for the ``faults`` check, which
+counts a rejected butterfly as an error (``sram6t:faults:access_widened``).
 
 R8. Drawn cell and area model
 -----------------------------

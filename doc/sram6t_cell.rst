@@ -145,53 +145,232 @@ the extracted netlist, as written to ``build/signoff/sram6t/spec/values.csv``.
      - Process
      - VDD (V)
      - Temperature (C)
+     - Hold SNM (mV)
+     - Read SNM (mV)
      - Write margin (mV)
    * - tt
      - tt
      - 1.80
      - 27
+     - 722.3
+     - 293.3
      - 712.6
    * - tt_cold
      - tt
      - 1.80
      - -40
+     - 752.4
+     - 310.5
      - 718.6
    * - tt_hot
      - tt
      - 1.80
      - 125
+     - 671.7
+     - 271.0
      - 701.7
    * - ss_cold
      - ss
      - 1.62
      - -40
+     - 713.2
+     - 329.9
      - 548.6
    * - ss_hot
      - ss
      - 1.62
      - 125
+     - 660.0
+     - 313.3
      - 533.7
    * - ff_cold
      - ff
      - 1.98
      - -40
+     - 748.5
+     - 252.3
      - 890.6
    * - ff_hot
      - ff
      - 1.98
      - 125
+     - 658.9
+     - 204.0
      - 888.7
 
-The specification asks for at least 250 mV, so the worst corner (ss_hot) has
-283 mV in hand. The schematic gives 529.6 mV at ss_hot and 544.6 mV at ss_cold
+The specification asks for at least 450 mV of hold SNM, 150 mV of read SNM and
+250 mV of write margin. The worst corners keep 208.9 mV of hold SNM (ff_hot),
+54.0 mV of read SNM (ff_hot) and 283.7 mV of write margin (ss_hot) in hand.
+
+On the schematic (``signoff sim signoff/sram6t.toml snm --schematic``) the
+worst read SNM is 221.2 mV at ff_hot and the worst hold SNM 660.6 mV at ss_hot,
+which are the figures of the plan's first sweep (221 mV and 660 mV). Extraction
+costs 17.2 mV of read SNM at ff_hot and moves the worst hold corner to ff_hot,
+where the extracted leaf gives 658.9 mV against 660.0 mV at ss_hot. With every
+extracted resistor set to 1 mOhm, the extracted leaf gives the schematic's
+221.2 mV and 665.4 mV at ff_hot again, so the loss comes from the wiring
+resistance.
+
+The write schematic gives 529.6 mV at ss_hot and 544.6 mV at ss_cold
 (``signoff sim signoff/sram6t.toml write --schematic``). The plan's first sweep
 put the worst write corner at ss_cold with 545 mV, and the schematic agrees with
 that figure, but ss_hot is lower by 15 mV on both netlists.
 
-The write margin is the bit-line voltage at which the cell flips while the
-other bit line and the word line stay at VDD, taken as the smaller of the two
-sides (``benches/write.sp``). The project's ``write`` tests compare it with a
-slow transient ramp of the bit line.
+Static noise margin
+-------------------
+
+The snm bench (``benches/snm.sp``) forces Q through its flattened name
+(``xdut.q``) from 0 to VDD in 5 mV steps and reads QB, then forces QB and reads
+Q, with the word line low (hold) and then high (read) and both bit lines at
+VDD. The forcing source drives the node through 1 mOhm, and the idle one is
+set to 1 TOhm, so one instance keeps its mismatch sample through all four
+sweeps. ``bin/ishlobe snm-post`` runs the project's extractor
+(``tcl/ishlobe/snm.tcl``) on the four curves and prints ``hold_snm`` and
+``read_snm`` in mV.
+
+The extractor follows the Static Noise Margin Parametric Test note (sections
+Test Procedure, Data Reduction Procedure and Pseudo-code for Computation of
+Static Noise Margin). It checks the end levels, aligns the two curves, counts
+their crossings, and takes the longest 45 degree diagonal from every data point
+of either curve in each lobe. The smaller lobe is the SNM. It reports an error
+code instead of a figure when a curve is unusable or the curves do not cross
+exactly three times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Meaning
+   * - ``SNM_INPUT``
+     - a curve is missing, has fewer than 3 points, holds a value that is not
+       a number, does not rise in Vin, does not sweep 0 to VDD, or rises at 45
+       degrees or steeper
+   * - ``SNM_RANGE``
+     - a curve starts under 90% of VDD, or ends over 10% of VDD in hold or at
+       VDD/2 or over in read
+   * - ``SNM_CROSSINGS n``
+     - the curves cross n times instead of three
+   * - ``SNM_SIDE``
+     - a diagonal lands on the wrong side of its curve, as in a monostable
+       pair that meets at both rail corners
+
+The ``snm``, ``post``, ``crosscheck`` and ``faults`` suites of ``make test``
+test it. Two comparisons tie the figures to independent work. The rotated-axes
+method of Seevinck, List and Lohstroh (``tools/snm_rotated.py``) agrees with
+the extractor within 0.5 mV on analytic curves and on a butterfly that the test
+simulates at ff_hot (221.189 mV read and 665.438 mV hold on the schematic from
+both). Static noise sources in series with both gates
+(``tests/cases/snm_noise.sp``) flip a stored 1 at the lower lobe's side and a
+stored 0 at the upper lobe's, within 1 mV, on the drawn cell and on a cell with
+a wider Q-side access device, whose read lobes are 138.3 mV and 221.2 mV.
+
+Mismatch
+--------
+
+The stretch rows read_snm_mc and hold_snm_mc run the snm bench on 40 mismatch
+samples at every corner. At ff_cold, samples 13 and 34 have a read butterfly
+with five crossings. The read curve of that corner falls steeply to about
+1.1 V and then slowly (a gain of about -0.5), and mismatch moves the two trip
+points so that the slow parts cross three times, which makes the middle point a
+third stable state in read (finding R17 of ``doc/design_review.rst`` is the
+same at sf and -40 C). The
+extractor rejects those samples, so ``signoff`` prints no figure for either row,
+and the rows stand in ``signoff/pending``.
+
+The table gives the statistics of the samples that have a figure, computed
+from the ``post.log`` of each sample folder of the same signoff run with the
+sample standard deviation. The ff_cold line leaves out the two rejected
+samples, so it is not the row's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Hold mean (mV)
+     - Hold sigma (mV)
+     - Hold mean - 3 sigma (mV)
+     - Read mean (mV)
+     - Read sigma (mV)
+     - Read mean - 3 sigma (mV)
+     - Least read (mV)
+   * - tt
+     - 40
+     - 694.5
+     - 26.7
+     - 614.3
+     - 248.2
+     - 35.8
+     - 140.8
+     - 175.5
+   * - tt_cold
+     - 40
+     - 724.7
+     - 28.1
+     - 640.6
+     - 266.9
+     - 34.6
+     - 163.1
+     - 198.0
+   * - tt_hot
+     - 40
+     - 643.9
+     - 25.3
+     - 568.1
+     - 225.1
+     - 36.7
+     - 115.2
+     - 150.5
+   * - ss_cold
+     - 40
+     - 687.8
+     - 25.1
+     - 612.5
+     - 290.8
+     - 30.8
+     - 198.3
+     - 224.6
+   * - ss_hot
+     - 40
+     - 632.8
+     - 21.9
+     - 567.2
+     - 269.5
+     - 34.5
+     - 166.0
+     - 199.7
+   * - ff_cold
+     - 38 of 40
+     - 719.0
+     - 30.3
+     - 628.2
+     - 205.6
+     - 37.7
+     - 92.6
+     - 126.5
+   * - ff_hot
+     - 40
+     - 630.3
+     - 27.3
+     - 548.3
+     - 157.1
+     - 37.8
+     - 43.7
+     - 78.4
+
+At ff_hot the read SNM's mean minus 3 sigma is 43.7 mV, under the stretch
+row's 50 mV. The mean lies below the nominal figure at every corner because
+the SNM is the smaller of two lobes, and mismatch shrinks one lobe as it grows
+the other.
+
+Planted faults
+--------------
+
+``doc/faults.rst`` gives the two planted faults of the read SNM row and their
+figures. A cell with both access devices at twice the pull-down width reads
+135.1 mV at tt_hot and has no read butterfly at five corners. A pull-down
+narrower than the drawn 0.42 um has no model in the kit, so with the drawn
+widths, which are the smallest cell, a narrowed pull-down cannot fail read SNM.
 
 Corner crossings
 ----------------
@@ -237,5 +416,6 @@ The lowest crossing, fs at 1.62 V and 125 C, has 196.7 mV in hand.
 Not measured yet
 ----------------
 
-Hold and read SNM, the pattern test, the mismatch rows and the data retention
-voltage have no bench yet. Each is a row of ``signoff/pending``.
+The pattern test and the data retention voltage have no bench yet, and the SNM
+bench has not been run at the corner crossings. Each open item is a row of
+``signoff/pending``.

@@ -167,8 +167,18 @@ proc ishlobe::sim::deck {corner cells bench} {
     }
     append text [join $body \n]\n
 
-    # Repeat the supply after the body, because a bench's own default .param vdd would override the header.
-    append text ".param vdd=[dict get $corner vdd]\n.end\n"
+    # Repeat the supply and any corner parameters after the body, because a
+    # bench's own default .param would override the header.
+    append text ".param vdd=[dict get $corner vdd]\n"
+    if {[dict exists $corner params]} {
+        dict for {name value} [dict get $corner params] {
+            if {![regexp {^[A-Za-z_]\w*$} $name] || ![string is double -strict $value]} {
+                error "corner parameter '$name = $value' is not a name and a number"
+            }
+            append text ".param $name=$value\n"
+        }
+    }
+    append text ".end\n"
     return $text
 }
 

@@ -2,9 +2,11 @@
 
 ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`. Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners.
 
+Hold and read static noise margins are measured by the project's own extractor, a Tcl implementation of the Static Noise Margin Parametric Test note, which `bin/ishlobe snm-post` runs on the butterfly curves of `benches/snm.sp`. `tools/snm_rotated.py` computes the same margins by the rotated-axes method, as an independent check.
+
 ## Set-up on a fresh machine
 
-You need the sky130A PDK in `$PDK_ROOT` and these tools on the path: `ngspice`, `magic`, `netgen`, `klayout`, `tclsh` (8.6, with tcllib), `python3` (3.11 or later) and `signoff`, the sign-off command installed on the machine (read `signoff help`). `make` installs tcllib from Debian where `package require json` fails, and stops with the name of any other missing tool.
+You need the sky130A PDK in `$PDK_ROOT` and these tools on the path: `ngspice`, `magic`, `netgen`, `klayout`, `tclsh` (8.6, with tcllib), `python3` (3.11 or later, with numpy), `patch` and `signoff`, the sign-off command installed on the machine (read `signoff help`). `make` installs tcllib and patch from Debian and numpy from PyPI where they are missing, and stops with the name of any other missing tool.
 
 ```
 make signoff    # signs off the cell: DRC, LVS, extraction and the benches at every corner
@@ -17,18 +19,19 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | Folder | Contents |
 |---|---|
+| `bin/` | the `ishlobe` command |
 | `cells/` | hand-written schematics |
 | `layout/` | hand-drawn Magic layouts |
 | `benches/` | ngspice testbenches that `signoff` runs at each corner |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `tcl/ishlobe/` | the project's Tcl package |
-| `tools/` | set-up and study scripts |
+| `tools/` | set-up and study scripts, and the rotated-axes SNM check |
 | `tests/` | the project's tests, with their inputs in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
-| `doc/` | datasheet and design review |
+| `doc/` | datasheet, planted faults and design review |
 
 ## Tests
 
-`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl write`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `faults`, `write`, `layout` and `crossings`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
 
 ## Corner crossings
 
