@@ -34,6 +34,17 @@ proc expect_error {script pattern} {
     return $message
 }
 
+# Run a command and return its exit status and output
+proc run_command {args} {
+    set status 0
+    try {
+        set output [exec {*}$args 2>@1]
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $status $output]
+}
+
 proc first_line {text} {
     set text [string trim $text]
     if {$text eq ""} {

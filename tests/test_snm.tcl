@@ -279,13 +279,7 @@ case snm bad_case_or_supply {
 
 # Run snm-post and return its exit status and output
 proc snm_tests::post {arguments} {
-    set status 0
-    try {
-        set output [exec tclsh bin/ishlobe snm-post {*}$arguments 2>@1]
-    } trap CHILDSTATUS {output options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    return [list $status $output]
+    return [run_command tclsh bin/ishlobe snm-post {*}$arguments]
 }
 
 # Write a good run folder
@@ -311,11 +305,9 @@ case post prints_both_figures {
 
 case post reads_signoff_environment {
     set folder [snm_tests::good_run post_environment]
-    set status 0
-    try {
-        set output [exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.8 tclsh bin/ishlobe snm-post 2>@1]
-    } trap CHILDSTATUS {output options} {
-        error "exit [lindex [dict get $options -errorcode] 2]: [first_line $output]"
+    lassign [run_command env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.8 tclsh bin/ishlobe snm-post] status output
+    if {$status != 0} {
+        error "exit $status: [first_line $output]"
     }
     ishlobe::sim::figure $output hold_snm
 }
@@ -361,12 +353,7 @@ case post bad_inputs_fail {
 
 case post no_supply_fails {
     set folder [snm_tests::good_run post_no_supply]
-    set status 0
-    try {
-        exec env -u SIGNOFF_VDD tclsh bin/ishlobe snm-post --dir $folder 2>@1
-    } trap CHILDSTATUS {output options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
+    lassign [run_command env -u SIGNOFF_VDD tclsh bin/ishlobe snm-post --dir $folder] status output
     if {$status == 0} {
         error "snm-post ran without a supply"
     }
@@ -376,13 +363,7 @@ case post no_supply_fails {
 
 # Run the rotated-axes method on two curve files
 proc snm_tests::rotated {bit_path bar_path} {
-    set status 0
-    try {
-        set output [exec python3 tools/snm_rotated.py $bit_path $bar_path 2>@1]
-    } trap CHILDSTATUS {output options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    return [list $status $output]
+    return [run_command python3 tools/snm_rotated.py $bit_path $bar_path]
 }
 
 # Compare both methods on one pair of curves
