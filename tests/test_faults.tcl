@@ -42,13 +42,10 @@ proc fault_tests::read_snm {name netlist} {
             continue
         }
         set folder [ishlobe::sim::folder $run]
-        if {[catch {
-            set result [ishlobe::snm::extract [ishlobe::snm::load [file join $folder read_q.dat]] \
-                [ishlobe::snm::load [file join $folder read_qb.dat]] read [dict get $corner vdd]]
-        } message options]} {
+        if {[catch {ishlobe::snm::from_run $folder read [dict get $corner vdd]} result options]} {
             set code [lindex [dict get $options -errorcode] 1]
             set kind [expr {$code in $verdicts ? "verdict" : "crash"}]
-            lappend results [list $corner_name $kind [lindex [split $message :] 0]]
+            lappend results [list $corner_name $kind [lindex [split $result :] 0]]
         } else {
             lappend results [list $corner_name figure [dict get $result snm]]
         }

@@ -437,8 +437,7 @@ case crosscheck simulated_butterfly {
     foreach case {hold read} {
         set bit_path [file join $folder ${case}_q.dat]
         set bar_path [file join $folder ${case}_qb.dat]
-        set tcl [ishlobe::snm::extract [ishlobe::snm::load $bit_path] [ishlobe::snm::load $bar_path] \
-            $case [dict get $corner vdd]]
+        set tcl [ishlobe::snm::from_run $folder $case [dict get $corner vdd]]
         lassign [snm_tests::rotated $bit_path $bar_path] status output
         if {$status != 0} {
             error "rotated-axes method failed on the $case butterfly: [first_line $output]"
@@ -465,8 +464,7 @@ case crosscheck noise_sources_flip_at_lobes {
         ishlobe::sim::simulate snm/noise_$label/butterfly $corner [list $cell] benches/snm.sp
         set folder [ishlobe::sim::folder snm/noise_$label/butterfly]
         foreach {case wordline} {hold 0 read 1} {
-            set lobes [ishlobe::snm::extract [ishlobe::snm::load [file join $folder ${case}_q.dat]] \
-                [ishlobe::snm::load [file join $folder ${case}_qb.dat]] $case [dict get $corner vdd]]
+            set lobes [ishlobe::snm::from_run $folder $case [dict get $corner vdd]]
             dict set corner params [dict create wordline $wordline access_q $access]
             set output [ishlobe::sim::simulate snm/noise_$label/$case $corner \
                 [list tests/cases/sram6t_cell_noise.spice] tests/cases/snm_noise.sp]

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide ishlobe::snm 0.1
 
 namespace eval ishlobe::snm {
-    namespace export extract load
+    namespace export extract load from_run
 
     # End-level window, as a share of the supply
     variable near 0.1
@@ -401,6 +401,11 @@ proc ishlobe::snm::extract {bit bitbar case vdd} {
     set lower [lobe lower $lower_crossing $middle_crossing $bitx $bity $bit_offsets $barx $bary $bar_offsets]
     return [dict create snm [expr {1000.0 * ($upper < $lower ? $upper : $lower)}] \
         upper [expr {1000.0 * $upper}] lower [expr {1000.0 * $lower}] crossings $points]
+}
+
+# SNM of one case (hold or read) from the curves that benches/snm.sp wrote into a folder
+proc ishlobe::snm::from_run {folder case vdd} {
+    return [extract [load [file join $folder ${case}_q.dat]] [load [file join $folder ${case}_qb.dat]] $case $vdd]
 }
 
 # Read a curve that ngspice's wrdata wrote: a header line, then sweep, Vin and Vout
