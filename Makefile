@@ -1,20 +1,29 @@
 # ishlobe
 SIGNOFF_CONFIG := signoff/sram6t.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TILES := build/layout/sram6t_array_2x2.mag
 
-.PHONY: all setup signoff test check crossings clean
+.PHONY: all setup layout signoff test check crossings clean
 
 all: check
 
 setup:
 	@bash tools/setup.sh
 
-signoff: setup
+layout: setup $(TILES)
+
+build/layout/sram6t_array_2x2.mag: layout/array.tcl layout/sram6t_cell.mag
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl 2 2 </dev/null
+	@test -f $@ || { echo "layout: array.tcl wrote no $@" >&2; exit 1; }
+
+signoff: setup layout
 	signoff run $(SIGNOFF_CONFIG)
 
 test: setup
 	tclsh tests/run.tcl
 
-check: test signoff
+check: layout test signoff
 
 # run outside CI before the corners count as closed
 crossings: setup

@@ -132,9 +132,11 @@ built. The figures of the signoff run come from
      - medium
      - Both taps go on one edge (about 6.7 um2 by the same estimate), and the
        area model gives the lone bounding box.
-     - The drawn cell has both taps butted on its bottom edge and measured
-       6.8961 um2 (``sram6t_cell.area_um2``) in the signoff run. The area model
-       and its planned test against that figure (within 1%) are not built yet
+     - The first drawn leaf had both taps butted on its bottom edge and
+       measured 6.8961 um2. The tileable leaf that replaced it measures
+       7.2791 um2 (``sram6t_cell.area_um2``) in the signoff run, with shared
+       shapes held whole, and 4.0698 um2 a bit at its pitch. The area model
+       and its test against that figure (within 1%) are not built yet
        (``unbuilt:sizing_tool``).
    * - R9
      - Ideal piecewise-linear inverters on a 5 mV grid, whose middle crossing
@@ -193,9 +195,11 @@ built. The figures of the signoff run come from
      - medium
      - The leaf is made to tile before sizing, and the patches and the area
        test follow the tileable leaf.
-     - Not built yet (``unbuilt:sram6t_array``). The fault patches under
-       ``tests/faults/`` are made on the present leaf and must be regenerated
-       with it.
+     - The leaf was redrawn to tile in both mirrors at a pitch of 3.99 um by
+       1.02 um, and the 2x2 tile ``sram6t_array_2x2`` passes DRC, LVS and
+       extraction in the signoff run. The fault patches under
+       ``tests/faults/`` were regenerated on the new leaf. The area model is
+       still to be calibrated on it (``unbuilt:sizing_tool``).
    * - R15
      - The sizing and CI budgets leave out the write sweeps, the Tcl
        extraction, the DRV and the pattern test, which together could take
@@ -221,11 +225,12 @@ built. The figures of the signoff run come from
      - high
      - The sizing report names the smallest cell with three crossings at
        every crossing, or lists each crossing that the drawn cell fails.
-     - Not built yet (``unbuilt:sizing_tool``). The signoff run of the snm
-       bench found the same third equilibrium at a specified corner: 2 of the
-       40 mismatch samples at ff_cold cross five times in read, so the
-       stretch rows read_snm_mc and hold_snm_mc have no figure
-       (``unbuilt:mismatch_rows``).
+     - Not built yet (``unbuilt:sizing_tool``). On the first drawn leaf the
+       signoff run of the snm bench found the same third equilibrium at a
+       specified corner, in 2 of the 40 mismatch samples at ff_cold. On the
+       tileable leaf, whose samples draw their mismatch in another device
+       order, every sample crosses three times, and the read row is missed
+       at ff_hot instead (``unbuilt:mismatch_rows``).
 
 R2. Smallest cell against a testable pull-down
 ----------------------------------------------
@@ -234,8 +239,9 @@ The requirements ask for the smallest cell that meets the table, and for a
 narrowed pull-down that fails read SNM. The drawn cell uses the all-minimum
 widths (0.42 um for every device), which the plan's first schematic sweep
 places inside every row. Its pull-downs cannot be narrowed under the
-logic-rule minimum (diff/tap.2). The kit models nfet_01v8 from 0.42 um up, and
-only special_nfet_01v8, a device of the SRAM core rules, down to 0.36 um. On the schematic at ff_hot, a 0.36 um special_nfet_01v8 pull-down under a 0.42 um
+logic-rule minimum (diff/tap.2). The kit's continuous models, which
+``signoff`` simulates, hold nfet_01v8 from 0.42 um up, and only
+special_nfet_01v8, a device of the SRAM core rules, down to 0.36 um. On the schematic at ff_hot, a 0.36 um special_nfet_01v8 pull-down under a 0.42 um
 access still gives 191 mV, above the specification's 150 mV. Read SNM falls
 below the limit only once the access is about 0.58 um wide over a 0.42 um
 pull-down (138 mV at 0.60 um, 156 mV at 0.56 um).
@@ -258,11 +264,11 @@ The figures above come from the first schematic sweep given in ishlobe
 architecture (sections Bit cell, Choice of cell and Sign-off). The project's
 snm bench reproduces 221.2 mV of read SNM at ff_hot and 660.6 mV of hold SNM
 at ss_hot on the schematic, and 191.0 mV for 0.36 um special_nfet_01v8
-pull-downs (``doc/faults.rst``). The kit has no nfet_01v8 model under
-0.42 um, so the drawn fault at 0.36 um ends in an ngspice error at every
+pull-downs (``doc/faults.rst``). The continuous models have no nfet_01v8
+bin under 0.42 um, so the drawn fault at 0.36 um ends in an ngspice error at every
 corner, which is no catch either. The access_widened fault does not give the
 plan's 100 mV at ff_hot: its read butterfly crosses five times there, so the
-extractor rejects it. It reads 135.1 mV at tt_hot, and the project's test
+extractor rejects it. It reads 135.4 mV at tt_hot, and the project's test
 ``faults:access_widened_fails_read`` stands in for the ``faults`` check, which
 counts a rejected butterfly as an error (``sram6t:faults:access_widened``).
 
@@ -270,9 +276,9 @@ R8. Drawn cell and area model
 -----------------------------
 
 The drawn cell answers R8 for itself, since its area was measured by
-``signoff`` with both taps on one edge. The area model is still needed,
-because the sizing tool filters its grid through it. When you build the
-model, it must match 6.8961 um2 within 1% at the drawn widths.
+``signoff``. The area model is still needed, because the sizing tool filters
+its grid through it. When you build the model, it must match the tileable
+leaf's 7.2791 um2 within 1% at the drawn widths.
 
 Later changes
 -------------

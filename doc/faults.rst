@@ -29,6 +29,14 @@ each in a copy of the project and simulates the read_snm row at every corner.
 Neither fault makes the design weaker: both live only in the patches, and the
 drawn leaf stays at 0.42 um for every device.
 
+The patches were made on the tileable leaf. Each faulted layout extracts to
+six devices at the patched widths, with their bulks on VSS and VDD, and
+matches its patched schematic. None of them is clean in Magic's DRC, and the
+header of each patch names the rules that it breaks: poly.7 for
+access_widened, whose channels are widened outward and whose word-line poly
+contacts move out with them past the pitch, and diff/tap.2 and poly.7 for the
+narrowed pull-downs.
+
 Access device widened
 ---------------------
 
@@ -53,25 +61,25 @@ drawn leaf is given beside it from the signoff run.
      - Drawn leaf (mV)
      - access_widened
    * - tt
-     - 293.3
+     - 291.4
      - SNM_CROSSINGS 5
    * - tt_cold
-     - 310.5
+     - 308.5
      - SNM_CROSSINGS 5
    * - tt_hot
-     - 271.0
-     - 135.1 mV
+     - 269.3
+     - 135.4 mV
    * - ss_cold
-     - 329.9
+     - 329.0
      - SNM_CROSSINGS 5
    * - ss_hot
-     - 313.3
-     - 196.2 mV
+     - 312.5
+     - 196.3 mV
    * - ff_cold
-     - 252.4
+     - 249.0
      - SNM_CROSSINGS 5
    * - ff_hot
-     - 204.0
+     - 201.3
      - SNM_CROSSINGS 5
 
 The fault fails the specification's 150 mV at tt_hot, and at five corners the
@@ -93,9 +101,11 @@ Pull-down narrowed
 ------------------
 
 The drawn pull-downs are at 0.42 um, the logic-rule minimum (diff/tap.2) and
-the narrowest width at which the kit models ``sky130_fd_pr__nfet_01v8``. A
-narrower pull-down either has no model or is a different device, so the fault
-cannot fail read SNM on this cell. Three attempts were made to plant it within
+the narrowest width of ``sky130_fd_pr__nfet_01v8`` in the kit's continuous
+models, which ``signoff`` simulates. The kit's binned models reach down to
+0.36 um, but they are not the ones that sign-off uses. A narrower pull-down
+therefore either has no model or is a different device, so the fault cannot
+fail read SNM on this cell. Three attempts were made to plant it within
 the kit's models.
 
 .. list-table::
@@ -138,7 +148,7 @@ Attempts 1 and 2 are the patches ``pulldown_narrowed.patch`` and
 ``pulldown_narrowed_one.patch``, run on the extracted leaf with
 ``signoff sim signoff/sram6t.toml snm --samples 0`` in a patched copy. ngspice
 stops at every corner with "could not find a valid modelname", because the
-kit's nfet_01v8 has no bin under 0.42 um. A crash is no catch. Both layouts
+continuous nfet_01v8 model has no bin under 0.42 um. A crash is no catch. Both layouts
 also break diff/tap.2 and poly.7 in Magic's DRC.
 
 Attempt 3 replaces both pull-downs in the schematic by the kit's
@@ -148,8 +158,8 @@ the SRAM core rules, which the cell does not use, so it cannot be drawn here.
 Its lowest read SNM is 191.0 mV at ff_hot, above the specification's 150 mV,
 and at ff_cold its read butterfly has five crossings.
 
-The narrowest pull-down that the kit models as nfet_01v8 is the drawn 0.42 um,
-so no fourth attempt is left that changes the cell. The fault stays a
+The narrowest pull-down that the continuous models hold as nfet_01v8 is the
+drawn 0.42 um, so no fourth attempt is left that changes the cell. The fault stays a
 ``[[fault]]`` entry and a listed miss. In this kit under logic rules you cannot
 have both the smallest cell that meets the table and a narrowed pull-down that
 fails read SNM. The sizing study, when it is built, reports the smallest cell in

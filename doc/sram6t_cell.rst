@@ -80,17 +80,47 @@ Layout
 The layout (``layout/sram6t_cell.mag``) was drawn rectangle by rectangle in
 Magic on the kit's layers, with no device generator and no kit cell. It is a
 wide, short cell with four vertical diffusion strips (n, p, p, n) and two rows
-of gates, and it is symmetric about its centre apart from the taps. The left n
-strip holds the Q-side pull-down in the lower gate row and the Q-side access
-device in the upper row, with the shared Q contact between them. The right n
-strip holds the same pair in the opposite rows. Each inverter gate is one
-straight poly line across its n and p strip, so the two cross-couplings never
-cross, and both are made in local interconnect through poly contacts in the gap
-between the p strips.
+of gates, and apart from its edges it is symmetric under a half turn about its
+centre. The left n strip holds the Q-side pull-down in the lower gate row and
+the Q-side access device in the upper row, with the Q contact between them. The
+right n strip holds the QB-side pair in the opposite rows. Each p strip holds
+one pull-up and ends at its storage-node contact. Each inverter gate is one
+straight poly line across its n and p strip, and both cross-couplings are made
+in local interconnect through poly contacts in the gap between the p strips.
 
-Both taps are butted to the bottom edge of the left strips: a p tap under the
-VSS source of the left pull-down and an n tap under the VDD source of the left
-pull-up.
+The leaf is drawn to be tiled by mirroring: columns alternate between the leaf
+and its mirror image in x, and rows between the leaf and its mirror image in y.
+The pitch is 3.99 um in x and 1.02 um in y, so the array spends 4.0698 um2 on
+each bit. Shapes that neighbours share straddle the pitch lines, and each leaf
+holds them whole, so the lone leaf is larger than its pitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shared shape
+     - Where
+     - Shared by
+   * - BL and BLB contacts
+     - ends of the n strips, on the horizontal pitch lines
+     - the cells above and below
+   * - VSS contacts of the pull-downs and VDD contacts of the pull-ups
+     - the other ends of the strips, on the horizontal pitch lines
+     - the cells above and below
+   * - n taps
+     - under the end of each p strip, on the horizontal pitch lines
+     - the cells above and below
+   * - p tap
+     - at the corner of the pitch box beside the Q-side n strip
+     - four cells
+   * - word-line poly contacts
+     - on the vertical pitch lines, one for each access device
+     - the cells left and right
+   * - VSS rails
+     - metal2 on the vertical pitch lines
+     - the columns left and right
+   * - VDD and VSS straps
+     - metal3 on the horizontal pitch lines, VDD on one and VSS on the next
+     - the rows above and below
 
 .. list-table::
    :header-rows: 1
@@ -99,38 +129,87 @@ pull-up.
      - Layer
      - Direction
    * - WL
-     - metal1, with a poly contact beside each access device
-     - horizontal
+     - metal1, 0.48 um wide, over both word-line poly contacts
+     - horizontal, continuous along a row
    * - BL, BLB
      - metal2, over the left and right n strips
-     - vertical
-   * - VDD, VSS
-     - metal2, with metal1 jogs to the corners that hold their contacts
-     - vertical
+     - vertical, continuous along a column
+   * - VDD
+     - metal2 over the gap between the p strips, and a metal3 strap
+     - vertical rail and horizontal strap
+   * - VSS
+     - metal2 on both vertical pitch lines, and a metal3 strap
+     - vertical rails and horizontal strap
    * - Q, QB
      - local interconnect
      - inside the cell
+
+The n-well runs along a column without a break. The metal3 straps join the
+VDD rails of all columns, whose n-wells are separate, and the two VSS rails of
+the lone leaf, so the leaf and every tile are connected in metal.
+
+The p tap sits at the corner, 0.27 um from the nearest n diffusion, and not
+butted to the pull-down source. A butted tap must lie 0.27 um from any n gate
+(diff/tap.3), which at this pitch would leave it shorter than the 0.29 um that
+a butted tap needs along the diffusion. The n taps stand alone in the n-well
+where the other p strip has ended, 0.30 um from it.
 
 The cell passes the kit's KLayout DRC deck and Magic's full rules, and matches
 its schematic in netgen LVS with device sizes. Resistance and capacitance are
 extracted (``parasitics = "rc"``), and every figure below is taken on that
 netlist.
 
-The area is 3.81 um by 1.81 um over every layer, 6.8961 um2 against the
-specification's 8 um2. It is larger than the plan's hand estimate of about
-6.7 um2 for three reasons:
+.. list-table::
+   :header-rows: 1
 
-- The word-line poly contacts cannot share the height of the Q and QB
-  interconnect in the n-to-p gaps, so they are raised into the upper part of
-  the cell.
-- A butted tap must lie at least 0.30 um from the nearest gate (poly.6), which
-  moves the taps 0.035 um further out than the contact rules alone would.
-- The n and p implants of the butted taps meet corner to corner in the left gap,
-  so that gap is 0.63 um wide to hold the implant width of 0.38 um (nsdm.2,
-  psdm.2).
+   * - Measure
+     - Value
+   * - lone leaf, every layer (``sram6t_cell.area_um2``)
+     - 4.385 um by 1.66 um, 7.2791 um2
+   * - pitch
+     - 3.99 um by 1.02 um
+   * - area per bit in a tile
+     - 4.0698 um2
+   * - 2x2 tile, every layer (``sram6t_array_2x2.area_um2``)
+     - 22.764 um2, 5.691 um2 a bit with its edges
 
-The cell has not yet been tiled. The 8x8 array, its shared contacts and its
-pitch are a later part.
+The lone leaf is measured as ``signoff`` measures it, on the GDS that Magic
+writes, where the implants grow back. Its box is set by the n-well round the
+VDD diffusion on the horizontal pitch lines (0.305 um past each line), the
+p implant round the corner tap, and the nitride cut round the word-line poly
+contacts. The leaf drawn before it was tiled measured 6.8961 um2 and did not
+tile. The lone leaf is 5.6% larger, and the array needs 41% less area a bit
+than that leaf's box.
+
+Tiles
+-----
+
+``layout/array.tcl`` builds a tile of R rows and C columns from the leaf, and
+``make layout`` runs it for a 2x2 tile:
+
+.. code-block:: console
+
+   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+       layout/array.tcl 2 2
+
+It writes ``build/layout/sram6t_array_2x2.mag`` and labels WL0 to WL(R-1) on
+metal1 at the left edge, and BL0, BLB0 to BL(C-1), BLB(C-1), VDD and VSS on
+metal2 at the bottom edge. ``cells/array_netlist.tcl`` types out the matching
+netlist, one ``sram6t_cell`` instance a bit, with the ports in the order of the
+labels (BL and BLB of each column, the word lines, VDD, VSS). The 2x2 netlist
+``cells/sram6t_array_2x2.spice`` is committed, and the ``tile`` suite of
+``make test`` fails when it differs from a fresh run.
+
+The 2x2 tile is the ``sram6t_array_2x2`` cell of ``signoff/sram6t.toml``. It
+passes the KLayout deck and Magic's full rules, and LVS against the netlist
+with device sizes, with the leaf flattened and not black-boxed. Density and
+fill rules are off for it, because they apply to a finished tile, and antenna
+rules are not run.
+
+A 2x2 tile has the pitch lines where neighbours share the p tap and the VDD
+strap only at its edges. A 3x3 tile, which has them inside, passed the same
+DRC and LVS in a scratch copy of the configuration, and is not part of the
+sign-off.
 
 Results
 -------
@@ -152,64 +231,64 @@ the extracted netlist, as written to ``build/signoff/sram6t/spec/values.csv``.
      - tt
      - 1.80
      - 27
-     - 722.3
-     - 293.3
+     - 722.0
+     - 291.4
      - 712.6
    * - tt_cold
      - tt
      - 1.80
      - -40
-     - 752.4
-     - 310.5
-     - 718.6
+     - 752.1
+     - 308.5
+     - 719.6
    * - tt_hot
      - tt
      - 1.80
      - 125
-     - 671.7
-     - 271.0
-     - 701.7
+     - 671.3
+     - 269.3
+     - 702.7
    * - ss_cold
      - ss
      - 1.62
      - -40
-     - 713.2
-     - 329.9
+     - 713.0
+     - 329.0
      - 548.6
    * - ss_hot
      - ss
      - 1.62
      - 125
-     - 660.0
-     - 313.3
+     - 659.8
+     - 312.5
      - 533.7
    * - ff_cold
      - ff
      - 1.98
      - -40
-     - 748.5
-     - 252.3
+     - 748.0
+     - 249.0
      - 890.6
    * - ff_hot
      - ff
      - 1.98
      - 125
-     - 658.9
-     - 204.0
-     - 888.7
+     - 658.3
+     - 201.3
+     - 889.7
 
 The specification asks for at least 450 mV of hold SNM, 150 mV of read SNM and
-250 mV of write margin. The worst corners keep 208.9 mV of hold SNM (ff_hot),
-54.0 mV of read SNM (ff_hot) and 283.7 mV of write margin (ss_hot) in hand.
+250 mV of write margin. The worst corners keep 208.3 mV of hold SNM (ff_hot),
+51.3 mV of read SNM (ff_hot) and 283.7 mV of write margin (ss_hot) in hand.
 
 On the schematic (``signoff sim signoff/sram6t.toml snm --schematic``) the
 worst read SNM is 221.2 mV at ff_hot and the worst hold SNM 660.6 mV at ss_hot,
 which are the figures of the plan's first sweep (221 mV and 660 mV). Extraction
-costs 17.2 mV of read SNM at ff_hot and moves the worst hold corner to ff_hot,
-where the extracted leaf gives 658.9 mV against 660.0 mV at ss_hot. With every
-extracted resistor set to 1 mOhm, the extracted leaf gives the schematic's
-221.2 mV and 665.4 mV at ff_hot again, so the loss comes from the wiring
-resistance.
+costs 19.9 mV of read SNM at ff_hot and moves the worst hold corner to ff_hot,
+where the extracted leaf gives 658.3 mV against 659.8 mV at ss_hot. With every
+extracted resistor set to 1 mOhm (a copy of the extracted netlist given to
+``signoff sim`` as ``extracted``), the leaf gives the schematic's 221.19 mV and
+665.44 mV at ff_hot again, so the loss comes from the wiring resistance.
 
 The write schematic gives 529.6 mV at ss_hot and 544.6 mV at ss_cold
 (``signoff sim signoff/sram6t.toml write --schematic``). The plan's first sweep
@@ -268,25 +347,20 @@ Mismatch
 --------
 
 The stretch rows read_snm_mc and hold_snm_mc run the snm bench on 40 mismatch
-samples at every corner. At ff_cold, samples 13 and 34 have a read butterfly
-with five crossings. The read curve of that corner falls steeply to about
-1.1 V and then slowly (a gain of about -0.5), and mismatch moves the two trip
-points so that the slow parts cross three times, which makes the middle point a
-third stable state in read (finding R17 of ``doc/design_review.rst`` is the
-same at sf and -40 C). The
-extractor rejects those samples, so ``signoff`` prints no figure for either row,
-and the rows stand in ``signoff/pending``.
+samples at every corner, and every sample of every corner gives a butterfly
+with three crossings in hold and in read. ``signoff`` prints both rows. The
+read row is missed: its mean minus 3 sigma is 29.3 mV at ff_hot, under the
+stretch limit of 50 mV, and the row stands in ``signoff/pending``. The hold row
+has no limit, and its least mean minus 3 sigma is 551.0 mV at ff_hot.
 
-The table gives the statistics of the samples that have a figure, computed
-from the ``post.log`` of each sample folder of the same signoff run with the
-sample standard deviation. The ff_cold line leaves out the two rejected
-samples, so it is not the row's figure.
+The table gives the statistics of each corner, computed from the ``post.log``
+of each sample folder of the same signoff run with the sample standard
+deviation. They agree with the figures that ``signoff`` prints.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Samples
      - Hold mean (mV)
      - Hold sigma (mV)
      - Hold mean - 3 sigma (mV)
@@ -295,89 +369,90 @@ samples, so it is not the row's figure.
      - Read mean - 3 sigma (mV)
      - Least read (mV)
    * - tt
-     - 40
-     - 694.5
-     - 26.7
-     - 614.3
-     - 248.2
-     - 35.8
-     - 140.8
-     - 175.5
+     - 694.3
+     - 25.9
+     - 616.6
+     - 253.8
+     - 42.1
+     - 127.6
+     - 154.5
    * - tt_cold
-     - 40
-     - 724.7
-     - 28.1
-     - 640.6
-     - 266.9
-     - 34.6
-     - 163.1
-     - 198.0
-   * - tt_hot
-     - 40
-     - 643.9
-     - 25.3
-     - 568.1
-     - 225.1
-     - 36.7
-     - 115.2
-     - 150.5
-   * - ss_cold
-     - 40
-     - 687.8
-     - 25.1
-     - 612.5
-     - 290.8
-     - 30.8
-     - 198.3
-     - 224.6
-   * - ss_hot
-     - 40
-     - 632.8
-     - 21.9
-     - 567.2
-     - 269.5
-     - 34.5
-     - 166.0
-     - 199.7
-   * - ff_cold
-     - 38 of 40
-     - 719.0
-     - 30.3
-     - 628.2
-     - 205.6
-     - 37.7
-     - 92.6
-     - 126.5
-   * - ff_hot
-     - 40
-     - 630.3
+     - 724.4
      - 27.3
-     - 548.3
-     - 157.1
-     - 37.8
-     - 43.7
-     - 78.4
+     - 642.4
+     - 272.0
+     - 40.6
+     - 150.2
+     - 176.1
+   * - tt_hot
+     - 644.1
+     - 24.2
+     - 571.5
+     - 230.9
+     - 43.0
+     - 101.8
+     - 129.2
+   * - ss_cold
+     - 687.8
+     - 23.8
+     - 616.5
+     - 296.3
+     - 36.9
+     - 185.6
+     - 208.7
+   * - ss_hot
+     - 633.8
+     - 20.4
+     - 572.5
+     - 275.8
+     - 40.6
+     - 153.9
+     - 179.3
+   * - ff_cold
+     - 718.9
+     - 29.8
+     - 629.6
+     - 210.8
+     - 43.2
+     - 81.3
+     - 110.4
+   * - ff_hot
+     - 630.1
+     - 26.4
+     - 551.0
+     - 162.3
+     - 44.4
+     - 29.3
+     - 58.4
 
-At ff_hot the read SNM's mean minus 3 sigma is 43.7 mV, under the stretch
-row's 50 mV. The mean lies below the nominal figure at every corner because
-the SNM is the smaller of two lobes, and mismatch shrinks one lobe as it grows
-the other.
+The mean lies below the nominal figure at every corner because the SNM is the
+smaller of two lobes, and mismatch shrinks one lobe as it grows the other.
+
+The leaf drawn before it was tiled, with the same device sizes, gave 43.7 mV
+at ff_hot, a read sigma of 35 to 38 mV, and two samples at ff_cold whose read
+butterfly crossed five times. The devices take their draws in the order of
+the device lines of the extracted netlist. With those lines of this leaf
+reversed in a copy given to ``signoff sim`` as ``extracted``, the first five
+ff_hot samples read 121.9 to 153.4 mV instead of 74.7 to 215.0 mV. The redraw
+changed that order, so the two leaves saw different draws. Forty samples fix a
+sigma only to about 11%, and the two sets of figures differ by about that much.
 
 Planted faults
 --------------
 
 ``doc/faults.rst`` gives the two planted faults of the read SNM row and their
 figures. A cell with both access devices at twice the pull-down width reads
-135.1 mV at tt_hot and has no read butterfly at five corners. A pull-down
-narrower than the drawn 0.42 um has no model in the kit, so with the drawn
-widths, which are the smallest cell, a narrowed pull-down cannot fail read SNM.
+135.4 mV at tt_hot and has no read butterfly at five corners. A pull-down
+narrower than the drawn 0.42 um has no model in the kit's continuous models,
+which sign-off simulates, so with the drawn widths, which are the smallest
+cell, a narrowed pull-down cannot fail read SNM.
 
 Corner crossings
 ----------------
 
-``make crossings`` ran the write bench on the extracted netlist at the twelve
-combinations of the specification's ranges that its corners leave out. Every
-one meets the row.
+``make crossings`` ran the write bench on the extracted netlist of the tiled
+leaf at the twelve combinations of the specification's ranges that its corners
+leave out (12 runs, 45 s wall on one core). Every one meets the row.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +463,7 @@ one meets the row.
      - 125 C (mV)
    * - ss
      - 1.98
-     - 785.6
+     - 786.6
      - 754.7
    * - ff
      - 1.62
@@ -397,10 +472,10 @@ one meets the row.
    * - sf
      - 1.62
      - 755.6
-     - 741.6
+     - 742.6
    * - sf
      - 1.98
-     - 997.6
+     - 998.6
      - 996.6
    * - fs
      - 1.62

@@ -9,9 +9,11 @@ Hold and read static noise margins are measured by the project's own extractor, 
 You need the sky130A PDK in `$PDK_ROOT` and these tools on the path: `ngspice`, `magic`, `netgen`, `klayout`, `tclsh` (8.6, with tcllib), `python3` (3.11 or later, with numpy), `patch` and `signoff`, the sign-off command installed on the machine (read `signoff help`). `make` installs tcllib and patch from Debian and numpy from PyPI where they are missing, and stops with the name of any other missing tool.
 
 ```
-make signoff    # signs off the cell: DRC, LVS, extraction and the benches at every corner
+make signoff    # signs off the cell and the 2x2 tile: DRC, LVS, extraction and the benches at every corner
 make check      # runs every test of the project, then the sign-off
 ```
+
+Both build the 2x2 tile first (`make layout`), which `layout/array.tcl` writes to `build/layout/` from the leaf.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault that is not met or not built yet. CI runs `bash .ci/run`, which runs `make check` and prints that list.
 
@@ -20,8 +22,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | Folder | Contents |
 |---|---|
 | `bin/` | the `ishlobe` command |
-| `cells/` | hand-written schematics |
-| `layout/` | hand-drawn Magic layouts |
+| `cells/` | hand-written schematics, and `array_netlist.tcl` with the tile netlist that it typed out |
+| `layout/` | the hand-drawn Magic leaf, and `array.tcl`, which tiles it |
 | `benches/` | ngspice testbenches that `signoff` runs at each corner |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `tcl/ishlobe/` | the project's Tcl package |
@@ -31,7 +33,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 ## Tests
 
-`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `faults`, `write`, `layout` and `crossings`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `faults`, `write`, `layout`, `tile` (the tile script and the tile netlist) and `crossings`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
 
 ## Corner crossings
 
