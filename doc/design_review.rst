@@ -268,7 +268,7 @@ pull-downs (``doc/faults.rst``). The continuous models have no nfet_01v8
 bin under 0.42 um, so the drawn fault at 0.36 um ends in an ngspice error at every
 corner, which is no catch either. The access_widened fault does not give the
 plan's 100 mV at ff_hot: its read butterfly crosses five times there, so the
-extractor rejects it. It reads 135.4 mV at tt_hot, and the project's test
+extractor rejects it. It reads 135.35 mV at tt_hot, and the project's test
 ``faults:access_widened_fails_read`` stands in for the ``faults`` check, which
 counts a rejected butterfly as an error (``sram6t:faults:access_widened``).
 

@@ -68,13 +68,13 @@ drawn leaf is given beside it from the signoff run.
      - SNM_CROSSINGS 5
    * - tt_hot
      - 269.3
-     - 135.4 mV
+     - 135.35 mV
    * - ss_cold
      - 329.0
      - SNM_CROSSINGS 5
    * - ss_hot
      - 312.5
-     - 196.3 mV
+     - 196.29 mV
    * - ff_cold
      - 249.0
      - SNM_CROSSINGS 5

@@ -442,7 +442,7 @@ Planted faults
 
 ``doc/faults.rst`` gives the two planted faults of the read SNM row and their
 figures. A cell with both access devices at twice the pull-down width reads
-135.4 mV at tt_hot and has no read butterfly at five corners. A pull-down
+135.35 mV at tt_hot and has no read butterfly at five corners. A pull-down
 narrower than the drawn 0.42 um has no model in the kit's continuous models,
 which sign-off simulates, so with the drawn widths, which are the smallest
 cell, a narrowed pull-down cannot fail read SNM.
