@@ -58,27 +58,14 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# map a span of the leaf's x onto column c, mirrored on odd columns
-proc column_span {column span} {
-    global pitch_x
+# map a span of the leaf onto slot n of pitch p, mirrored on odd slots
+proc slot_span {slot pitch span} {
     lassign $span low high
-    if {$column % 2} {
-        set origin [expr {($column + 1) * $pitch_x}]
+    if {$slot % 2} {
+        set origin [expr {($slot + 1) * $pitch}]
         return [list [expr {$origin - $high}] [expr {$origin - $low}]]
     }
-    set origin [expr {$column * $pitch_x}]
-    return [list [expr {$origin + $low}] [expr {$origin + $high}]]
-}
-
-# map a span of the leaf's y onto row r, mirrored on odd rows
-proc row_span {row span} {
-    global pitch_y
-    lassign $span low high
-    if {$row % 2} {
-        set origin [expr {($row + 1) * $pitch_y}]
-        return [list [expr {$origin - $high}] [expr {$origin - $low}]]
-    }
-    set origin [expr {$row * $pitch_y}]
+    set origin [expr {$slot * $pitch}]
     return [list [expr {$origin + $low}] [expr {$origin + $high}]]
 }
 
@@ -97,22 +84,22 @@ proc edge_port {text layer x1 y1 x2 y2 class use} {
 # label the bit lines at the bottom edge
 set bottom [list $rail_bottom [expr {$rail_bottom + 32}]]
 for {set column 0} {$column < $columns} {incr column} {
-    lassign [column_span $column $bitline] x1 x2
+    lassign [slot_span $column $pitch_x $bitline] x1 x2
     edge_port BL$column metal2 $x1 [lindex $bottom 0] $x2 [lindex $bottom 1] bidirectional signal
-    lassign [column_span $column $bitline_bar] x1 x2
+    lassign [slot_span $column $pitch_x $bitline_bar] x1 x2
     edge_port BLB$column metal2 $x1 [lindex $bottom 0] $x2 [lindex $bottom 1] bidirectional signal
 }
 
 # label the word lines at the left edge
 for {set row 0} {$row < $rows} {incr row} {
-    lassign [row_span $row $wordline] y1 y2
+    lassign [slot_span $row $pitch_y $wordline] y1 y2
     edge_port WL$row metal1 -32 $y1 0 $y2 input signal
 }
 
 # label the supplies on the rails of column 0 at the bottom edge
-lassign [column_span 0 $vdd_rail] x1 x2
+lassign [slot_span 0 $pitch_x $vdd_rail] x1 x2
 edge_port VDD metal2 $x1 [lindex $bottom 0] $x2 [lindex $bottom 1] bidirectional power
-lassign [column_span 0 $vss_rail] x1 x2
+lassign [slot_span 0 $pitch_x $vss_rail] x1 x2
 edge_port VSS metal2 $x1 [lindex $bottom 0] $x2 [lindex $bottom 1] bidirectional ground
 
 # write the tile

@@ -29,6 +29,17 @@ proc tile_tests::subckt_ports {path} {
     return [regexp -all -inline {\S+} $ports]
 }
 
+# Type out a tile netlist into the test folder
+proc tile_tests::netlist {rows columns} {
+    set path build/tests/tile/sram6t_array_${rows}x${columns}.spice
+    file mkdir [file dirname $path]
+    lassign [run_command tclsh cells/array_netlist.tcl $rows $columns $path] status output
+    if {$status != 0} {
+        error "array_netlist.tcl $rows $columns failed: [first_line $output]"
+    }
+    return $path
+}
+
 # Build a tile with the tile script, in the project's build folder
 proc tile_tests::build {rows columns} {
     variable magicrc
@@ -43,13 +54,7 @@ proc tile_tests::build {rows columns} {
 }
 
 case tile committed_netlist_is_current {
-    set fresh build/tests/tile/sram6t_array_2x2.spice
-    file mkdir [file dirname $fresh]
-    lassign [run_command tclsh cells/array_netlist.tcl 2 2 $fresh] status output
-    if {$status != 0} {
-        error "array_netlist.tcl failed: [first_line $output]"
-    }
-    set channel [open $fresh]
+    set channel [open [tile_tests::netlist 2 2]]
     set made [read $channel]
     close $channel
     set channel [open cells/sram6t_array_2x2.spice]
@@ -61,13 +66,7 @@ case tile committed_netlist_is_current {
 }
 
 case tile netlist_has_one_leaf_a_bit {
-    set path build/tests/tile/sram6t_array_3x2.spice
-    file mkdir [file dirname $path]
-    lassign [run_command tclsh cells/array_netlist.tcl 3 2 $path] status output
-    if {$status != 0} {
-        error "array_netlist.tcl failed: [first_line $output]"
-    }
-    set channel [open $path]
+    set channel [open [tile_tests::netlist 3 2]]
     set lines [split [read $channel] \n]
     close $channel
     set leaves [lsearch -all -inline -regexp $lines {^X.* sram6t_cell$}]
@@ -94,13 +93,7 @@ case tile netlist_rejects_bad_arguments {
 case tile layout_ports_match_netlist {
     set path [tile_tests::build 2 3]
     set names [lmap label [tile_tests::labels $path] {lindex $label 0}]
-    set netlist build/tests/tile/sram6t_array_2x3.spice
-    file mkdir [file dirname $netlist]
-    lassign [run_command tclsh cells/array_netlist.tcl 2 3 $netlist] status output
-    if {$status != 0} {
-        error "array_netlist.tcl failed: [first_line $output]"
-    }
-    set ports [tile_tests::subckt_ports $netlist]
+    set ports [tile_tests::subckt_ports [tile_tests::netlist 2 3]]
     if {$names ne $ports} {
         error "layout labels '$names' differ from netlist ports '$ports'"
     }
