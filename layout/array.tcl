@@ -39,6 +39,12 @@ set vss_rail {-28 28}
 set vdd_rail {379 435}
 set rail_bottom -37
 
+# stop where the leaf is missing, since Magic would make an empty cell of that name
+if {![file exists layout/sram6t_cell.mag]} {
+    puts stderr "array.tcl: layout/sram6t_cell.mag is missing; run from the project root"
+    exit 1
+}
+
 snap internal
 addpath layout
 load sram6t_cell

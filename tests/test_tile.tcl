@@ -2,6 +2,7 @@
 
 namespace eval tile_tests {
     variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    variable script [file normalize layout/array.tcl]
 }
 
 # Read the labels of a .mag in file order as {name layer}
@@ -40,13 +41,18 @@ proc tile_tests::netlist {rows columns} {
     return $path
 }
 
+# Run the tile script with Magic
+proc tile_tests::run_array {args} {
+    variable magicrc
+    variable script
+    return [run_command magic -dnull -noconsole -rcfile $magicrc $script {*}$args < /dev/null]
+}
+
 # Build a tile with the tile script, in the project's build folder
 proc tile_tests::build {rows columns} {
-    variable magicrc
     set path build/layout/sram6t_array_${rows}x${columns}.mag
     file delete $path
-    lassign [run_command magic -dnull -noconsole -rcfile $magicrc \
-        layout/array.tcl $rows $columns < /dev/null] status output
+    lassign [run_array $rows $columns] status output
     if {$status != 0 || ![file exists $path]} {
         error "array.tcl $rows $columns failed: [first_line $output]"
     }
@@ -113,10 +119,28 @@ case tile layout_ports_match_netlist {
 
 case tile layout_rejects_bad_arguments {
     foreach arguments {{} {2} {2 x} {0 2}} {
-        lassign [run_command magic -dnull -noconsole -rcfile $::tile_tests::magicrc \
-            layout/array.tcl {*}$arguments < /dev/null] status output
+        lassign [tile_tests::run_array {*}$arguments] status output
         if {$status != 2 || ![string match "*give the numbers of rows and columns*" $output]} {
             error "arguments '$arguments' gave status $status"
         }
+    }
+}
+
+case tile layout_without_leaf_fails {
+    set scratch [file normalize build/tests/tile/no_leaf]
+    file delete -force $scratch
+    file mkdir $scratch
+    set here [pwd]
+    cd $scratch
+    try {
+        lassign [tile_tests::run_array 2 2] status output
+    } finally {
+        cd $here
+    }
+    if {$status != 1 || ![string match "*sram6t_cell.mag is missing*" $output]} {
+        error "a missing leaf gave status $status: [first_line $output]"
+    }
+    if {[file exists $scratch/build/layout/sram6t_array_2x2.mag]} {
+        error "a tile was written without its leaf"
     }
 }
