@@ -3,12 +3,15 @@ SIGNOFF_CONFIG := signoff/sram6t.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TILES := build/layout/sram6t_array_2x2.mag
 
-.PHONY: all setup layout signoff test check crossings clean
+.PHONY: all setup size layout signoff test check crossings clean
 
 all: check
 
 setup:
 	@bash tools/setup.sh
+
+size: setup
+	tclsh bin/ishlobe size
 
 layout: setup $(TILES)
 

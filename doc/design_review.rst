@@ -56,8 +56,8 @@ built. The figures of the signoff run come from
      - The ``faults`` check of ``signoff`` runs pulldown_narrowed, which
        ends in ngspice's "could not find a valid modelname" at every corner
        and stays the listed miss ``sram6t:faults:pulldown_narrowed``. Its
-       three attempts are in ``doc/faults.rst``. The Cell T column of the
-       sizing report waits on ``unbuilt:sizing_tool``.
+       three attempts are in ``doc/faults.rst``. The Cell T section of the
+       sizing report waits on ``unbuilt:sizing_study``.
    * - R3
      - ``.meas`` gives the bit-line trip in volts (about 0.545 at ss_cold for
        the all-minimum cell), so against the specification's limit of 250 mV
@@ -68,9 +68,11 @@ built. The figures of the signoff run come from
      - The write bench (``benches/write.sp``) met the row at all seven
        corners in the signoff run on the extracted cell (533.7 mV worst at
        ss_hot, 548.6 mV at ss_cold). The ``write`` suite checks the bench
-       against a slow transient ramp at ss_cold (``write:tran_agrees``). The
-       table test with values just past 250 mV is not built yet
-       (``unbuilt:sizing_tool``).
+       against a slow transient ramp at ss_cold (``write:tran_agrees``).
+       ``size:limits_inside_and_past`` judges figures just inside and just
+       past each limit, and ``size:sweep_agrees_with_signoff`` holds the
+       sizing sweep's write margin within 1 mV of ``signoff sim`` (869.66 mV
+       on both at ff_hot).
    * - R4
      - A deck with one instance and ``.nodeset`` Q = 1 starts the mirror sweep
        of BLB with QB at 0, because the nodeset is applied again before every
@@ -111,9 +113,12 @@ built. The figures of the signoff run come from
      - Rows are taken by name. The tool judges hold_snm, read_snm,
        write_margin and cell_area, and its report names ``pattern_errors`` as
        judged by ``signoff`` alone.
-     - Not built yet (``unbuilt:sizing_tool``). The planned sizing test
-       requires every binding row in the report with a figure or the reason
-       it has none.
+     - The ``size`` suite of ``make test``: ``size:rows_by_name`` reads the
+       locked file and requires every row that the tool does not judge
+       (``pattern_errors`` and the stretch rows) with its reason, and
+       ``size:missing_row_fails`` ends a file without a judged row in a named
+       error. The ``make size`` report lists every row with its figure or
+       reason.
    * - R7
      - The full grid run in one process per corner, with the plots of every
        candidate kept, grows by 0.4 to 1.6 MB a candidate, to about 13 GB for
@@ -122,8 +127,12 @@ built. The figures of the signoff run come from
      - ``destroy`` the plots after ``wrdata``, filter the grid through the
        area model before simulating, run batches in parallel and load the
        models as includes.
-     - Not built yet (``unbuilt:sizing_tool``). The planned sizing benchmark
-       reports the time and peak memory of the default grid.
+     - ``make size`` on the default grid with 8 jobs: 98 of 8125
+       combinations inside 8 um2, 866 candidate-corners, SIZE_WALL wall time,
+       SIZE_CPU s of CPU time and at most 40 MB resident in any ngspice
+       process. ``tools/batch_bench.tcl`` timed 8 candidates at ff_hot in one
+       batched process (13.27 s) against one process a candidate with the
+       models loaded through ``.lib`` (44.55 s), a ratio of 3.36.
    * - R8
      - Measured as ``signoff`` measures it (the lone cell's bounding box over
        every layer, with implant growth and whole shared shapes), the
@@ -136,8 +145,11 @@ built. The figures of the signoff run come from
        measured 6.8961 um2. The tileable leaf that replaced it measures
        7.2791 um2 (``sram6t_cell.area_um2``) in the signoff run, with shared
        shapes held whole, and 4.0698 um2 a bit at its pitch. The area model
-       and its test against that figure (within 1%) are not built yet
-       (``unbuilt:sizing_tool``).
+       (``tcl/ishlobe/area.tcl``) gives 7.2791 um2 at the drawn widths, and
+       ``size:area_model_matches_signoff`` holds it within 1% of the signoff
+       figure. Two scratch layouts with wider n strips, checked by the
+       signoff run's DRC and LVS, measured exactly what the model gives (see
+       R8 below).
    * - R9
      - Ideal piecewise-linear inverters on a 5 mV grid, whose middle crossing
        at (0.9 V, 0.9 V) is a data point of both curves, give
@@ -199,7 +211,7 @@ built. The figures of the signoff run come from
        1.02 um, and the 2x2 tile ``sram6t_array_2x2`` passes DRC, LVS and
        extraction in the signoff run. The fault patches under
        ``tests/faults/`` were regenerated on the new leaf. The area model is
-       still to be calibrated on it (``unbuilt:sizing_tool``).
+       calibrated on it (``size:area_model_matches_signoff``).
    * - R15
      - The sizing and CI budgets leave out the write sweeps, the Tcl
        extraction, the DRV and the pattern test, which together could take
@@ -209,8 +221,12 @@ built. The figures of the signoff run come from
        screening before confirmation, faults in area order, and measured CI
        times in each closing note.
      - The extractor's crossing search walks the bitbar curve along with the
-       bit curve. The sizing benchmark is not built yet
-       (``unbuilt:sizing_tool``).
+       bit curve, and takes about 13 ms for both butterflies of a
+       candidate-corner, about 11 s of CPU time in the default grid, so it
+       was left as it is. ``make size`` screens at the worst corners of the
+       smallest candidate with 5 mV write steps and confirms at every corner
+       in 1 mV steps (see R7 for its time). Faults in area order wait for the
+       sizing study (``unbuilt:sizing_study``).
    * - R16
      - A column load built from the wiring capacitance alone misses the access
        junctions and overlaps and overstates read_dv by 1.5 to 1.75 times.
@@ -225,7 +241,7 @@ built. The figures of the signoff run come from
      - high
      - The sizing report names the smallest cell with three crossings at
        every crossing, or lists each crossing that the drawn cell fails.
-     - Not built yet (``unbuilt:sizing_tool``). On the first drawn leaf the
+     - Not built yet (``unbuilt:sizing_study``). On the first drawn leaf the
        signoff run of the snm bench found the same third equilibrium at a
        specified corner, in 2 of the 40 mismatch samples at ff_cold. On the
        tileable leaf, whose samples draw their mismatch in another device
@@ -276,9 +292,37 @@ R8. Drawn cell and area model
 -----------------------------
 
 The drawn cell answers R8 for itself, since its area was measured by
-``signoff``. The area model is still needed, because the sizing tool filters
-its grid through it. When you build the model, it must match the tileable
-leaf's 7.2791 um2 within 1% at the drawn widths.
+``signoff``. The sizing tool filters its grid through the area model, which
+adds up the rules that set each dimension of the tileable leaf. Across the
+cell that is 2.705 um of gaps, tap and contact ends and implant growth, plus
+twice the wider of the pull-down and access widths and twice the pull-up
+width. Down the cell it is 1.66 um, plus 0.005 um where the pull-down and
+access widths differ, because the n strip then steps between the two gates
+and the 0.32 um gate gap must grow to 0.325 um (poly.7 and poly.4).
+
+The model was compared with real layouts at three points. The two scratch
+leaves were stretched from the drawn one in a scratch copy and are not
+committed. Both passed DRC and LVS in the signoff run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-down, pull-up, access (um)
+     - Layout
+     - Model (um2)
+     - Signoff (um2)
+   * - 0.42, 0.42, 0.42
+     - drawn leaf
+     - 7.2791
+     - 7.2791
+   * - 0.56, 0.42, 0.56
+     - scratch, n strips widened
+     - 7.7439
+     - 7.7439
+   * - 0.56, 0.42, 0.42
+     - scratch, pull-downs widened with a jog
+     - 7.767225
+     - 7.767225
 
 Later changes
 -------------

@@ -3,9 +3,9 @@
 
 ``sram6t_cell`` is a six-transistor SRAM bit cell on the SKY130 1.8 V devices,
 drawn under ordinary logic rules. Every device is at the logic-rule minimum of
-0.42 um wide and 0.15 um long, the widths that the plan's first schematic sweep
-found inside every row of the specification. The sizing tool, when it is built,
-confirms or changes them.
+0.42 um wide and 0.15 um long. These are the widths that the sizing tool
+(``make size``) chooses as Cell A, the smallest cell that meets every row of
+the specification at every corner.
 
 Ports and devices
 -----------------
@@ -73,6 +73,69 @@ Ports and devices
 
 The storage nodes Q and QB are labelled on local interconnect, so that
 testbenches can probe ``v(xdut.q)`` and ``v(xdut.qb)``. They are not ports.
+
+Sizing
+------
+
+``make size`` (``bin/ishlobe size``) simulates the schematic of each candidate
+with the recipes of the snm and write benches and judges it against the
+specification's rows by name. It sweeps the pull-down and access widths from
+0.42 um to 1.26 um and the pull-up width from 0.42 um to 0.84 um, in 0.035 um
+steps. The area model (``tcl/ishlobe/area.tcl``) keeps 98 of the 8125
+combinations inside 8 um2. The smallest candidate is simulated at every
+corner, every other one is screened at that one's worst corners (ss_hot and
+ff_hot) with the write sweep in 5 mV steps, and the 95 that pass are confirmed
+at every corner in 1 mV steps.
+
+In the run of the default grid (``make size``, 8 jobs), 65 candidates meet
+every row at every corner. The all-minimum cell is the smallest of them, so it
+is Cell A and it is the drawn cell. Its schematic figures at the worst corners
+are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst corner
+     - Schematic
+     - Limit
+   * - hold_snm
+     - ss_hot
+     - 660.6 mV
+     - at least 450 mV
+   * - read_snm
+     - ff_hot
+     - 221.2 mV
+     - at least 150 mV
+   * - write_margin
+     - ss_hot
+     - 529.6 mV
+     - at least 250 mV
+   * - cell_area
+     - area model
+     - 7.2791 um2
+     - at most 8 um2
+
+Of the 33 candidates that miss, 31 have a third, middle equilibrium in the read
+butterfly at ff_cold, which the extractor reports as ``SNM_CROSSINGS 5`` (7 or
+11 in three of them, where the curves run close together near the diagonal).
+Their access devices are at least as wide as their pull-downs. For the
+pull-down and access at 0.525 um over a 0.42 um pull-up, the curves cross at
+(0.909 V, 1.011 V), on the diagonal at 0.958 V and at (1.011 V, 0.909 V), so the
+read curve's gain at its trip point is weaker than -1. The other two were
+screened out at ff_hot with 140.5 mV and 147.5 mV of read SNM.
+
+The area model adds up the rules that set each dimension of the drawn leaf
+(see the design review, R8). It gives 7.2791 um2 at the drawn widths, the
+figure of the signoff run, and it gave exactly the bounding boxes of two
+scratch leaves stretched from this one (7.7439 um2 with both n strips at
+0.56 um, and 7.767225 um2 with only the pull-downs at 0.56 um, where the n strip
+steps between the gates and the cell grows 5 nm taller).
+
+``build/sizing/report.md`` gives Cell A's margins, every candidate's worst
+corners and verdict, and the drawn cell's schematic figures beside the
+extracted ones of the last ``make signoff``. ``build/sizing/candidates.csv``
+holds every figure at every corner simulated.
 
 Layout
 ------

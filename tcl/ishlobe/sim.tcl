@@ -26,12 +26,8 @@ namespace eval ishlobe::sim {
     }
 }
 
-# Read the corners of a limits file
-proc ishlobe::sim::corners {{path ""}} {
-    variable limits
-    if {$path eq ""} {
-        set path $limits
-    }
+# Read a TOML file into a dict
+proc ishlobe::sim::toml {path} {
     if {![file isfile $path]} {
         error "no limits file $path"
     }
@@ -45,6 +41,16 @@ proc ishlobe::sim::corners {{path ""}} {
     if {[catch {json::json2dict $text} table]} {
         error "cannot parse the JSON of $path: $table"
     }
+    return $table
+}
+
+# Read the corners of a limits file
+proc ishlobe::sim::corners {{path ""}} {
+    variable limits
+    if {$path eq ""} {
+        set path $limits
+    }
+    set table [toml $path]
 
     if {![dict exists $table corner]} {
         error "$path has no corners"
@@ -191,15 +197,8 @@ proc ishlobe::sim::folder {name} {
     return [file join $runs $name]
 }
 
-# Run a deck in its own folder and return the log
-proc ishlobe::sim::run {name text} {
-    variable minutes
-    variable errors
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
-    }
-
-    # Write the deck and start-up file
+# Write a deck and its start-up file into a fresh run folder
+proc ishlobe::sim::prepare {name text} {
     set folder [file normalize [folder $name]]
     file delete -force $folder
     file mkdir $folder
@@ -209,30 +208,41 @@ proc ishlobe::sim::run {name text} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $channel
+    return $folder
+}
 
-    # Run ngspice on one thread
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    set status 0
-    try {
-        exec env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder \
-            timeout [expr {60 * $minutes}] stdbuf -oL ngspice -b run.sp >& $log
-    } trap CHILDSTATUS {message options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } finally {
-        cd $here
+# Command line of one ngspice run on one thread, from inside its folder
+proc ishlobe::sim::command {folder} {
+    variable minutes
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
     }
-    set channel [open $log]
-    set output [read $channel]
-    close $channel
+    return [list env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder \
+        timeout [expr {60 * $minutes}] stdbuf -oL ngspice -b run.sp]
+}
 
-    # Check the log
+# Check a run's log and exit status
+#
+# Lines matching a pattern of allowed are left to the caller, which judges
+# them itself (a measure that a sweep expects to fail).
+proc ishlobe::sim::check {name output status {allowed {}}} {
+    variable minutes
+    variable errors
     set shown [file join [folder $name] run.log]
     if {$status == 124} {
         error "ngspice timed out after $minutes min, see $shown"
     }
     foreach line [split $output \n] {
+        set excused 0
+        foreach pattern $allowed {
+            if {[regexp $pattern $line]} {
+                set excused 1
+                break
+            }
+        }
+        if {$excused} {
+            continue
+        }
         foreach pattern $errors {
             if {[regexp $pattern $line]} {
                 error "ngspice: [string trim $line] (see $shown)"
@@ -243,6 +253,29 @@ proc ishlobe::sim::run {name text} {
         error "ngspice exited with status $status, see $shown"
     }
     return $output
+}
+
+# Run a deck in its own folder and return the log
+proc ishlobe::sim::run {name text} {
+    set folder [prepare $name $text]
+    set line [command $folder]
+
+    # Run ngspice on one thread
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set status 0
+    try {
+        exec {*}$line >& $log
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $here
+    }
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    return [check $name $output $status]
 }
 
 # Parse name = number lines

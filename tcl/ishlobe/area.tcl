@@ -1,0 +1,94 @@
+# Bit cell area model
+
+package require Tcl 8.6
+package provide ishlobe::area 0.1
+
+namespace eval ishlobe::area {
+    # Drawing grid (um)
+    variable grid 0.005
+
+    # Across the lone 6T cell, left to right, as {size why}. The names
+    # pulldown, pullup and access stand for device widths (um).
+    variable across {
+        {0.125 "psdm that Magic grows around the p tap"}
+        {0.17 "p tap, as wide as its contact (licon.1)"}
+        {0.27 "p tap to n diffusion (diff/tap.3)"}
+        {nstrip "n strip, the wider of pull-down and access"}
+        {0.34 "n diffusion to n-well (diff/tap.9)"}
+        {0.18 "n-well past p diffusion (diff/tap.8)"}
+        {pullup "p strip"}
+        {0.235 "p diffusion to the cross-couple poly contact (licon.9, psdm.5a)"}
+        {0.17 "cross-couple poly contacts, stacked in y (licon.1)"}
+        {0.235 "poly contact to p diffusion (licon.9, psdm.5a)"}
+        {pullup "p strip"}
+        {0.18 "n-well past p diffusion (diff/tap.8)"}
+        {0.34 "n-well to n diffusion (diff/tap.9)"}
+        {nstrip "n strip"}
+        {0.19 "n diffusion to the word-line poly contact (licon.14)"}
+        {0.17 "word-line poly contact (licon.1)"}
+        {0.1 "npc that Magic grows around the poly contact"}
+    }
+
+    # Down the lone cell, bottom to top, as {size why}
+    variable down {
+        {0.125 "psdm that Magic grows around the p tap"}
+        {0.21 "lower half of the p tap, 0.42 um tall for the least tap area at 0.17 um wide (psd.10b)"}
+        {0.13 "upper half of the metal1 pad under via1 on the lower pitch line"}
+        {0.14 "metal1 space (m1.2)"}
+        {0.48 "metal1 word-line band over both staggered word-line contacts"}
+        {0.14 "metal1 space (m1.2)"}
+        {0.13 "lower half of the metal1 pad on the upper pitch line"}
+        {jog "jog of the n strip where pull-down and access differ"}
+        {0.125 "upper half of the VDD contact with its p diffusion end (licon.5a)"}
+        {0.18 "n-well past p diffusion (diff/tap.8)"}
+    }
+
+    # Where the n strip steps between two widths, the wider part must reach
+    # 0.25 um past its gate (poly.7) and stay 0.075 um from the other gate
+    # (poly.4), so the 0.32 um gap between the gates grows by 0.005 um and
+    # every row above it moves up.
+    variable jog 0.005
+}
+
+# Check one width (um)
+proc ishlobe::area::width {name value} {
+    variable grid
+    if {![string is double -strict $value] || $value < 0.42} {
+        error "$name width '$value' is not a number of at least 0.42 um"
+    }
+    if {abs($value / $grid - round($value / $grid)) > 1e-6} {
+        error "$name width $value um is off the $grid um grid"
+    }
+    return [expr {double($value)}]
+}
+
+# Add up one chain of sizes
+proc ishlobe::area::chain {terms sizes} {
+    set total 0.0
+    foreach term $terms {
+        set size [lindex $term 0]
+        if {[dict exists $sizes $size]} {
+            set size [dict get $sizes $size]
+        }
+        set total [expr {$total + $size}]
+    }
+    return $total
+}
+
+# Bounding box of the lone 6T cell as a dict of width, height and area (um, um2)
+proc ishlobe::area::sram6t {pulldown pullup access} {
+    variable across
+    variable down
+    variable jog
+    set pulldown [width pull-down $pulldown]
+    set pullup [width pull-up $pullup]
+    set access [width access $access]
+
+    set sizes [dict create \
+        nstrip [expr {$pulldown > $access ? $pulldown : $access}] \
+        pullup $pullup \
+        jog [expr {abs($pulldown - $access) > 1e-9 ? $jog : 0.0}]]
+    set width [chain $across $sizes]
+    set height [chain $down $sizes]
+    return [dict create width $width height $height area [expr {$width * $height}]]
+}
