@@ -45,6 +45,17 @@ proc run_command {args} {
     return [list $status $output]
 }
 
+# Read a whole file
+proc read_text {path} {
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc first_line {text} {
     set text [string trim $text]
     if {$text eq ""} {

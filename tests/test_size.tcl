@@ -28,17 +28,6 @@ proc size_tests::size {args} {
     return [run_command tclsh bin/ishlobe size {*}$args]
 }
 
-# Read a file
-proc size_tests::text {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 case size rows_by_name {
     set table [ishlobe::size::table signoff/sram6t.limits.toml {hold_snm read_snm write_margin cell_area}]
     if {[dict get $table rows read_snm min] != 150} {
@@ -215,7 +204,7 @@ case size template_matches_schematic {
         lappend map "{$name}" $value
     }
     set template [string map $map [dict get $block template]]
-    set schematic [size_tests::text [dict get $block schematic]]
+    set schematic [read_text [dict get $block schematic]]
     set wanted [lsearch -all -inline -regexp [split $template \n] {^[X.]}]
     set found [lsearch -all -inline -regexp [split $schematic \n] {^[X.]}]
     set wanted [lmap line $wanted {regsub {w=0\.420} $line w=0.42}]
@@ -225,7 +214,7 @@ case size template_matches_schematic {
 }
 
 case size area_model_matches_signoff {
-    set fixture [split [size_tests::text tests/fixtures/signoff_cell_area.txt] \n]
+    set fixture [split [read_text tests/fixtures/signoff_cell_area.txt] \n]
     set recorded [lindex [lsearch -inline -regexp $fixture {^layout_sha256 }] 1]
     set current [lindex [exec sha256sum layout/sram6t_cell.mag] 0]
     if {$recorded ne $current} {
@@ -289,7 +278,7 @@ case size quick_grid_same_choice_twice {
     if {[lindex $chosen 0] ne [lindex $chosen 1] || [lindex $chosen 0] eq ""} {
         error "the runs chose '[lindex $chosen 0]' and '[lindex $chosen 1]'"
     }
-    set tables [lmap run {first second} {size_tests::text build/tests/size/quick_$run/candidates.csv}]
+    set tables [lmap run {first second} {read_text build/tests/size/quick_$run/candidates.csv}]
     if {[lindex $tables 0] ne [lindex $tables 1]} {
         error "the two runs' candidates.csv differ"
     }
@@ -304,7 +293,7 @@ case size unmeetable_table_reports_no_cell {
     if {![string match "*no cell meets every row*" $output]} {
         error "no 'no cell' line: [first_line [lindex [split $output \n] end]]"
     }
-    if {![string match "*there is no Cell A*" [size_tests::text build/tests/size/unmeetable/report.md]]} {
+    if {![string match "*there is no Cell A*" [read_text build/tests/size/unmeetable/report.md]]} {
         error "the report names a Cell A"
     }
 }

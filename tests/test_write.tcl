@@ -20,14 +20,7 @@ proc write_tests::show {value} {
 
 # Read the log of a run
 proc write_tests::run_log {name} {
-    set path [file join [ishlobe::sim::folder $name] run.log]
-    if {![file isfile $path]} {
-        error "no log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_text [file join [ishlobe::sim::folder $name] run.log]]
 }
 
 # Run the bench and read both trips and the margin
