@@ -127,10 +127,10 @@ built. The figures of the signoff run come from
      - ``destroy`` the plots after ``wrdata``, filter the grid through the
        area model before simulating, run batches in parallel and load the
        models as includes.
-     - ``make size`` on the default grid with 8 jobs: 98 of 8125
-       combinations inside 8 um2, 866 candidate-corners, SIZE_WALL wall time,
-       SIZE_CPU s of CPU time and at most 40 MB resident in any ngspice
-       process. ``tools/batch_bench.tcl`` timed 8 candidates at ff_hot in one
+     - ``make size`` on a fresh clone, default grid, 8 jobs: 98 of 8125
+       combinations inside 8 um2, 866 candidate-corners in 117 batches,
+       2 min 45 s wall time, 1215 s user and 23 s system CPU time, and at most
+       40 MB resident in any process. ``tools/batch_bench.tcl`` timed 8 candidates at ff_hot in one
        batched process (13.27 s) against one process a candidate with the
        models loaded through ``.lib`` (44.55 s), a ratio of 3.36.
    * - R8

@@ -87,7 +87,8 @@ corner, every other one is screened at that one's worst corners (ss_hot and
 ff_hot) with the write sweep in 5 mV steps, and the 95 that pass are confirmed
 at every corner in 1 mV steps.
 
-In the run of the default grid (``make size``, 8 jobs), 65 candidates meet
+In the run of the default grid (``make size`` on a fresh clone, 8 jobs, 2 min
+45 s), 65 candidates meet
 every row at every corner. The all-minimum cell is the smallest of them, so it
 is Cell A and it is the drawn cell. Its schematic figures at the worst corners
 are given below.
