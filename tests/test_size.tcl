@@ -190,7 +190,7 @@ case size missing_figure_fails {
 case size recipes_that_clash_fail {
     expect_error {ishlobe::size::merge {low tests/cases/recipe_low_wordline.sp high tests/cases/recipe_high_wordline.sp}} \
         "SIZE_RECIPE: recipes low and high both define vwl, differently"
-    set merged [ishlobe::size::merge {snm benches/snm.sp write benches/write.sp}]
+    set merged [lindex [ishlobe::size::merge {snm benches/snm.sp write benches/write.sp}] 0]
     if {[llength [lsearch -all -regexp $merged {^VDD\s}]] != 1} {
         error "the shared supply is not merged into one line"
     }

@@ -15,18 +15,9 @@ set printed [ishlobe::size::printed $block [dict get $table rows] [dict get $blo
 set step [dict get $block step confirm]
 set ishlobe::sim::runs build/bench
 
-# Run one deck and return its candidates' figures
-proc simulate {name text candidates} {
-    set task [dict create name $name corner ff_hot step $::step candidates $candidates deck $text]
-    ishlobe::size::pool [list $task] 1 [list apply {{task} {
-        set ::figures [ishlobe::size::harvest $::block $task $::printed [dict get $::corner vdd]]
-    }}]
-    return $::figures
-}
-
 # Time the batch, models as explicit includes
 set started [clock milliseconds]
-set batched [simulate batched [ishlobe::size::deck $block $corner $candidates $step] $candidates]
+set batched [ishlobe::size::batch $block $corner $candidates $step batched $printed]
 set batch_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 puts [format "bench: one process, %d candidates, models included: %.2f s" [llength $candidates] $batch_seconds]
 
@@ -41,7 +32,7 @@ set single {}
 set index 0
 foreach candidate $candidates {
     set text [regsub -line {^reset$} [ishlobe::size::deck $block $corner [list $candidate] $step $header] "* no reset"]
-    lappend single [lindex [simulate single_[incr index] $text [list $candidate]] 0]
+    lappend single [lindex [ishlobe::size::batch $block $corner [list $candidate] $step single_[incr index] $printed $text] 0]
 }
 set single_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 puts [format "bench: one process a candidate, models through .lib: %.2f s" $single_seconds]

@@ -26,6 +26,21 @@ proc ishlobe::size::fail {name detail} {
     return -code error -errorcode [list SIZE $name] "$name: $detail"
 }
 
+# Name the figure of a row without its bench (hold_snm of snm.hold_snm)
+proc ishlobe::size::measure {row} {
+    return [lindex [split [dict get $row figure] .] end]
+}
+
+# Test whether a row's figure is the cell area, which the area model gives
+proc ishlobe::size::area_row {row} {
+    return [string match *.area_um2 [dict get $row figure]]
+}
+
+# Name where a worst figure lies, a corner or the area model
+proc ishlobe::size::place {entry} {
+    return [expr {[dict get $entry corner] eq "" ? "area model" : [dict get $entry corner]}]
+}
+
 # Load a block description by name, or from a path ending in .tcl
 proc ishlobe::size::block {name} {
     variable root
@@ -224,15 +239,17 @@ proc ishlobe::size::recipe {path} {
     return [list $netlist $control]
 }
 
-# Merge the netlists of the recipes into one
+# Merge the netlists of the recipes into one, and gather their control lines
 #
 # A line repeated word for word is kept once. An element or parameter that two
 # recipes define differently is an error, because one would silently win.
 proc ishlobe::size::merge {recipes} {
     set seen [dict create]
     set merged {}
+    set controls {}
     foreach {bench path} $recipes {
         lassign [recipe $path] netlist control
+        lappend controls {*}$control
         foreach line $netlist {
             set text [string trim $line]
             if {$text eq "" || [string index $text 0] eq "*"} {
@@ -259,7 +276,7 @@ proc ishlobe::size::merge {recipes} {
             lappend merged $line
         }
     }
-    return $merged
+    return [list $merged $controls]
 }
 
 # Write the deck of one batch at one corner
@@ -280,7 +297,8 @@ proc ishlobe::size::deck {block corner candidates step {header ""}} {
     set first [dict get [lindex $candidates 0] widths]
     append text ".param [join [lmap parameter $parameters {format %s=%s $parameter [dict get $first $parameter]}]]\n"
     append text [string trim [dict get $block template]]\n
-    append text [join [merge $recipes] \n]\n
+    lassign [merge $recipes] netlist controls
+    append text [join $netlist \n]\n
     append text ".param vdd=[dict get $corner vdd]\n"
     append text ".param [dict get $block step parameter]=$step\n"
 
@@ -303,11 +321,8 @@ proc ishlobe::size::deck {block corner candidates step {header ""}} {
     }
     append text "reset\n"
     append text "echo \"sizing candidate \$&candidate\"\n"
-    foreach {bench path} $recipes {
-        lassign [recipe $path] netlist control
-        foreach line $control {
-            append text [regsub {^(\s*wrdata\s+)(\S+)} $line {\1c{$\&candidate}/\2}]\n
-        }
+    foreach line $controls {
+        append text [regsub {^(\s*wrdata\s+)(\S+)} $line {\1c{$\&candidate}/\2}]\n
     }
     append text "destroy all\n"
     append text "let candidate = candidate + 1\n"
@@ -428,8 +443,8 @@ proc ishlobe::size::judge {row kind figure} {
 proc ishlobe::size::summary {rows corners candidate} {
     set result [dict create complete 1 met 1 rows {}]
     dict for {name row} $rows {
-        set figure [lindex [split [dict get $row figure] .] end]
-        if {[string match *.area_um2 [dict get $row figure]]} {
+        set figure [measure $row]
+        if {[area_row $row]} {
             set worst [list "" value [dict get $candidate area]]
         } else {
             set values [dict create]
@@ -687,10 +702,14 @@ proc ishlobe::size::stage {label candidates corners step} {
 }
 
 # Run one batch at one corner and return each candidate's figures
-proc ishlobe::size::batch {block corner candidates step name printed} {
+#
+# A caller may hand in its own deck text for the batch.
+proc ishlobe::size::batch {block corner candidates step name printed {text ""}} {
     variable batch_result
-    set task [dict create name $name corner [dict get $corner name] step $step candidates $candidates \
-        deck [deck $block $corner $candidates $step]]
+    if {$text eq ""} {
+        set text [deck $block $corner $candidates $step]
+    }
+    set task [dict create name $name corner [dict get $corner name] step $step candidates $candidates deck $text]
     set batch_result {}
     pool [list $task] 1 [list apply {{block printed vdd task} {
         set ishlobe::size::batch_result [ishlobe::size::harvest $block $task $printed $vdd]
@@ -723,12 +742,12 @@ proc ishlobe::size::screened {rows corners candidates allowance} {
                 continue
             }
             set row [dict get $rows $name]
-            set figure [lindex [split [dict get $row figure] .] end]
+            set figure [measure $row]
             if {[dict get $entry kind] eq "value" && [dict exists $allowance $figure]
                     && [dict get $entry margin] >= -[dict get $allowance $figure]} {
                 continue
             }
-            lappend missed "$name at [dict get $entry corner]"
+            lappend missed "$name at [place $entry]"
         }
         if {[llength $missed]} {
             dict set dropped [dict get $candidate id] [join $missed {, }]
@@ -756,7 +775,7 @@ proc ishlobe::size::size {options} {
     # Filter the grid by area
     set most_area Inf
     dict for {name row} $rows {
-        if {[string match *.area_um2 [dict get $row figure]] && [dict exists $row max]} {
+        if {[area_row $row] && [dict exists $row max]} {
             set most_area [dict get $row max]
         }
     }
@@ -849,8 +868,8 @@ proc ishlobe::size::report {folder chosen} {
     set header [list id {*}$parameters area_um2 verdict]
     set figures {}
     dict for {name row} $rows {
-        if {![string match *.area_um2 [dict get $row figure]]} {
-            lappend figures $name [lindex [split [dict get $row figure] .] end]
+        if {![area_row $row]} {
+            lappend figures $name [measure $row]
         }
     }
     foreach {name figure} $figures {
@@ -872,7 +891,7 @@ proc ishlobe::size::report {folder chosen} {
             set missed {}
             dict for {name entry} [dict get $summary rows] {
                 if {![dict get $entry met]} {
-                    lappend missed "$name at [expr {[dict get $entry corner] eq "" ? "every corner" : [dict get $entry corner]}]"
+                    lappend missed "$name at [place $entry]"
                 }
             }
             set verdict "misses [join $missed {, }]"
@@ -926,7 +945,7 @@ proc ishlobe::size::report {folder chosen} {
     append text "\n## Rows\n\n| Row | Limit | Judged |\n|---|---|---|\n"
     dict for {name row} $rows {
         set bound [expr {[dict exists $row min] ? "at least [dict get $row min]" : "at most [dict get $row max]"}]
-        set where [expr {[string match *.area_um2 [dict get $row figure]] ? "here, by the area model" : "here, at every corner"}]
+        set where [expr {[area_row $row] ? "here, by the area model" : "here, at every corner"}]
         append text "| $name | $bound [dict get $row unit] | $where |\n"
     }
     foreach {name reason} [dict get $table others] {
@@ -943,8 +962,7 @@ proc ishlobe::size::report {folder chosen} {
         append text "| Row | Worst corner | Figure | Margin |\n|---|---|---|---|\n"
         dict for {row entry} [dict get $summary rows] {
             set unit [dict get $rows $row unit]
-            set corner [expr {[dict get $entry corner] eq "" ? "area model" : [dict get $entry corner]}]
-            append text "| $row | $corner | [format %.4g [dict get $entry figure]] $unit | [format %.4g [dict get $entry margin]] $unit |\n"
+            append text "| $row | [place $entry] | [format %.4g [dict get $entry figure]] $unit | [format %.4g [dict get $entry margin]] $unit |\n"
         }
     }
 
@@ -980,6 +998,7 @@ proc ishlobe::size::report {folder chosen} {
         foreach {row figure} $figures {
             foreach corner $corners {
                 set schematic ""
+                set kind ""
                 if {[dict exists $candidate figures $corner $figure]} {
                     lassign [dict get $candidate figures $corner $figure] kind value
                     set schematic [expr {$kind eq "error" ? $value : [format %.1f $value]}]
@@ -987,9 +1006,10 @@ proc ishlobe::size::report {folder chosen} {
                 set layout ""
                 set cost ""
                 if {[dict exists $extracted $row $corner]} {
-                    set layout [format %.1f [dict get $extracted $row $corner]]
-                    if {[string is double -strict $schematic]} {
-                        set cost [format %.1f [expr {$schematic - $layout}]]
+                    set measured [dict get $extracted $row $corner]
+                    set layout [format %.1f $measured]
+                    if {$kind eq "value"} {
+                        set cost [format %.1f [expr {$value - $measured}]]
                     }
                 }
                 append text "| $row | $corner | $schematic | $layout | $cost |\n"
