@@ -24,6 +24,20 @@ namespace eval snm_tests {
     # Read curves held up at 0.3 V and 0.6 V by the access device
     variable read_low {{0 1.8} {0.7 1.8} {1.0 0.3} {1.8 0.3}}
     variable read_high {{0 1.8} {0.7 1.8} {1.0 0.6} {1.8 0.6}}
+
+    # High outputs over VDD by this much, as a simulated hold curve can be
+    variable overshoot 30e-6
+
+    # Monostable pair, one crossing on the diagonal
+    variable monostable {{0 1.8} {0.3 1.8} {1.8 0.8}}
+}
+
+# Scale a curve's outputs so that its high level overshoots VDD
+proc snm_tests::overshoot {points} {
+    variable vdd
+    variable overshoot
+    set scale [expr {1.0 + $overshoot / $vdd}]
+    return [lmap point $points {list [lindex $point 0] [expr {[lindex $point 1] * $scale}]}]
 }
 
 # Sample a polyline of {Vin Vout} corners at a fixed step
@@ -143,8 +157,59 @@ case snm smooth_unequal_both_orders {
 }
 
 case snm monostable_one_crossing {
-    set curve [snm_tests::sample {{0 1.8} {0.3 1.8} {1.8 0.8}}]
+    set curve [snm_tests::sample $snm_tests::monostable]
     expect_error {snm_tests::measure $curve $curve read} "SNM_CROSSINGS 1:*"
+}
+
+# The hand pair with every output scaled by s = 1 + 30 uV / VDD. Unclamped, the
+# bit curve's top runs above the end of the bitbar curve at (0, 1.8) and the
+# bitbar curve's edge lies right of the bit curve's end at (1.8, 0), so only the
+# middle crossing is left. Clamped, the upper square still runs from the bit
+# data point (0.6, 1.8) to (0, 1.2), 600 mV. The lower square runs from the
+# bitbar corner (1.8, 1.0) down to the scaled slope y = s (5.4 - 6x), which it
+# meets at x = (5.4 s + 0.8) / (1 + 6 s).
+case snm overshoot_bistable_both_orders {
+    set bit [snm_tests::overshoot [snm_tests::sample $snm_tests::hand_bit]]
+    set bar [snm_tests::overshoot [snm_tests::sample $snm_tests::hand_bar]]
+    set top [tcl::mathfunc::max {*}[lmap point [concat $bit $bar] {lindex $point 1}]]
+    if {$top - $snm_tests::vdd < 0.99 * $snm_tests::overshoot} {
+        error "the curves reach only [format %.6f $top] V, no overshoot"
+    }
+    set scale [expr {1.0 + $snm_tests::overshoot / $snm_tests::vdd}]
+    set small 600.0
+    set large [expr {1000.0 * (1.8 - (5.4 * $scale + 0.8) / (1.0 + 6.0 * $scale))}]
+    foreach {label result upper lower} [list \
+            forward [snm_tests::measure $bit $bar] $small $large \
+            backward [snm_tests::measure $bar $bit] $large $small] {
+        if {[llength [dict get $result crossings]] != 3} {
+            error "$label: [llength [dict get $result crossings]] crossings"
+        }
+        snm_tests::expect_near "$label upper lobe" [dict get $result upper] $upper 1e-6
+        snm_tests::expect_near "$label lower lobe" [dict get $result lower] $lower 1e-6
+    }
+    note "overshoot [format %.1f [expr {1e6 * ($top - $snm_tests::vdd)}]] uV, SNM [format %.4f [dict get $result snm]] mV"
+}
+
+case snm overshoot_monostable_one_crossing {
+    set curve [snm_tests::overshoot [snm_tests::sample $snm_tests::monostable]]
+    expect_error {snm_tests::measure $curve $curve read} "SNM_CROSSINGS 1:*"
+    expect_error {snm_tests::measure $curve $curve hold} "SNM_RANGE:*"
+}
+
+# Both access devices at twice the pull-down width keep the cell symmetric and
+# give a third stable point in read at tt
+case snm symmetric_wide_access_crosses_five_times {
+    set corner [ishlobe::sim::corner tt]
+    ishlobe::sim::simulate snm/wide_access $corner [list tests/cases/sram6t_cell_wide_access.spice] benches/snm.sp
+    set folder [ishlobe::sim::folder snm/wide_access]
+    expect_error {ishlobe::snm::from_run $folder read [dict get $corner vdd]} "SNM_CROSSINGS 5:*"
+    lassign [snm_tests::rotated [file join $folder read_q.dat] [file join $folder read_qb.dat] [dict get $corner vdd]] \
+        status output
+    if {$status == 0 || ![string match "*SNM_CROSSINGS 5*" $output]} {
+        error "rotated-axes method: exit $status, [first_line $output]"
+    }
+    set hold [ishlobe::snm::from_run $folder hold [dict get $corner vdd]]
+    note "read SNM_CROSSINGS 5 from both methods, hold [format %.2f [dict get $hold snm]] mV"
 }
 
 case snm two_crossings {
@@ -362,8 +427,11 @@ case post no_supply_fails {
 # rotated-axes cross-check
 
 # Run the rotated-axes method on two curve files
-proc snm_tests::rotated {bit_path bar_path} {
-    return [run_command python3 tools/snm_rotated.py $bit_path $bar_path]
+proc snm_tests::rotated {bit_path bar_path {supply ""}} {
+    if {$supply eq ""} {
+        set supply $snm_tests::vdd
+    }
+    return [run_command python3 tools/snm_rotated.py $bit_path $bar_path $supply]
 }
 
 # Compare both methods on one pair of curves
@@ -374,7 +442,7 @@ proc snm_tests::compare {name bit bar case {supply ""}} {
     set folder [ishlobe::sim::folder snm/$name]
     set bit_path [write_curve [file join $folder bit.dat] $bit]
     set bar_path [write_curve [file join $folder bar.dat] $bar]
-    lassign [rotated $bit_path $bar_path] status output
+    lassign [rotated $bit_path $bar_path $supply] status output
     if {$status != 0} {
         error "rotated-axes method failed on $name: [first_line $output]"
     }
@@ -394,11 +462,17 @@ case crosscheck analytic_curves {
     set vertex [snm_tests::sample $snm_tests::vertex]
     set read_low [snm_tests::sample $snm_tests::read_low]
     set read_high [snm_tests::sample $snm_tests::read_high]
+    set over_bit [snm_tests::overshoot $hand_bit]
+    set over_bar [snm_tests::overshoot $hand_bar]
+    set over_early [snm_tests::overshoot $early]
+    set over_late [snm_tests::overshoot $late]
     foreach {name bit bar case} [list \
             hand $hand_bit $hand_bar hold hand_swapped $hand_bar $hand_bit hold \
             smooth $early $late hold smooth_swapped $late $early hold \
             vertex $vertex $vertex hold read_low $read_low $read_low read \
-            read_unequal $read_high $read_low read] {
+            read_unequal $read_high $read_low read \
+            overshoot $over_bit $over_bar hold overshoot_swapped $over_bar $over_bit hold \
+            smooth_overshoot $over_early $over_late hold] {
         lassign [snm_tests::compare analytic_$name $bit $bar $case] tcl numpy
         lappend shown "$name [format %.3f [dict get $tcl snm]]"
     }
@@ -407,11 +481,22 @@ case crosscheck analytic_curves {
 
 case crosscheck rotated_rejects_bad_pairs {
     set folder [ishlobe::sim::folder snm/rotated_rejects]
-    set monostable [snm_tests::sample {{0 1.8} {0.3 1.8} {1.8 0.8}}]
+    set monostable [snm_tests::sample $snm_tests::monostable]
     set path [snm_tests::write_curve [file join $folder monostable.dat] $monostable]
-    lassign [snm_tests::rotated $path $path] status output
-    if {$status == 0 || ![string match "*SNM_CROSSINGS 1*" $output]} {
-        error "monostable pair: exit $status, [first_line $output]"
+    set over [snm_tests::write_curve [file join $folder monostable_overshoot.dat] [snm_tests::overshoot $monostable]]
+    foreach {label file} [list monostable $path "monostable with overshoot" $over] {
+        lassign [snm_tests::rotated $file $file] status output
+        if {$status == 0 || ![string match "*SNM_CROSSINGS 1*" $output]} {
+            error "$label pair: exit $status, [first_line $output]"
+        }
+    }
+
+    # a supply that the sweep does not reach, and one that is no number
+    foreach supply {1.62 abc} {
+        lassign [snm_tests::rotated $path $path $supply] status output
+        if {$status == 0 || ![string match "*SNM_INPUT*" $output]} {
+            error "supply $supply: exit $status, [first_line $output]"
+        }
     }
 
     set garbled [file join $folder garbled.dat]
@@ -438,7 +523,7 @@ case crosscheck simulated_butterfly {
         set bit_path [file join $folder ${case}_q.dat]
         set bar_path [file join $folder ${case}_qb.dat]
         set tcl [ishlobe::snm::from_run $folder $case [dict get $corner vdd]]
-        lassign [snm_tests::rotated $bit_path $bar_path] status output
+        lassign [snm_tests::rotated $bit_path $bar_path [dict get $corner vdd]] status output
         if {$status != 0} {
             error "rotated-axes method failed on the $case butterfly: [first_line $output]"
         }

@@ -43,14 +43,24 @@ def rotate(x, y, name):
     raise ValueError(f"SNM_INPUT {name} curve rises with a slope of 1 or more, so it is not an inverter")
 
 
-def snm(bit_in, bit_out, bar_in, bar_out):
+def snm(bit_in, bit_out, bar_in, bar_out, vdd):
     """Return the upper lobe, lower lobe and cell SNM in mV.
 
     The rotated-axes method follows Seevinck, List and Lohstroh,
     "Static-noise margin analysis of MOS SRAM cells", IEEE JSSC, 1987.
     """
+    if not (numpy.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"SNM_INPUT supply {vdd} is not a positive number")
     bit_in, bit_out = load_curve("bit", bit_in, bit_out)
     bar_in, bar_out = load_curve("bar", bar_in, bar_out)
+    for name, vin in (("bit", bit_in), ("bar", bar_in)):
+        if abs(vin[0]) > 0.01 * vdd or abs(vin[-1] - vdd) > 0.01 * vdd:
+            raise ValueError(f"SNM_INPUT {name} curve sweeps from {vin[0]} V to {vin[-1]} V, not from 0 to {vdd} V")
+
+    # Clamp outputs to the rails, so that a stable point which overshoots
+    # VDD by microvolts still lies on the edge of the swept square.
+    bit_out = numpy.clip(bit_out, 0.0, vdd)
+    bar_out = numpy.clip(bar_out, 0.0, vdd)
 
     # rotate both curves, the bar one transposed
     bit_u, bit_w = rotate(bit_in, bit_out, "bit")
@@ -132,13 +142,18 @@ def is_number(text):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: snm_rotated.py BIT_FILE BAR_FILE", file=sys.stderr)
+    if len(arguments) != 3:
+        print("usage: snm_rotated.py BIT_FILE BAR_FILE VDD", file=sys.stderr)
+        return 1
+    try:
+        vdd = float(arguments[2])
+    except ValueError:
+        print(f"SNM_INPUT supply '{arguments[2]}' is not a number", file=sys.stderr)
         return 1
     try:
         bit_in, bit_out = read_table(arguments[0])
         bar_in, bar_out = read_table(arguments[1])
-        result = snm(bit_in, bit_out, bar_in, bar_out)
+        result = snm(bit_in, bit_out, bar_in, bar_out, vdd)
     except ValueError as error:
         print(error, file=sys.stderr)
         return 1

@@ -92,6 +92,13 @@ proc ishlobe::snm::levels {name inputs outputs case vdd} {
     }
 }
 
+# Clamp each value to 0 and VDD
+proc ishlobe::snm::rails {values vdd} {
+    return [lmap value $values {
+        expr {$value < 0.0 ? 0.0 : $value > $vdd ? double($vdd) : $value}
+    }]
+}
+
 # Distance of each point from the 45 degree line through the origin, which must fall along the curve
 proc ishlobe::snm::diagonals {name xs ys} {
     set offsets {}
@@ -377,6 +384,12 @@ proc ishlobe::snm::extract {bit bitbar case vdd} {
     lassign [curve bitbar $bitbar] bar_in bar_out
     levels bit $bit_in $bit_out $case $vdd
     levels bitbar $bar_in $bar_out $case $vdd
+
+    # Clamp outputs to the rails after the level check. A hold curve can
+    # overshoot VDD by tens of microvolts near Vin = 0, and the stable point
+    # then lies just outside the swept square, where the curves miss each other.
+    set bit_out [rails $bit_out $vdd]
+    set bar_out [rails $bar_out $vdd]
 
     # Align: the bitbar curve is transposed and its index reversed
     set bitx $bit_in
