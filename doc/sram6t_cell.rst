@@ -379,6 +379,16 @@ of either curve in each lobe. The smaller lobe is the SNM. It reports an error
 code instead of a figure when a curve is unusable or the curves do not cross
 exactly three times.
 
+After the end-level check, every output is clamped to 0 and VDD. A simulated
+hold curve can overshoot VDD by some tens of microvolts near Vin = 0, and the
+stable point of a bistable pair then lies just outside the swept square, where
+the two curves miss each other by under a microvolt. Without the clamp such a
+pair would be rejected with ``SNM_CROSSINGS``. The rotated-axes check clamps in
+the same way. On the drawn leaf the clamp changes nothing yet. The curves of a
+signoff run (seven corners, each nominal and with 40 samples) and of the
+400-sample run at ff_hot below overshoot VDD by at most 1.5 uV, and the SNM of
+each of their 1,376 butterflies is the same to 1 nV with and without the clamp.
+
 .. list-table::
    :header-rows: 1
 
@@ -402,7 +412,9 @@ test it. Two comparisons tie the figures to independent work. The rotated-axes
 method of Seevinck, List and Lohstroh (``tools/snm_rotated.py``) agrees with
 the extractor within 0.5 mV on analytic curves and on a butterfly that the test
 simulates at ff_hot (221.189 mV read and 665.438 mV hold on the schematic from
-both). Static noise sources in series with both gates
+both). On the hand pair with every output scaled to overshoot VDD by 30 uV,
+both methods give 600.000 mV, and without the clamp both reject it with
+``SNM_CROSSINGS 1``. Static noise sources in series with both gates
 (``tests/cases/snm_noise.sp``) flip a stored 1 at the lower lobe's side and a
 stored 0 at the upper lobe's, within 1 mV, on the drawn cell and on a cell with
 a wider Q-side access device, whose read lobes are 138.3 mV and 221.2 mV.
@@ -417,9 +429,11 @@ read row is missed: its mean minus 3 sigma is 29.3 mV at ff_hot, under the
 stretch limit of 50 mV, and the row stands in ``signoff/pending``. The hold row
 has no limit, and its least mean minus 3 sigma is 551.0 mV at ff_hot.
 
-The table gives the statistics of each corner, computed from the ``post.log``
-of each sample folder of the same signoff run with the sample standard
-deviation. They agree with the figures that ``signoff`` prints.
+The table gives the statistics of each corner from the ``post.log`` of each
+sample folder of the same signoff run, with the sample standard deviation, as
+``tclsh tools/mismatch_spread.tcl build/signoff/sram6t CORNER FIGURE`` prints
+them for the figures read_snm and hold_snm. They agree with the figures that
+``signoff`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -501,12 +515,116 @@ ff_hot samples read 121.9 to 153.4 mV instead of 74.7 to 215.0 mV. The redraw
 changed that order, so the two leaves saw different draws. Forty samples fix a
 sigma only to about 11%, and the two sets of figures differ by about that much.
 
+Spread of the 40-sample figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Forty samples fix the mean minus 3 sigma only loosely. You can see how loosely
+by drawing ten times as many samples and splitting them into sets of 40:
+
+.. code-block:: console
+
+   signoff sim signoff/sram6t.toml snm --corner ff_hot --samples 400
+   tclsh tools/mismatch_spread.tcl build/signoff/sram6t.sim.snm ff_hot
+
+The first command runs the snm bench on the extracted leaf at ff_hot with
+seeds 1 to 400 (33 s wall time on 8 cores). The second reads read_snm from
+each sample's ``post.log`` and prints the statistics of each disjoint set of
+40 seeds and of all 400, with the sample standard deviation. The sign-off
+draws seeds 1 to 40, which is set 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Seeds
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Least (mV)
+   * - 1
+     - 1 to 40
+     - 162.3
+     - 44.4
+     - 29.3
+     - 58.4
+   * - 2
+     - 41 to 80
+     - 171.3
+     - 32.6
+     - 73.6
+     - 79.8
+   * - 3
+     - 81 to 120
+     - 165.5
+     - 47.4
+     - 23.2
+     - 38.5
+   * - 4
+     - 121 to 160
+     - 163.7
+     - 38.5
+     - 48.1
+     - 73.2
+   * - 5
+     - 161 to 200
+     - 170.7
+     - 31.8
+     - 75.2
+     - 82.1
+   * - 6
+     - 201 to 240
+     - 156.8
+     - 43.0
+     - 27.9
+     - 52.8
+   * - 7
+     - 241 to 280
+     - 162.2
+     - 32.3
+     - 65.4
+     - 76.0
+   * - 8
+     - 281 to 320
+     - 169.2
+     - 28.3
+     - 84.4
+     - 90.4
+   * - 9
+     - 321 to 360
+     - 156.7
+     - 32.0
+     - 60.7
+     - 75.5
+   * - 10
+     - 361 to 400
+     - 172.5
+     - 31.8
+     - 77.2
+     - 102.1
+   * - all
+     - 1 to 400
+     - 165.1
+     - 36.7
+     - 54.9
+     - 38.5
+
+Over all 400 samples the figure is 54.9 mV, 4.9 mV above the stretch limit of
+50 mV, and ``signoff sim`` printed the same 54.91 mV for the read_snm_mc row
+of that run. The ten sets give 23.2 to 84.4 mV, and five of them miss 50 mV.
+The sign-off's set gives 29.3 mV, the lowest but one. The ten set figures
+scatter by 22.8 mV (one standard deviation), where a normal distribution of
+the same sigma would give about 14 mV, and the 400 samples lean towards low
+values (skewness -0.53). A 40-sample figure of this cell within about 25 mV of
+the limit therefore passes or misses by the draw, and the read_snm_mc row of
+the sign-off says little more than that the cell lies near the limit.
+
 Planted faults
 --------------
 
 ``doc/faults.rst`` gives the two planted faults of the read SNM row and their
-figures. A cell with both access devices at twice the pull-down width reads
-135.35 mV at tt_hot and has no read butterfly at five corners. A pull-down
+figures. With the Q-side access device at twice the pull-down width, the
+extracted leaf reads 51.4 mV at ff_hot, 89.3 mV at ff_cold and 139.7 mV at
+tt_hot, and the ``faults`` check of ``signoff`` catches it. A pull-down
 narrower than the drawn 0.42 um has no model in the kit's continuous models,
 which sign-off simulates, so with the drawn widths, which are the smallest
 cell, a narrowed pull-down cannot fail read SNM.
