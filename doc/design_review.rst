@@ -7,6 +7,7 @@ Each worked concrete cases through it by reading and hand calculation, and
 each hunted one kind of fault (ordinary operation, the limits with errors and
 mode changes, or the budgets). Findings R12 to R17 came from a second round,
 in which one reviewer also read the landed leaf cell and the next work items.
+Findings R18 to R20 came from a third round, on the landed SNM work.
 Every finding came with its failing case. The fixes are now part of the plan.
 
 Findings
@@ -56,7 +57,7 @@ built. The figures of the signoff run come from
      - The ``faults`` check of ``signoff`` runs pulldown_narrowed, which
        ends in ngspice's "could not find a valid modelname" at every corner
        and stays the listed miss ``sram6t:faults:pulldown_narrowed``. Its
-       three attempts are in ``doc/faults.rst``. The Cell T section of the
+       four attempts are in ``doc/faults.rst``. The Cell T section of the
        sizing report waits on ``unbuilt:sizing_study``.
    * - R3
      - ``.meas`` gives the bit-line trip in volts (about 0.545 at ss_cold for
@@ -247,6 +248,54 @@ built. The figures of the signoff run come from
        tileable leaf, whose samples draw their mismatch in another device
        order, every sample crosses three times, and the read row is missed
        at ff_hot instead (``unbuilt:mismatch_rows``).
+   * - R18
+     - Both planted faults changed both devices of the pair. With XAX0 and
+       XAX1 at 0.84 um the cell stays symmetric, and its read butterfly crosses
+       five times at tt, tt_cold, ss_cold, ff_cold and ff_hot, so the
+       extractor gives ``SNM_CROSSINGS 5``, ``signoff`` counts no value, and
+       the fault is never a catch.
+     - high
+     - Each patch changes one device of the Q side, as the specification
+       names one device in each fault. The both-device butterfly is kept as
+       an extractor test.
+     - The ``faults`` check of the signoff run catches access_widened (XAX0
+       at 0.84 um) with 51.401 mV at ff_hot, and the read SNM is under 150 mV
+       at tt_hot, ff_cold and ff_hot (``doc/faults.rst``).
+       ``snm:symmetric_wide_access_crosses_five_times`` simulates both access
+       devices at 0.84 um at tt and requires ``SNM_CROSSINGS 5`` from both
+       methods. pulldown_narrowed plants XPD0 alone and stays the listed miss
+       ``sram6t:faults:pulldown_narrowed``, with four attempts.
+   * - R19
+     - A bistable hold pair whose high outputs overshoot VDD by tens of
+       microvolts has its stable point just outside the swept square, the
+       curves miss each other there, and the extractor rejects a pair that
+       holds with ``SNM_CROSSINGS``.
+     - medium
+     - Outputs are clamped to 0 and VDD after the end-level check and before
+       the curves are aligned, in the extractor and in the rotated-axes check.
+     - ``snm:overshoot_bistable_both_orders`` scales the hand pair to
+       overshoot by 30 uV and gets the hand figures of the clamped curves in
+       both orders (600 mV and 914.2855 mV lobes).
+       ``snm:overshoot_monostable_one_crossing`` still gives
+       ``SNM_CROSSINGS 1``. ``crosscheck:analytic_curves`` holds both methods
+       within 0.5 mV on the overshooting pairs, and
+       ``crosscheck:rotated_rejects_bad_pairs`` rejects the overshooting
+       monostable pair. Without the clamp, both methods reject the
+       overshooting hand pair with ``SNM_CROSSINGS 1`` (run once on a scratch
+       copy). On the drawn leaf the clamp changes no figure.
+   * - R20
+     - The 40-sample read SNM figure at ff_hot swings from 23 to 84 mV with
+       the seed set, so a cell aimed at the stretch row's 50 mV passes or
+       misses by the draw.
+     - medium
+     - Cell M aims at 100 mV over 200 samples on the schematic, and the
+       datasheet gives the spread.
+     - ``signoff sim ... snm --corner ff_hot --samples 400`` with
+       ``tools/mismatch_spread.tcl``: 54.9 mV over seeds 1 to 400, 23.2 to
+       84.4 mV over ten disjoint sets of 40 (``doc/sram6t_cell.rst``,
+       Mismatch). The ``spread`` suite tests the statistics, one point
+       against the figure that ``signoff`` printed. Cell M waits for the
+       sizing study (``unbuilt:sizing_study``).
 
 R2. Smallest cell against a testable pull-down
 ----------------------------------------------
@@ -257,8 +306,10 @@ widths (0.42 um for every device), which the plan's first schematic sweep
 places inside every row. Its pull-downs cannot be narrowed under the
 logic-rule minimum (diff/tap.2). The kit's continuous models, which
 ``signoff`` simulates, hold nfet_01v8 from 0.42 um up, and only
-special_nfet_01v8, a device of the SRAM core rules, down to 0.36 um. On the schematic at ff_hot, a 0.36 um special_nfet_01v8 pull-down under a 0.42 um
-access still gives 191 mV, above the specification's 150 mV. Read SNM falls
+special_nfet_01v8, a device of the SRAM core rules, down to 0.36 um. On the
+schematic at ff_hot, 0.36 um special_nfet_01v8 pull-downs under 0.42 um access
+devices still give 191 mV, and 164.6 mV with XPD0 alone narrowed, above the
+specification's 150 mV. Read SNM falls
 below the limit only once the access is about 0.58 um wide over a 0.42 um
 pull-down (138 mV at 0.60 um, 156 mV at 0.56 um).
 
@@ -272,7 +323,7 @@ The all-minimum cell is therefore drawn as Cell A, and the sizing tool must
 confirm that choice. The sizing report will add Cell T, the smallest cell in
 which both planted faults fail read SNM, with its area and figures as the
 price of testability. The pull-down fault is planted at 0.36 um and stays in
-the pending list as a listed miss with this analysis and three recorded
+the pending list as a listed miss with this analysis and four recorded
 attempts (``doc/faults.rst``). The cell datasheet (``doc/sram6t_cell.rst``,
 section Planted faults) states the conflict.
 
@@ -282,11 +333,9 @@ snm bench reproduces 221.2 mV of read SNM at ff_hot and 660.6 mV of hold SNM
 at ss_hot on the schematic, and 191.0 mV for 0.36 um special_nfet_01v8
 pull-downs (``doc/faults.rst``). The continuous models have no nfet_01v8
 bin under 0.42 um, so the drawn fault at 0.36 um ends in an ngspice error at every
-corner, which is no catch either. The access_widened fault does not give the
-plan's 100 mV at ff_hot: its read butterfly crosses five times there, so the
-extractor rejects it. It reads 135.35 mV at tt_hot, and the project's test
-``faults:access_widened_fails_read`` stands in for the ``faults`` check, which
-counts a rejected butterfly as an error (``sram6t:faults:access_widened``).
+corner, which is no catch either. The access_widened fault, with XAX0 alone
+at 0.84 um (R18), reads 51.4 mV at ff_hot after extraction, and the
+``faults`` check of ``signoff`` catches it.
 
 R8. Drawn cell and area model
 -----------------------------

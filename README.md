@@ -43,13 +43,13 @@ The command prints a progress line for each batch and exits non-zero when no can
 | `benches/` | ngspice testbenches that `signoff` runs at each corner |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `tcl/ishlobe/` | the project's Tcl package |
-| `tools/` | set-up and study scripts (`batch_bench.tcl` times a batched sizing deck against one process a candidate), and the rotated-axes SNM check |
+| `tools/` | set-up and study scripts (`batch_bench.tcl` times a batched sizing deck against one process a candidate, `mismatch_spread.tcl` splits the samples of a `signoff sim` run into seed sets), and the rotated-axes SNM check |
 | `tests/` | the project's tests, with their inputs in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
 | `doc/` | datasheet, planted faults and design review |
 
 ## Tests
 
-`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `faults`, `write`, `layout`, `tile` (the tile script and the tile netlist), `size` (the sizing tool and the area model) and `crossings`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the tile netlist), `size` (the sizing tool and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`) and `crossings`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
 
 ## Corner crossings
 
