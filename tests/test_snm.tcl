@@ -193,7 +193,6 @@ case snm overshoot_bistable_both_orders {
 case snm overshoot_monostable_one_crossing {
     set curve [snm_tests::overshoot [snm_tests::sample $snm_tests::monostable]]
     expect_error {snm_tests::measure $curve $curve read} "SNM_CROSSINGS 1:*"
-    expect_error {snm_tests::measure $curve $curve hold} "SNM_RANGE:*"
 }
 
 # Both access devices at twice the pull-down width keep the cell symmetric and

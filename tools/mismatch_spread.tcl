@@ -27,7 +27,8 @@ if {[catch {
 # print one line a set, then all samples
 puts "$figure at $corner, [llength $values] samples from seed $first, sets of $size"
 set last [expr {[llength $results] - 1}]
-foreach result $results index [lsearch -all $results *] {
+for {set index 0} {$index <= $last} {incr index} {
+    set result [lindex $results $index]
     if {$index == $last} {
         set label all
         set start $first
