@@ -7,7 +7,7 @@ Each worked concrete cases through it by reading and hand calculation, and
 each hunted one kind of fault (ordinary operation, the limits with errors and
 mode changes, or the budgets). Findings R12 to R17 came from a second round,
 in which one reviewer also read the landed leaf cell and the next work items.
-Findings R18 to R20 came from a third round, on the landed SNM work.
+Findings R18 to R20 came from later reviews of the landed SNM work.
 Every finding came with its failing case. The fixes are now part of the plan.
 
 Findings
