@@ -610,13 +610,14 @@ draws seeds 1 to 40, which is set 1.
 
 Over all 400 samples the figure is 54.9 mV, 4.9 mV above the stretch limit of
 50 mV, and ``signoff sim`` printed the same 54.91 mV for the read_snm_mc row
-of that run. The ten sets give 23.2 to 84.4 mV, and five of them miss 50 mV.
-The sign-off's set gives 29.3 mV, the lowest but one. The ten set figures
-scatter by 22.8 mV (one standard deviation), where a normal distribution of
-the same sigma would give about 14 mV, and the 400 samples lean towards low
-values (skewness -0.53). A 40-sample figure of this cell within about 25 mV of
-the limit therefore passes or misses by the draw, and the read_snm_mc row of
-the sign-off says little more than that the cell lies near the limit.
+of that run. The ten sets give 23.2 to 84.4 mV, and four of them miss 50 mV.
+The sign-off's set gives 29.3 mV, the lowest but one. The set means lie
+between 156.7 and 172.5 mV, while the set sigmas range from 28.3 to 47.4 mV
+against 36.7 mV over all 400, so most of the scatter comes from the sigma,
+which 40 samples fix only to about 11%. A cell whose 400-sample figure lies
+this close to the limit passes or misses the 40-sample row by the draw, and
+the read_snm_mc row of the sign-off says little more than that the cell lies
+near the limit.
 
 Planted faults
 --------------
