@@ -34,6 +34,13 @@ proc expect_error {script pattern} {
     return $message
 }
 
+# Compare two values in mV
+proc expect_near {label value expected tolerance} {
+    if {abs($value - $expected) > $tolerance} {
+        error "$label is [format %.4f $value] mV, expected [format %.4f $expected] mV within $tolerance"
+    }
+}
+
 # Run a command and return its exit status and output
 proc run_command {args} {
     set status 0

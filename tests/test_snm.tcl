@@ -81,13 +81,6 @@ proc snm_tests::measure {bit bar {case hold} {supply ""}} {
     return [ishlobe::snm::extract $bit $bar $case $supply]
 }
 
-# Compare two values in mV
-proc snm_tests::expect_near {label value expected tolerance} {
-    if {abs($value - $expected) > $tolerance} {
-        error "$label is [format %.4f $value] mV, expected [format %.4f $expected] mV within $tolerance"
-    }
-}
-
 # Write a curve as wrdata writes it
 proc snm_tests::write_curve {path points} {
     file mkdir [file dirname $path]
@@ -121,9 +114,9 @@ case snm hand_square_both_orders {
     # Check the smaller lobe in both orders, and the lobes swap with the curves
     foreach {label result upper lower} [list forward $forward $snm_tests::hand_small $snm_tests::hand_large \
             backward $backward $snm_tests::hand_large $snm_tests::hand_small] {
-        snm_tests::expect_near "$label upper lobe" [dict get $result upper] $upper 1e-6
-        snm_tests::expect_near "$label lower lobe" [dict get $result lower] $lower 1e-6
-        snm_tests::expect_near "$label SNM" [dict get $result snm] $snm_tests::hand_small 1e-6
+        expect_near "$label upper lobe" [dict get $result upper] $upper 1e-6
+        expect_near "$label lower lobe" [dict get $result lower] $lower 1e-6
+        expect_near "$label SNM" [dict get $result snm] $snm_tests::hand_small 1e-6
     }
 }
 
@@ -133,8 +126,8 @@ case snm hand_square_on_grid {
     foreach {label result upper lower} [list \
             forward [snm_tests::measure $bit $bar] $snm_tests::hand_small $snm_tests::hand_large \
             backward [snm_tests::measure $bar $bit] $snm_tests::hand_large $snm_tests::hand_small] {
-        snm_tests::expect_near "$label upper lobe" [dict get $result upper] $upper 1e-6
-        snm_tests::expect_near "$label lower lobe" [dict get $result lower] $lower 1e-6
+        expect_near "$label upper lobe" [dict get $result upper] $upper 1e-6
+        expect_near "$label lower lobe" [dict get $result lower] $lower 1e-6
     }
     note "[llength $bit] points a curve"
 }
@@ -148,11 +141,11 @@ case snm smooth_unequal_both_orders {
     if {abs([dict get $forward upper] - [dict get $forward lower]) < 50.0} {
         error "the lobes differ by less than 50 mV, so the case does not test the choice"
     }
-    snm_tests::expect_near "swapped upper lobe" [dict get $backward upper] [dict get $forward lower] 1e-6
-    snm_tests::expect_near "swapped lower lobe" [dict get $backward lower] [dict get $forward upper] 1e-6
+    expect_near "swapped upper lobe" [dict get $backward upper] [dict get $forward lower] 1e-6
+    expect_near "swapped lower lobe" [dict get $backward lower] [dict get $forward upper] 1e-6
     foreach result [list $forward $backward] {
         set smaller [expr {min([dict get $result upper], [dict get $result lower])}]
-        snm_tests::expect_near SNM [dict get $result snm] $smaller 1e-9
+        expect_near SNM [dict get $result snm] $smaller 1e-9
     }
 }
 
@@ -184,8 +177,8 @@ case snm overshoot_bistable_both_orders {
         if {[llength [dict get $result crossings]] != 3} {
             error "$label: [llength [dict get $result crossings]] crossings"
         }
-        snm_tests::expect_near "$label upper lobe" [dict get $result upper] $upper 1e-6
-        snm_tests::expect_near "$label lower lobe" [dict get $result lower] $lower 1e-6
+        expect_near "$label upper lobe" [dict get $result upper] $upper 1e-6
+        expect_near "$label lower lobe" [dict get $result lower] $lower 1e-6
     }
     note "overshoot [format %.1f [expr {1e6 * ($top - $snm_tests::vdd)}]] uV, SNM [format %.4f [dict get $result snm]] mV"
 }
@@ -237,7 +230,7 @@ case snm crossing_on_shared_point {
     }
 
     # The square runs from (0, 1.0) on the bitbar curve to (0.8, 1.8) on the bit curve
-    snm_tests::expect_near SNM [dict get $result snm] 800.0 1e-6
+    expect_near SNM [dict get $result snm] 800.0 1e-6
 }
 
 case snm segment_cases {
@@ -362,8 +355,8 @@ case post prints_both_figures {
         error "exit $status: [first_line $output]"
     }
     set figures [ishlobe::sim::figures $output]
-    snm_tests::expect_near hold_snm [dict get $figures hold_snm] $snm_tests::hand_small 0.001
-    snm_tests::expect_near read_snm [dict get $figures read_snm] 466.667 0.001
+    expect_near hold_snm [dict get $figures hold_snm] $snm_tests::hand_small 0.001
+    expect_near read_snm [dict get $figures read_snm] 466.667 0.001
     note "hold_snm [dict get $figures hold_snm], read_snm [dict get $figures read_snm]"
 }
 
@@ -528,7 +521,7 @@ case crosscheck simulated_butterfly {
         }
         set numpy [ishlobe::sim::figures $output]
         foreach key {upper lower snm} {
-            snm_tests::expect_near "$case $key" [dict get $tcl $key] [dict get $numpy $key] 0.5
+            expect_near "$case $key" [dict get $tcl $key] [dict get $numpy $key] 0.5
         }
         lappend shown "$case Tcl [format %.3f [dict get $tcl snm]], numpy [format %.3f [dict get $numpy snm]] mV"
     }
@@ -555,8 +548,8 @@ case crosscheck noise_sources_flip_at_lobes {
             dict unset corner params
             set flip_one [ishlobe::sim::figure $output flip_one]
             set flip_zero [ishlobe::sim::figure $output flip_zero]
-            snm_tests::expect_near "$label $case stored 1" $flip_one [dict get $lobes lower] 1.0
-            snm_tests::expect_near "$label $case stored 0" $flip_zero [dict get $lobes upper] 1.0
+            expect_near "$label $case stored 1" $flip_one [dict get $lobes lower] 1.0
+            expect_near "$label $case stored 0" $flip_zero [dict get $lobes upper] 1.0
             lappend shown "$label $case [format %.2f $flip_zero]/[format %.2f $flip_one] mV"
         }
     }

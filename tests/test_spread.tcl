@@ -23,21 +23,15 @@ proc spread_tests::run_folder {name values {first 1}} {
     return $folder
 }
 
-proc spread_tests::expect_near {label value expected tolerance} {
-    if {abs($value - $expected) > $tolerance} {
-        error "$label is $value, expected $expected within $tolerance"
-    }
-}
-
 # signoff sim printed 156.0026526561424 mV as read_snm_mc for these three ff_hot
 # samples (seeds 1 to 3). By hand: mean 203.5027, squared deviations 131.11,
 # 326.48 and 43.80 over 2 give a sigma of 15.8333 mV. A sigma over n instead of
 # n - 1 would give 164.72 mV.
 case spread statistics_match_signoff {
     set result [ishlobe::spread::statistics {214.953 185.434 210.121}]
-    spread_tests::expect_near mean [dict get $result mean] 203.502667 1e-6
-    spread_tests::expect_near sigma [dict get $result sigma] 15.83334 1e-4
-    spread_tests::expect_near "mean - 3 sigma" [dict get $result low] 156.0026526561424 1e-6
+    expect_near mean [dict get $result mean] 203.502667 1e-6
+    expect_near sigma [dict get $result sigma] 15.83334 1e-4
+    expect_near "mean - 3 sigma" [dict get $result low] 156.0026526561424 1e-6
     note "[format %.4f [dict get $result low]] mV"
 }
 
@@ -56,7 +50,7 @@ case spread sets_in_order {
         error "[llength $results] results, expected two sets and all"
     }
     foreach result $results mean {2.0 20.0 11.0} count {3 3 6} {
-        spread_tests::expect_near mean [dict get $result mean] $mean 1e-12
+        expect_near mean [dict get $result mean] $mean 1e-12
         if {[dict get $result count] != $count} {
             error "count [dict get $result count], expected $count"
         }
