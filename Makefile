@@ -1,7 +1,7 @@
 # ishlobe
 SIGNOFF_CONFIG := signoff/sram6t.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-TILES := build/layout/sram6t_array_2x2.mag
+ARRAY := build/layout/sram6t_array.mag
 
 .PHONY: all setup size layout signoff test check crossings clean
 
@@ -13,17 +13,17 @@ setup:
 size: setup
 	tclsh bin/ishlobe size
 
-layout: setup $(TILES)
+layout: setup $(ARRAY)
 
-build/layout/sram6t_array_2x2.mag: layout/array.tcl layout/sram6t_cell.mag
+$(ARRAY): layout/array.tcl layout/sram6t_cell.mag
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl 2 2 </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl 8 8 sram6t_array </dev/null
 	@test -f $@ || { echo "layout: array.tcl wrote no $@" >&2; exit 1; }
 
 signoff: setup layout
 	signoff run $(SIGNOFF_CONFIG)
 
-test: setup
+test: setup layout
 	tclsh tests/run.tcl
 
 check: layout test signoff

@@ -2,10 +2,12 @@
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       layout/array.tcl ROWS COLUMNS
-# It writes build/layout/sram6t_array_ROWSxCOLUMNS.mag.
+#       layout/array.tcl ROWS COLUMNS [NAME]
+# It writes build/layout/NAME.mag, by default sram6t_array_ROWSxCOLUMNS.mag.
+# The pitch is the leaf's FIXED_BBOX, and every edge port sits on the leaf's
+# own port label in the edge leaf, so a redrawn leaf tiles unchanged.
 
-# read the rows and columns that follow this script on the command line
+# read the arguments that follow this script on the command line
 set script [file tail [info script]]
 set arguments {}
 set found 0
@@ -16,28 +18,20 @@ foreach word $argv {
         set found 1
     }
 }
-if {[llength $arguments] != 2
+if {[llength $arguments] < 2 || [llength $arguments] > 3
         || ![string is integer -strict [lindex $arguments 0]]
         || ![string is integer -strict [lindex $arguments 1]]
-        || [lindex $arguments 0] < 1 || [lindex $arguments 1] < 1} {
-    puts stderr "array.tcl: give the numbers of rows and columns, as in: array.tcl 2 2"
+        || [lindex $arguments 0] < 1 || [lindex $arguments 1] < 1
+        || ([llength $arguments] == 3
+            && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [lindex $arguments 2]])} {
+    puts stderr "array.tcl: give the numbers of rows and columns and an optional name, as in: array.tcl 2 2"
     exit 2
 }
-lassign $arguments rows columns
-set name sram6t_array_${rows}x${columns}
-puts "array.tcl: building $name"
-
-# leaf pitch in internal units of 5 nm (3.99 um by 1.02 um)
-set pitch_x 798
-set pitch_y 204
-
-# leaf features that the edge labels sit on, in the leaf's own units
-set wordline {54 150}
-set bitline {87 139}
-set bitline_bar {675 727}
-set vss_rail {-28 28}
-set vdd_rail {379 435}
-set rail_bottom -37
+lassign $arguments rows columns name
+if {$name eq ""} {
+    set name sram6t_array_${rows}x${columns}
+}
+puts "array.tcl: building $name, $rows rows by $columns columns"
 
 # stop where the leaf is missing, since Magic would make an empty cell of that name
 if {![file exists layout/sram6t_cell.mag]} {
@@ -48,6 +42,75 @@ if {![file exists layout/sram6t_cell.mag]} {
 snap internal
 addpath layout
 load sram6t_cell
+
+# read the abutment box
+set bbox [property FIXED_BBOX]
+if {[llength $bbox] != 4 || [lsearch -not -regexp $bbox {^-?[0-9]+$}] >= 0} {
+    puts stderr "array.tcl: the leaf has no FIXED_BBOX of four integers (found '$bbox')"
+    exit 1
+}
+lassign $bbox leaf_x1 leaf_y1 leaf_x2 leaf_y2
+set pitch_x [expr {$leaf_x2 - $leaf_x1}]
+set pitch_y [expr {$leaf_y2 - $leaf_y1}]
+if {$pitch_x <= 0 || $pitch_y <= 0} {
+    puts stderr "array.tcl: the leaf's FIXED_BBOX '$bbox' is empty"
+    exit 1
+}
+puts "array.tcl: leaf pitch $pitch_x by $pitch_y internal units"
+
+# read the leaf's ports as {name layer x1 y1 x2 y2 class use}
+box values 0 0 0 0
+set leaf_ports {}
+set index [port first]
+while {$index ne "" && $index >= 0} {
+    set port_name [port $index name]
+    set class [port $index class]
+    set use [port $index use]
+    select clear
+    findlabel $port_name
+    set rect [box values]
+    select area labels
+    set layers [lsort -unique [setlabel layer]]
+    select clear
+    if {[llength $layers] != 1 || [llength $rect] != 4} {
+        puts stderr "array.tcl: port $port_name of the leaf has no single label (layers '$layers')"
+        exit 1
+    }
+    lappend leaf_ports [list $port_name [lindex $layers 0] {*}$rect $class $use]
+    set index [port $index next]
+}
+set names [lmap port $leaf_ports {lindex $port 0}]
+foreach needed {BL BLB WL VDD VSS} {
+    if {$needed ni $names} {
+        puts stderr "array.tcl: the leaf has no port $needed (ports: $names)"
+        exit 1
+    }
+}
+
+# map a leaf point into the slot of a row and column, mirrored on odd slots
+proc slot_point {row column x y} {
+    global leaf_x1 leaf_y1 leaf_x2 leaf_y2 pitch_x pitch_y
+    if {$column % 2} {
+        set x [expr {$column * $pitch_x + $leaf_x2 - $x}]
+    } else {
+        set x [expr {$column * $pitch_x + $x - $leaf_x1}]
+    }
+    if {$row % 2} {
+        set y [expr {$row * $pitch_y + $leaf_y2 - $y}]
+    } else {
+        set y [expr {$row * $pitch_y + $y - $leaf_y1}]
+    }
+    return [list $x $y]
+}
+
+# map a leaf rectangle into a slot, lower left corner first
+proc slot_rect {row column x1 y1 x2 y2} {
+    lassign [slot_point $row $column $x1 $y1] ax ay
+    lassign [slot_point $row $column $x2 $y2] bx by
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] \
+        [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+
 load $name -force
 
 # place the leaves, mirrored so that neighbours share contacts and taps
@@ -56,59 +119,46 @@ for {set row 0} {$row < $rows} {incr row} {
         set flip_x [expr {$column % 2}]
         set flip_y [expr {$row % 2}]
         set orientation [lindex {0 v h 180} [expr {$flip_x * 2 + $flip_y}]]
-        set x [expr {($column + $flip_x) * $pitch_x}]
-        set y [expr {($row + $flip_y) * $pitch_y}]
+        set anchor_x [expr {$flip_x ? $leaf_x2 : $leaf_x1}]
+        set anchor_y [expr {$flip_y ? $leaf_y2 : $leaf_y1}]
+        set x [expr {$column * $pitch_x}]
+        set y [expr {$row * $pitch_y}]
         box values $x $y $x $y
-        getcell sram6t_cell $orientation child 0 0 parent $x $y
+        getcell sram6t_cell $orientation child $anchor_x $anchor_y parent $x $y
         identify bit_r${row}_c${column}
     }
 }
 
-# map a span of the leaf onto slot n of pitch p, mirrored on odd slots
-proc slot_span {slot pitch span} {
-    lassign $span low high
-    if {$slot % 2} {
-        set origin [expr {($slot + 1) * $pitch}]
-        return [list [expr {$origin - $high}] [expr {$origin - $low}]]
-    }
-    set origin [expr {$slot * $pitch}]
-    return [list [expr {$origin + $low}] [expr {$origin + $high}]]
-}
-
-# label one port on a box of metal and number it
+# label one port over the leaf's own label and number it
 set port_index 0
-proc edge_port {text layer x1 y1 x2 y2 class use} {
+proc edge_port {text port row column} {
     global port_index
+    lassign $port - layer x1 y1 x2 y2 class use
     incr port_index
-    box values $x1 $y1 $x2 $y2
+    box values {*}[slot_rect $row $column $x1 $y1 $x2 $y2]
     label $text c $layer
     port make $port_index
     port class $class
     port use $use
 }
 
-# label the bit lines at the bottom edge
-set bottom [list $rail_bottom [expr {$rail_bottom + 32}]]
+# label the bit lines in row 0, the word lines in column 0, the supplies in the corner leaf
+set ports [dict create]
+foreach port $leaf_ports {
+    dict set ports [lindex $port 0] $port
+}
 for {set column 0} {$column < $columns} {incr column} {
-    lassign [slot_span $column $pitch_x $bitline] x1 x2
-    edge_port BL$column metal2 $x1 [lindex $bottom 0] $x2 [lindex $bottom 1] bidirectional signal
-    lassign [slot_span $column $pitch_x $bitline_bar] x1 x2
-    edge_port BLB$column metal2 $x1 [lindex $bottom 0] $x2 [lindex $bottom 1] bidirectional signal
+    edge_port BL$column [dict get $ports BL] 0 $column
+    edge_port BLB$column [dict get $ports BLB] 0 $column
 }
-
-# label the word lines at the left edge
 for {set row 0} {$row < $rows} {incr row} {
-    lassign [slot_span $row $pitch_y $wordline] y1 y2
-    edge_port WL$row metal1 -32 $y1 0 $y2 input signal
+    edge_port WL$row [dict get $ports WL] $row 0
 }
+edge_port VDD [dict get $ports VDD] 0 0
+edge_port VSS [dict get $ports VSS] 0 0
 
-# label the supplies on the rails of column 0 at the bottom edge
-lassign [slot_span 0 $pitch_x $vdd_rail] x1 x2
-edge_port VDD metal2 $x1 [lindex $bottom 0] $x2 [lindex $bottom 1] bidirectional power
-lassign [slot_span 0 $pitch_x $vss_rail] x1 x2
-edge_port VSS metal2 $x1 [lindex $bottom 0] $x2 [lindex $bottom 1] bidirectional ground
-
-# write the tile
+# set the tile's own abutment box and write it
+property FIXED_BBOX "0 0 [expr {$columns * $pitch_x}] [expr {$rows * $pitch_y}]"
 file mkdir build/layout
 select top cell
 save build/layout/$name.mag

@@ -268,4 +268,6 @@ rlabel metal2 -28 150 28 190 0 VSS
 port 5 nsew ground bidirectional
 rlabel locali 160 85 200 119 0 Q
 rlabel locali 600 85 640 119 0 QB
+<< properties >>
+string FIXED_BBOX 0 0 798 204
 << end >>
