@@ -210,7 +210,7 @@ proc deck::text {} {
     lappend lines "" "* write and read every pattern" \
         "alterparam ramp_odd = 0" \
         "reset" \
-        "tran 50p [ns [ishlobe::pattern::stop]]"
+        "tran 100p [ns [ishlobe::pattern::stop]]"
     for {set column 0} {$column < $columns} {incr column} {
         lappend lines "let dv$column = 1000 * (v(bl$column) - v(blb$column))"
     }

@@ -7,7 +7,8 @@ Each worked concrete cases through it by reading and hand calculation, and
 each hunted one kind of fault (ordinary operation, the limits with errors and
 mode changes, or the budgets). Findings R12 to R17 came from a second round,
 in which one reviewer also read the landed leaf cell and the next work items.
-Findings R18 to R20 came from later reviews of the landed SNM work.
+Findings R18 to R20 came from later reviews of the landed SNM work, and R22
+from a review of the tile script against a redrawn leaf.
 Every finding came with its failing case. The fixes are now part of the plan.
 
 Findings
@@ -172,8 +173,15 @@ built. The figures of the signoff run come from
      - Each bit line carries the load of a 128-cell column taken from the
        extracted bit-line capacitance of one cell, the strobe is at a fixed
        time, and each pattern is read twice before the next write.
-     - Not built yet (``unbuilt:sram6t_array``, ``unbuilt:pattern_bench``).
-       Planned is ``read_dv`` of the pattern bench at every corner.
+     - The pattern bench (``benches/pattern.sp``) of the signoff run, at
+       every corner on the extracted 8x8 array: each bit line carries a
+       128-cell column of 73.5 to 79.2 fF (mean by corner), the strobe is
+       0.25 ns after the word line's midpoint, and read_dv runs from
+       153.2 mV (ss_hot) to 537.8 mV (ff_cold), so no strobe sees full
+       swing. Each pattern is read twice after all eight rows are written,
+       and errors is 0 at every corner. The ``faults`` check catches the
+       broken_cell fault with 4 errors at every corner
+       (``doc/sram6t_array.rst``).
    * - R11
      - A simulated butterfly committed as a test input is a committed waveform.
      - low
@@ -209,8 +217,9 @@ built. The figures of the signoff run come from
      - The leaf is made to tile before sizing, and the patches and the area
        test follow the tileable leaf.
      - The leaf was redrawn to tile in both mirrors at a pitch of 3.99 um by
-       1.02 um, and the 2x2 tile ``sram6t_array_2x2`` passes DRC, LVS and
-       extraction in the signoff run. The fault patches under
+       1.02 um. The 2x2 tile ``sram6t_array_2x2`` passed DRC, LVS and
+       extraction in the signoff run, and the 8x8 array ``sram6t_array`` has
+       since taken its place there. The fault patches under
        ``tests/faults/`` were regenerated on the new leaf. The area model is
        calibrated on it (``size:area_model_matches_signoff``).
    * - R15
@@ -234,7 +243,16 @@ built. The figures of the signoff run come from
      - low
      - The bench measures the whole bit-line capacitance of the extracted
        array by a known-current ramp.
-     - Not built yet (``unbuilt:pattern_bench``).
+     - The pattern bench ramps every bit line of the extracted array with
+       20 uA, word lines low, takes off its own periphery (measured on a copy)
+       and scales the 8-cell line (4.63 fF for BL and 4.90 fF for BLB at tt,
+       devices included) to the 120 cells that are not there.
+       ``pattern:column_against_small_signal`` holds the ramp within 20% of a
+       small-signal run on the extracted array at ss_hot (76.92 against
+       76.94 fF for BL0, 81.27 against 82.45 fF for BLB3), and
+       ``pattern:read_dv_against_read_current`` holds read_dv within 20% of
+       the DC read current of the extracted leaf into that column (153.2
+       against 156.4 mV at ss_hot).
    * - R17
      - At sf and -40 C, at both supplies, the read butterfly of the
        all-minimum cell crosses five times, so read SNM has no figure at a
@@ -296,6 +314,23 @@ built. The figures of the signoff run come from
        Mismatch). The ``spread`` suite tests the statistics, one point
        against the figure that ``signoff`` printed. Cell M waits for the
        sizing study (``unbuilt:sizing_study``).
+
+   * - R22
+     - The tile script placed leaves at a fixed 3.99 um by 1.02 um and its
+       labels at fixed spans, so a redrawn leaf such as a 0.49/0.42/0.42 um
+       Cell M (about 4.13 um by 1.025 um) would overlap its neighbours and
+       fail DRC and LVS in every tile.
+     - medium
+     - The script reads the pitch from the leaf's FIXED_BBOX and each port's
+       layer and rectangle from the leaf's own labels.
+     - ``tile:stretched_leaf_tiles_on_its_own_box`` tiles a leaf stretched
+       by 0.14 um in x and 0.05 um in y (``tests/cases/``) and checks every
+       leaf's slot and every port against that leaf.
+       ``tile:leaf_without_box_fails`` and
+       ``tile:leaf_without_word_line_label_fails`` stop the script on a leaf
+       without its box or a label. A 2x2 tile of the stretched leaf passed
+       ``signoff``'s DRC and LVS in a scratch configuration (run once), and the
+       script as it was before failed both.
 
 R2. Smallest cell against a testable pull-down
 ----------------------------------------------

@@ -2,35 +2,45 @@ Planted faults
 ==============
 
 Two faults are planted in the 6T leaf to show that the read SNM row catches a
-cell whose access device overpowers its pull-down. Each changes one device of
-the Q side, as the specification names one device in each ("an access device
-widened past the pull-down", "a pull-down narrowed"). Each is a patch under
-``tests/faults/`` that changes the drawn layout and the schematic together, so
-the fault reaches the extracted netlist and LVS of the faulted copy still
-matches. Each patch begins with a paragraph saying that it is a deliberate test
-bug and naming the DRC rules that it breaks. ``signoff/sram6t.toml`` lists both
-as ``[[fault]]`` entries with ``fails = "spec:read_snm"``, and the ``faults``
-check of ``signoff`` plants each in a copy of the project and simulates the
-read_snm row at every corner on the extracted leaf.
+cell whose access device overpowers its pull-down, and one in the 8x8 array
+to show that the pattern test catches a broken cell. The leaf faults each
+change one device of the Q side, as the specification names one device in
+each ("an access device widened past the pull-down", "a pull-down narrowed").
+Each is a patch under ``tests/faults/`` that changes the drawn layout and the
+schematic together, so the fault reaches the extracted netlist and LVS of the
+faulted copy still matches. Each patch begins with a paragraph saying that it
+is a deliberate test bug and naming what it breaks. ``signoff/sram6t.toml``
+lists them as ``[[fault]]`` entries, and the ``faults`` check of ``signoff``
+plants each in a copy of the project and simulates the row that it names at
+every corner on the extracted netlists.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Change
+     - Row
      - Verdict of ``signoff``
      - Pending row
    * - access_widened
      - XAX0 at 0.84 um, twice the drawn pull-down width
+     - read_snm
      - caught: 51.4 mV at ff_hot, under 150 mV at three corners
      - none
    * - pulldown_narrowed
      - XPD0 at 0.36 um, under the drawn 0.42 um
+     - read_snm
      - not caught: ngspice finds no model at every corner
      - ``sram6t:faults:pulldown_narrowed``
+   * - broken_cell
+     - Q of the array's cell in row 5, column 2 tied to VSS
+     - pattern_errors
+     - caught: 4 errors at every corner
+     - none
 
-Neither fault makes the design weaker. Both live only in the patches, and the
-drawn leaf stays at 0.42 um for every device.
+No fault makes the design weaker. They live only in the patches, the drawn
+leaf stays at 0.42 um for every device, and the array is built from the
+unchanged leaf.
 
 Access device widened
 ---------------------
@@ -191,3 +201,24 @@ kit under logic rules you cannot have both the smallest cell that meets the
 table and a narrowed pull-down that fails read SNM. The sizing study, when it
 is built, reports the smallest cell in which both faults would fail (Cell T)
 and its price in area and hold SNM.
+
+Broken cell in the array
+------------------------
+
+``tests/faults/broken_cell.patch`` changes ``layout/array.tcl`` and nothing
+else. After the leaves are placed, the patched script paints a 0.17 um wide
+strap of local interconnect over the leaf of row 5, column 2, from the VSS pad
+of the pull-down's source contact up to the Q pad, across the pull-down gate.
+That cell's Q node is then tied to VSS, and the other 63 cells are as drawn.
+The fault's ``build = "make layout"`` rebuilds the array from the patched
+script in the copy. In a patched scratch copy, ``signoff run ... --only
+drc,lvs`` passed DRC on the faulted array and failed LVS, with that cell's Q
+merged into VSS, because the schematic is not changed. The fault names only
+the pattern row.
+
+The cell can still be read as a 0, so the zeros and inverse-checkerboard
+patterns pass over it. Writing a 1 fails, and in the all-ones and
+checkerboard patterns (bit (5 + 2) mod 2 = 1) both reads of that bit come back
+wrong. The ``faults`` check of the signoff run gave 4 errors at each of the
+seven corners, and the least difference of each run was at row 5, column 2
+(-510.8 mV at tt, -330.3 mV at ss_cold).

@@ -234,8 +234,8 @@ netlist.
      - 3.99 um by 1.02 um
    * - area per bit in a tile
      - 4.0698 um2
-   * - 2x2 tile, every layer (``sram6t_array_2x2.area_um2``)
-     - 22.764 um2, 5.691 um2 a bit with its edges
+   * - 8x8 array, every layer (``sram6t_array.area_um2``)
+     - 285.56 um2, 4.462 um2 a bit with its edges
 
 The lone leaf is measured as ``signoff`` measures it, on the GDS that Magic
 writes, where the implants grow back. Its box is set by the n-well round the
@@ -248,32 +248,12 @@ than that leaf's box.
 Tiles
 -----
 
-``layout/array.tcl`` builds a tile of R rows and C columns from the leaf, and
-``make layout`` runs it for a 2x2 tile:
-
-.. code-block:: console
-
-   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-       layout/array.tcl 2 2
-
-It writes ``build/layout/sram6t_array_2x2.mag`` and labels WL0 to WL(R-1) on
-metal1 at the left edge, and BL0, BLB0 to BL(C-1), BLB(C-1), VDD and VSS on
-metal2 at the bottom edge. ``cells/array_netlist.tcl`` types out the matching
-netlist, one ``sram6t_cell`` instance a bit, with the ports in the order of the
-labels (BL and BLB of each column, the word lines, VDD, VSS). The 2x2 netlist
-``cells/sram6t_array_2x2.spice`` is committed, and the ``tile`` suite of
-``make test`` fails when it differs from a fresh run.
-
-The 2x2 tile is the ``sram6t_array_2x2`` cell of ``signoff/sram6t.toml``. It
-passes the KLayout deck and Magic's full rules, and LVS against the netlist
-with device sizes, with the leaf flattened and not black-boxed. Density and
-fill rules are off for it, because they apply to a finished tile, and antenna
-rules are not run.
-
-A 2x2 tile has the pitch lines where neighbours share the p tap and the VDD
-strap only at its edges. A 3x3 tile, which has them inside, passed the same
-DRC and LVS in a scratch copy of the configuration, and is not part of the
-sign-off.
+``layout/array.tcl`` tiles the leaf into the 8x8 array ``sram6t_array``,
+which ``doc/sram6t_array.rst`` describes with its pattern test. The script
+takes the pitch from the leaf's FIXED_BBOX property (0 0 798 204 in Magic's
+internal units of 5 nm) and each port's label from the leaf, so the property
+must follow any redraw of the leaf. The same script builds a tile of any size
+(``array.tcl ROWS COLUMNS``), which the ``tile`` suite uses.
 
 Results
 -------

@@ -4,7 +4,7 @@ package require ishlobe::pattern
 package require ishlobe::sim
 
 namespace eval pattern_tests {
-    # copies of the strobe and column files of signoff sim signoff/sram6t.toml pattern --corner tt
+    # copies of the strobe and column files of the tt run of signoff run signoff/sram6t.toml
     variable strobes tests/cases/pattern_strobes.txt
     variable column tests/cases/pattern_column.txt
 
@@ -168,8 +168,8 @@ case pattern bits_of_each_pattern {
 }
 
 case pattern bench_copy_reads_clean {
-    # pattern-post printed read_dv = 309.878 for the run that wrote the copy
-    set expected 309.878
+    # pattern-post printed read_dv = 308.622 for the run that wrote the copy
+    set expected 308.622
     set figures [pattern_tests::post [pattern_tests::folder clean]]
     if {[dict get $figures errors] != 0} {
         error "[dict get $figures errors] errors in the copy of a clean run"

@@ -248,13 +248,23 @@ case tile stretched_leaf_tiles_on_its_own_box {
     note "pitch $width by $height units, [llength [dict get $tile labels]] ports"
 }
 
-case tile leaf_without_box_fails {
-    set text [regsub {<< properties >>\nstring FIXED_BBOX [^\n]*\n} [read_text layout/sram6t_cell.mag] {}]
-    set leaf build/tests/tile/no_box.mag
+# Write a copy of the drawn leaf with one part taken out
+proc tile_tests::cut_leaf {name pattern} {
+    set text [read_text layout/sram6t_cell.mag]
+    set cut [regsub $pattern $text {}]
+    if {$cut eq $text} {
+        error "the pattern of $name matches nothing in the drawn leaf"
+    }
+    set leaf build/tests/tile/$name.mag
     file mkdir [file dirname $leaf]
     set channel [open $leaf w]
-    puts -nonewline $channel $text
+    puts -nonewline $channel $cut
     close $channel
+    return $leaf
+}
+
+case tile leaf_without_box_fails {
+    set leaf [tile_tests::cut_leaf no_box {<< properties >>\nstring FIXED_BBOX [^\n]*\n}]
     lassign [tile_tests::scratch no_box $leaf 2 2] scratch status output
     if {$status != 1 || ![string match "*has no FIXED_BBOX*" $output]} {
         error "a leaf without FIXED_BBOX gave status $status: [first_line $output]"
@@ -262,12 +272,7 @@ case tile leaf_without_box_fails {
 }
 
 case tile leaf_without_word_line_label_fails {
-    set text [regsub {rlabel metal1 [^\n]* WL\nport 3 [^\n]*\n} [read_text layout/sram6t_cell.mag] {}]
-    set leaf build/tests/tile/no_wordline.mag
-    file mkdir [file dirname $leaf]
-    set channel [open $leaf w]
-    puts -nonewline $channel $text
-    close $channel
+    set leaf [tile_tests::cut_leaf no_wordline {rlabel metal1 [^\n]* WL\nport 3 [^\n]*\n}]
     lassign [tile_tests::scratch no_wordline $leaf 2 2] scratch status output
     if {$status != 1 || ![string match "*has no port WL*" $output]} {
         error "a leaf without a WL label gave status $status: [first_line $output]"

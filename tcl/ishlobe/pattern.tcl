@@ -12,12 +12,12 @@ namespace eval ishlobe::pattern {
     # bit lines of every column and then raises one word line for a write or
     # a read. The first slot starts after a quiet time in which the bench
     # measures the bit lines.
-    variable quiet 2.0
-    variable slot 2.0
+    variable quiet 1.0
+    variable slot 1.5
     variable edge 0.05
-    variable precharge {0.05 0.5}
-    variable wordline {0.75 0.95}
-    variable drive {0.7 1.1}
+    variable precharge {0.05 0.45}
+    variable wordline {0.6 0.7}
+    variable drive {0.55 0.8}
     variable strobe 0.25
 }
 
@@ -83,6 +83,30 @@ proc ishlobe::pattern::stop {} {
     return [start [llength [slots]]]
 }
 
+# Read the lines of a file that the bench wrote, as {number words} each
+#
+# Blank lines are skipped, and so are lines that start with # where comments
+# are allowed.
+proc ishlobe::pattern::lines {path what comments} {
+    if {![file isfile $path]} {
+        error "$what file $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || ($comments && [string index $line 0] eq "#")} {
+            continue
+        }
+        lappend result [list $number [regexp -all -inline {\S+} $line]]
+    }
+    return $result
+}
+
 # Read the strobe file that the bench wrote
 #
 # Each line is a strobe time in s and the bit-line difference BL - BLB of
@@ -90,23 +114,10 @@ proc ishlobe::pattern::stop {} {
 # one list of column values a read.
 proc ishlobe::pattern::strobes {path} {
     variable columns
-    if {![file isfile $path]} {
-        error "strobe file $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
     set reads [reads]
     set values {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach entry [lines $path strobe 0] {
+        lassign $entry number words
         if {[llength $words] != $columns + 1} {
             error "line $number of $path has [llength $words] fields, not [expr {$columns + 1}]"
         }
@@ -173,26 +184,13 @@ proc ishlobe::pattern::count {values} {
 # Returns a dict by bit line of {line array load}, and periphery.
 proc ishlobe::pattern::column {path} {
     variable columns
-    if {![file isfile $path]} {
-        error "column file $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
     set result [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach entry [lines $path column 1] {
+        lassign $entry number words
         set name [lindex $words 0]
         if {!(([regexp {^blb?[0-9]+$} $name] && [llength $words] == 4)
                 || ($name eq "periphery" && [llength $words] == 2))} {
-            error "line $number of $path is not a bit line or the periphery with its capacitances: $line"
+            error "line $number of $path is not a bit line or the periphery with its capacitances: [join $words]"
         }
         foreach word [lrange $words 1 end] {
             if {![string is double -strict $word] || $word <= 0} {

@@ -1,0 +1,280 @@
+8x8 array (sram6t_array)
+========================
+
+``sram6t_array`` is 64 copies of the 6T leaf (``sram6t_cell``) in 8 rows and
+8 columns, tiled from the drawn leaf by ``layout/array.tcl``. Columns
+alternate between the leaf and its mirror image in x, and rows between the
+leaf and its mirror image in y, so that neighbours share the bit-line and
+supply contacts, the taps and the word-line poly contacts. A row shares one
+word line, and a column shares one pair of bit lines. The array is the second
+block of the specification, and it is judged by the pattern test.
+
+Ports
+-----
+
+Each port is labelled over the leaf's own port label in one leaf at the edge
+of the array: the bit lines in row 0, the word lines in column 0, and the
+supplies in the leaf of row 0 and column 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+     - Function
+   * - BL0 to BL7
+     - inout
+     - metal2
+     - bit line of a column, on the side of the Q node
+   * - BLB0 to BLB7
+     - inout
+     - metal2
+     - complementary bit line of a column, on the side of the QB node
+   * - WL0 to WL7
+     - input
+     - metal1
+     - word line of a row, high to access
+   * - VDD
+     - power
+     - metal2
+     - supply, joined over the whole array by the metal3 straps
+   * - VSS
+     - ground
+     - metal2
+     - ground and substrate taps, joined the same way
+
+The netlist ``cells/sram6t_array.spice`` has the ports in this order, by
+column (BL0, BLB0, BL1, BLB1, and so on), then the word lines and the
+supplies. A stored 1 is Q high, so a read of a 1 leaves BL high and
+discharges BLB.
+
+Building
+--------
+
+``make layout`` writes ``build/layout/sram6t_array.mag``:
+
+.. code-block:: console
+
+   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+       layout/array.tcl 8 8 sram6t_array
+
+The script reads the pitch from the leaf's abutment box (the FIXED_BBOX
+property of ``layout/sram6t_cell.mag``, 3.99 um by 1.02 um) and the layer and
+rectangle of each port label from the leaf, so a redrawn leaf tiles without a
+change to the script. It stops with an error where the leaf has no FIXED_BBOX
+or lacks one of the ports BL, BLB, WL, VDD and VSS. The array's own abutment
+box is 31.92 um by 8.16 um (260.467 um2, 4.0698 um2 a bit).
+
+``cells/array_netlist.tcl`` types out the matching netlist, one
+``sram6t_cell`` instance a bit and no ``m=``:
+
+.. code-block:: console
+
+   tclsh cells/array_netlist.tcl 8 8 cells/sram6t_array.spice
+
+The output is committed, and the ``tile`` suite of ``make test`` fails when it
+differs from a fresh run. The same suite tiles a stretched leaf
+(``tests/cases/sram6t_cell_stretched.mag``, both n strips 0.07 um wider and
+the leaf 0.05 um taller, 4.13 um by 1.07 um) in a scratch folder and checks
+that every leaf fills its slot of that pitch and that every port lies on the
+stretched leaf's own label. ``tests/cases/stretch_leaf.tcl`` made that leaf
+from the drawn one with Magic's ``stretch``.
+
+Sign-off
+--------
+
+``sram6t_array`` is a cell of ``signoff/sram6t.toml`` beside the leaf. It
+passes the kit's KLayout DRC deck and Magic's full rules, and LVS against
+``cells/sram6t_array.spice`` with device sizes, with the leaf flattened and
+not black-boxed (384 devices and 26 ports). Density and fill rules are off,
+because they apply to a finished tile, and antenna rules are not run.
+Resistance and capacitance are extracted (``parasitics = "rc"``), which gives
+about 3,100 resistors and 4,900 capacitors, and the pattern test simulates
+that netlist.
+
+A 2x2 tile of the stretched leaf, built by the same script with the
+stretched leaf's schematic (``tests/cases/sram6t_cell_stretched.spice``), passed
+``signoff``'s DRC and LVS in a scratch configuration (run once, not part of
+CI). The script as it was before it read the leaf's box failed both on that
+leaf, with the leaves overlapping by 0.14 um in x and 0.05 um in y.
+
+Pattern test
+------------
+
+``benches/pattern.sp`` writes and reads the extracted array at every corner.
+It is typed out by ``benches/pattern_deck.tcl`` from the sequence and timing
+in ``tcl/ishlobe/pattern.tcl``, and the ``pattern`` suite fails when the
+committed deck differs from a fresh run.
+
+Each bit line has its own periphery in the bench, built from the kit's
+devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Connection
+   * - precharge
+     - sky130_fd_pr__pfet_01v8, w=8, l=0.15
+     - from VDD to the bit line, gate on the precharge clock (low active)
+   * - write driver
+     - sky130_fd_pr__nfet_01v8, w=2, l=0.15
+     - from the bit line to VSS, gate from a source that encodes the data
+
+Word lines, the precharge clock and the write-driver gates come from voltage
+sources with 50 ps edges. ``signoff`` notes these 34 bench devices as kit
+devices in no layout.
+
+**Column load.** A column of 128 cells is modelled by the 8 cells of the
+array and a capacitor on each bit line for the other 120. Before the pattern
+run, the bench measures every bit line's whole capacitance on the extracted
+array, devices included, by a known-current ramp: with every word line low
+and the bit lines starting at VDD, a 20 uA sink discharges the line, and the
+time from 50 mV to 250 mV under VDD gives the capacitance. The lines of the
+even columns are ramped in one run and those of the odd columns in a second,
+so that the neighbouring line of a ramped line stands still, as it does in a
+read. A copy of one bit line's periphery is ramped alone, its figure is taken
+off each line, and the remainder (the 8-cell bit line) is scaled by 15 for the
+load capacitor. The bench writes all of these to ``column.txt`` in its run
+folder.
+
+**Sequence.** Each of four patterns is written and then read back twice, in
+this order: all zeros, all ones, checkerboard (bit = (row + column) mod 2),
+inverse checkerboard. A pattern is written row by row (rows 0 to 7), and then
+rows 0 to 7 are read, and read again, so that a read that upsets a cell after
+its strobe, or a write that disturbs a row written before, is seen on a later
+read. That is 96 slots: 32 writes and 64 reads.
+
+**Timing.** The first slot starts after 1 ns in which the bit lines are
+measured. Every slot is 1.5 ns long and starts with a 0.5 ns precharge of both
+bit lines of every column, which ends 50 ps before the word line of the
+slot's row rises at 0.6 ns. The word line stays high for 0.7 ns. In a write
+slot, the driver of BL (for a 0) or BLB (for a 1) in every column is on from
+0.55 ns to 1.45 ns. In a read slot, the bench samples BL - BLB of every
+column 0.25 ns after the word line's midpoint, and writes the samples to
+``strobes.txt``. The whole run is 145 ns.
+
+**Figures.** ``bin/ishlobe pattern-post`` reads both files. A bit reads 1
+where BL is above BLB at the strobe. It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``errors``
+     - bits read back wrong over all 512 bit reads (a difference of exactly 0 counts as wrong)
+   * - ``read_dv``
+     - least bit-line difference at any strobe, in the direction of the stored bit, in mV (negative where a bit reads wrong)
+   * - ``column_ff``
+     - mean capacitance of the 128-cell column over the 16 bit lines, in fF, without the periphery
+
+Results
+-------
+
+The figures come from ``signoff run signoff/sram6t.toml`` (the signoff run of
+this commit), as its post step printed them in
+``build/signoff/sram6t/spec/pattern/CORNER/post.log``. pattern_errors is met
+at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - errors
+     - read_dv (mV)
+     - Column of 128 cells (fF), mean and range
+     - Periphery (fF)
+   * - tt
+     - 0
+     - 308.6
+     - 76.29 (74.03 to 78.40)
+     - 3.03
+   * - tt_cold
+     - 0
+     - 343.3
+     - 76.10 (73.84 to 78.19)
+     - 3.03
+   * - tt_hot
+     - 0
+     - 271.9
+     - 76.53 (74.21 to 78.67)
+     - 3.03
+   * - ss_cold
+     - 0
+     - 194.7
+     - 78.72 (76.46 to 80.83)
+     - 3.16
+   * - ss_hot
+     - 0
+     - 153.2
+     - 79.18 (76.92 to 81.28)
+     - 3.16
+   * - ff_cold
+     - 0
+     - 537.8
+     - 73.49 (71.25 to 75.56)
+     - 2.90
+   * - ff_hot
+     - 0
+     - 424.6
+     - 73.83 (71.60 to 75.89)
+     - 2.88
+
+The least read_dv is 153.2 mV at ss_hot. BLB lines carry about 6% more than
+BL lines (78.4 against 74.0 fF at tt), and the lines of columns 0 and 7 at the
+edge of the array differ from the inner ones by under 0.5%. The 8-cell bit
+line is 4.63 fF for BL and 4.90 fF for BLB at tt, 0.58 to 0.61 fF a cell.
+
+Checks of the bench
+-------------------
+
+Two cases of the ``pattern`` suite check the bench's own figures at ss_hot,
+the corner of the least read_dv, against a second calculation. Both run the
+bench with ``signoff sim signoff/sram6t.toml pattern --corner ss_hot``.
+
+``pattern:read_dv_against_read_current`` takes the read current of the
+extracted leaf with Q low and WL, BL and BLB at VDD from a DC run
+(``tests/cases/read_current.sp``, 51.50 uA), and divides the charge that it
+removes in the 0.25 ns strobe delay by the column's whole capacitance (the
+128-cell column and the periphery, 82.34 fF). That gives 156.4 mV against the
+bench's 153.2 mV, and the case requires 20%.
+
+``pattern:column_against_small_signal`` drives BL0 and BLB3 of the extracted
+array alone with a 100 MHz small-signal source at 150 mV under VDD, with every
+other line and word line held (``tests/cases/column_ac.sp``). Sixteen times
+that capacitance is 76.94 fF for BL0 and 82.45 fF for BLB3, against 76.92 fF
+and 81.27 fF from the ramp, and the case requires 20%. Ramping every line at
+once instead had read BLB3 4.8% low at tt, because the neighbouring BLB line
+of the next column moved with it.
+
+The counting of the post step is tested on a copy of the bench's output at tt
+(``tests/cases/pattern_strobes.txt``). The copy reads clean, and one bit of
+the checkerboard inverted in the copy gives exactly one error, for a stored 0
+(row 2, column 4) and for a stored 1 (row 3, column 4). A strobe file that is
+missing, short, long, out of order or not numeric, and a column file that
+lacks a line or holds a non-positive or garbled figure, each end the post step
+with an error and no figure.
+
+Planted fault
+-------------
+
+``tests/faults/broken_cell.patch`` makes the array script paint a strap of
+local interconnect from the VSS pad of the pull-down to the Q pad in the leaf
+of row 5, column 2, so that this one cell holds a 0 for good. The ``faults``
+check of ``signoff`` plants it in a copy of the project, rebuilds the array
+with ``make layout`` and simulates the pattern row. See ``doc/faults.rst``
+for its verdict.
+
+Run time
+--------
+
+In the signoff run on 8 cores, one pattern run took 131 to 151 s at each
+corner on one core, most of it in the pattern's transient, and the spec stage
+with every bench took 155 s. The bench sets ngspice's KLU solver. On a 0.5 ns
+transient of the extracted array, the whole ngspice process took 2.58 s with
+KLU against 14.71 s with the default Sparse 1.3 solver (median of three runs
+each with ``farm-bench``), and the factor time of the transient fell from
+7.7 s to 0.45 s.

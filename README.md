@@ -1,6 +1,6 @@
 # ishlobe
 
-ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`. Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners.
+ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`. Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners. The second block is the 8x8 array `sram6t_array`, which `layout/array.tcl` tiles from the drawn leaf and which the write-and-read pattern test of `benches/pattern.sp` judges after extraction (`doc/sram6t_array.rst`).
 
 Hold and read static noise margins are measured by the project's own extractor, a Tcl implementation of the Static Noise Margin Parametric Test note, which `bin/ishlobe snm-post` runs on the butterfly curves of `benches/snm.sp`. `tools/snm_rotated.py` computes the same margins by the rotated-axes method, as an independent check.
 
@@ -13,7 +13,7 @@ make size       # sizes the 6T cell over the default grid at every corner and wr
 make check      # runs every test of the project, then the sign-off
 ```
 
-`make size` runs `bin/ishlobe size`, the project's main job (described below). `make check` builds the 2x2 tile first (`make layout`), which `layout/array.tcl` writes to `build/layout/` from the leaf. `make signoff` runs the sign-off alone: DRC, LVS, extraction and the benches at every corner, for the cell and the 2x2 tile.
+`make size` runs `bin/ishlobe size`, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone: DRC, LVS, extraction and the benches at every corner, for the cell and the array, and the planted faults. The pattern bench takes about 2.5 minutes of one core at each corner, so the whole of `make check` takes about half an hour on 2 cores.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault that is not met or not built yet. CI runs `bash .ci/run`, which runs `make check` and prints that list.
 
@@ -38,18 +38,18 @@ The command prints a progress line for each batch and exits non-zero when no can
 | Folder | Contents |
 |---|---|
 | `bin/` | the `ishlobe` command |
-| `cells/` | hand-written schematics, and `array_netlist.tcl` with the tile netlist that it typed out |
+| `cells/` | the hand-written leaf schematic, and `array_netlist.tcl` with the array netlist that it typed out |
 | `layout/` | the hand-drawn Magic leaf, and `array.tcl`, which tiles it |
-| `benches/` | ngspice testbenches that `signoff` runs at each corner |
+| `benches/` | ngspice testbenches that `signoff` runs at each corner, and `pattern_deck.tcl` with the pattern bench that it typed out |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `tcl/ishlobe/` | the project's Tcl package |
 | `tools/` | set-up and study scripts (`batch_bench.tcl` times a batched sizing deck against one process a candidate, `mismatch_spread.tcl` splits the samples of a `signoff sim` run into seed sets), and the rotated-axes SNM check |
 | `tests/` | the project's tests, with their inputs in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
-| `doc/` | datasheet, planted faults and design review |
+| `doc/` | datasheets of the cell and the array, planted faults and design review |
 
 ## Tests
 
-`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the tile netlist), `size` (the sizing tool and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`) and `crossings`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`) and `crossings`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
 
 ## Corner crossings
 
