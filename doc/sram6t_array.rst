@@ -276,5 +276,4 @@ corner on one core, most of it in the pattern's transient, and the spec stage
 with every bench took 155 s. The bench sets ngspice's KLU solver. On a 0.5 ns
 transient of the extracted array, the whole ngspice process took 2.58 s with
 KLU against 14.71 s with the default Sparse 1.3 solver (median of three runs
-each with ``farm-bench``), and the factor time of the transient fell from
-7.7 s to 0.45 s.
+each with ``farm-bench``, a ratio of 0.18).
