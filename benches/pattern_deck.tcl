@@ -104,7 +104,7 @@ proc deck::text {} {
         ".csparam ramp={ramp_current}" \
         ".param ramp_even={ramp_current}" \
         ".param ramp_odd=0" \
-        "* KLU factors the extracted array's matrix about 15 times faster than Sparse" \
+        "* KLU, because the default Sparse solver spends most of a run factoring the extracted array's matrix" \
         ".option klu"]
     foreach line [bitlines] {
         lappend lines ".param load_$line=1a"

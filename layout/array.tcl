@@ -4,8 +4,6 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #       layout/array.tcl ROWS COLUMNS [NAME]
 # It writes build/layout/NAME.mag, by default sram6t_array_ROWSxCOLUMNS.mag.
-# The pitch is the leaf's FIXED_BBOX, and every edge port sits on the leaf's
-# own port label in the edge leaf, so a redrawn leaf tiles unchanged.
 
 # read the arguments that follow this script on the command line
 set script [file tail [info script]]
