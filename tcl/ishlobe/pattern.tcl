@@ -10,8 +10,9 @@ namespace eval ishlobe::pattern {
 
     # Slot timing in ns, from the start of each slot. A slot precharges both
     # bit lines of every column and then raises one word line for a write or
-    # a read. The first slot starts after a quiet time in which the bench
-    # measures the bit lines.
+    # a read. Each pair is when a pulse starts to switch and how long it
+    # holds its level after the edge. The first slot starts after a quiet
+    # time in which the bench measures the bit lines.
     variable quiet 1.0
     variable slot 1.5
     variable edge 0.05

@@ -13,7 +13,7 @@ make size       # sizes the 6T cell over the default grid at every corner and wr
 make check      # runs every test of the project, then the sign-off
 ```
 
-`make size` runs `bin/ishlobe size`, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone: DRC, LVS, extraction and the benches at every corner, for the cell and the array, and the planted faults. The pattern bench takes about 2.5 minutes of one core at each corner, so the whole of `make check` takes about half an hour on 2 cores.
+`make size` runs `bin/ishlobe size`, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone: DRC, LVS, extraction and the benches at every corner, for the cell and the array, and the planted faults. The pattern bench takes about 2.5 minutes of one core at each corner, and its planted fault runs it again at every corner, so `bash .ci/run` took 32.6 minutes on a clean clone on 2 cores (44.5 CPU-minutes).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault that is not met or not built yet. CI runs `bash .ci/run`, which runs `make check` and prints that list.
 
