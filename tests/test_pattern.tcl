@@ -99,8 +99,13 @@ proc pattern_tests::bench {} {
     return $run
 }
 
-# Extract the leaf and the array
+# Extract the leaf and the array once a test run
 proc pattern_tests::extract {} {
+    variable extracted
+    if {[info exists extracted]} {
+        return
+    }
+    set extracted 1
     lassign [run_command signoff extract signoff/sram6t.toml sram6t_cell sram6t_array] status output
     if {$status != 0 || ![file isfile build/extracted/sram6t_array.spice]} {
         error "signoff extract failed: [first_line $output]"
