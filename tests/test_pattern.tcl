@@ -102,13 +102,15 @@ proc pattern_tests::bench {} {
 # Extract the leaf and the array once a test run
 proc pattern_tests::extract {} {
     variable extracted
-    if {[info exists extracted]} {
-        return
+    if {![info exists extracted]} {
+        lassign [run_command signoff extract signoff/sram6t.toml sram6t_cell sram6t_array] status output
+        set extracted ""
+        if {$status != 0 || ![file isfile build/extracted/sram6t_array.spice]} {
+            set extracted "signoff extract failed: [first_line $output]"
+        }
     }
-    set extracted 1
-    lassign [run_command signoff extract signoff/sram6t.toml sram6t_cell sram6t_array] status output
-    if {$status != 0 || ![file isfile build/extracted/sram6t_array.spice]} {
-        error "signoff extract failed: [first_line $output]"
+    if {$extracted ne ""} {
+        error $extracted
     }
 }
 
