@@ -7,8 +7,9 @@ Each worked concrete cases through it by reading and hand calculation, and
 each hunted one kind of fault (ordinary operation, the limits with errors and
 mode changes, or the budgets). Findings R12 to R17 came from a second round,
 in which one reviewer also read the landed leaf cell and the next work items.
-Findings R18 to R20 came from later reviews of the landed SNM work, and R22
-from a review of the tile script against a redrawn leaf.
+Findings R18 to R20 came from later reviews of the landed SNM work, R22
+from a review of the tile script against a redrawn leaf, and R21 and R23 from
+reviews of the sizing study.
 Every finding came with its failing case. The fixes are now part of the plan.
 
 Findings
@@ -52,14 +53,20 @@ built. The figures of the signoff run come from
        a 0.36 um pull-down under a 0.42 um access still gives 191 mV at ff_hot
        on the schematic.
      - high
-     - None that keeps the smallest cell. Cell A is drawn, Cell T is reported
-       with its price, and the fault at 0.36 um stays a listed miss. See
+     - None that keeps the smallest cell. Cell T is reported with its price
+       and never drawn for its own sake, and the fault at 0.36 um stays a
+       listed miss. See
        `R2. Smallest cell against a testable pull-down`_.
      - The ``faults`` check of ``signoff`` runs pulldown_narrowed, which
        ends in ngspice's "could not find a valid modelname" at every corner
        and stays the listed miss ``sram6t:faults:pulldown_narrowed``. Its
-       four attempts are in ``doc/faults.rst``. The Cell T section of the
-       sizing report waits on ``unbuilt:sizing_study``.
+       four attempts are in ``doc/faults.rst``. ``make size`` reports Cell T
+       at 0.595/0.42/0.56 um (pull-down, pull-up, access; 7.8838 um2), on
+       which the pull-down fault reads 142.7 mV at ff_hot, and both faults at
+       every corner on Cell A and on the cell to draw.
+       ``size:cell_t_needs_every_fault_caught`` chooses Cell T from a made-up
+       table in both orders, and ``size:fault_cases_as_planted`` leaves the
+       fault out on a 0.42 um pull-down.
    * - R3
      - ``.meas`` gives the bit-line trip in volts (about 0.545 at ss_cold for
        the all-minimum cell), so against the specification's limit of 250 mV
@@ -129,10 +136,11 @@ built. The figures of the signoff run come from
      - ``destroy`` the plots after ``wrdata``, filter the grid through the
        area model before simulating, run batches in parallel and load the
        models as includes.
-     - ``make size`` on a fresh clone, default grid, 8 jobs: 98 of 8125
-       combinations inside 8 um2, 866 candidate-corners in 117 batches,
-       2 min 45 s wall time, 1215 s user and 23 s system CPU time, and at most
-       40 MB resident in any process. ``tools/batch_bench.tcl`` timed 8 candidates at ff_hot in one
+     - ``make size`` on a fresh clone, default grid, 8 jobs, whole study:
+       98 of 8125 combinations inside 8 um2, 1670 candidate-corners in 498
+       batches, 3600 mismatch samples and 756 fault cases, 4 min 38 s wall
+       time, 1975 s user and 136 s system CPU time, and at most 35 MB
+       resident in any process. The table stage alone took 95 s. ``tools/batch_bench.tcl`` timed 8 candidates at ff_hot in one
        batched process (13.27 s) against one process a candidate with the
        models loaded through ``.lib`` (44.55 s), a ratio of 3.36.
    * - R8
@@ -235,8 +243,9 @@ built. The figures of the signoff run come from
        candidate-corner, about 11 s of CPU time in the default grid, so it
        was left as it is. ``make size`` screens at the worst corners of the
        smallest candidate with 5 mV write steps and confirms at every corner
-       in 1 mV steps (see R7 for its time). Faults in area order wait for the
-       sizing study (``unbuilt:sizing_study``).
+       in 1 mV steps (see R7 for its time). The faults stage plants both
+       faults on the candidates that meet the table in area order and stops
+       at Cell T (28 s wall of the study's 4 min 38 s).
    * - R16
      - A column load built from the wiring capacitance alone misses the access
        junctions and overlaps and overstates read_dv by 1.5 to 1.75 times.
@@ -260,12 +269,16 @@ built. The figures of the signoff run come from
      - high
      - The sizing report names the smallest cell with three crossings at
        every crossing, or lists each crossing that the drawn cell fails.
-     - Not built yet (``unbuilt:sizing_study``). On the first drawn leaf the
-       signoff run of the snm bench found the same third equilibrium at a
-       specified corner, in 2 of the 40 mismatch samples at ff_cold. On the
-       tileable leaf, whose samples draw their mismatch in another device
-       order, every sample crosses three times, and the read row is missed
-       at ff_hot instead (``unbuilt:mismatch_rows``).
+     - ``make size`` simulates the 65 candidates that meet the table at the
+       12 crossings. None inside 8 um2 has a read figure at sf_cold_1v62
+       (``SNM_CROSSINGS 5`` on every one), so there is no Cell X. At
+       sf_cold_1v98 the smallest that mends it is 0.56/0.42/0.42 um
+       (7.7672 um2, 299.2 mV). The report's analysis stands in the pending
+       rows ``crossings:sf_cold_1v62:read_snm`` and
+       ``crossings:sf_cold_1v98:read_snm``, which the cell to draw and the
+       drawn leaf both miss. ``size:cell_x_crossing_error_is_a_miss`` counts
+       an error code at a crossing as a miss. The snm bench after extraction
+       at the crossings waits for ``unbuilt:snm_crossings``.
    * - R18
      - Both planted faults changed both devices of the pair. With XAX0 and
        XAX1 at 0.84 um the cell stays symmetric, and its read butterfly crosses
@@ -312,9 +325,31 @@ built. The figures of the signoff run come from
        ``tools/mismatch_spread.tcl``: 54.9 mV over seeds 1 to 400, 23.2 to
        84.4 mV over ten disjoint sets of 40 (``doc/sram6t_cell.rst``,
        Mismatch). The ``spread`` suite tests the statistics, one point
-       against the figure that ``signoff`` printed. Cell M waits for the
-       sizing study (``unbuilt:sizing_study``).
-
+       against the figure that ``signoff`` printed. ``make size`` gives
+       Cell M at 0.49/0.42/0.42 um (7.5341 um2) with 105.9 mV at ff_hot over
+       seeds 1 to 200 on the schematic, and 173.0 mV or more at every other
+       corner. It is the cell to draw, and the redraw waits for
+       ``unbuilt:cell_redraw``.
+   * - R21
+     - Every candidate takes the same draw from a seed, and seeds 1 to 40
+       are a low set, so a 40-sample screen at 100 mV rejects the real Cell M
+       and a larger cell is drawn.
+     - high
+     - No screen. The candidates that meet the table are walked in area order
+       with 200 samples at the worst read corner, and the first that passes
+       is sampled at every corner. Each seed is a deck of its own.
+     - ``make size`` walked 12 candidates at ff_hot (71.5 mV for the
+       all-minimum cell, 89.9 mV for 0.455/0.42/0.42, 105.9 mV for
+       0.49/0.42/0.42) and confirmed the last at six more corners.
+       A deck holds one candidate with its widths written out, because
+       widths given as parameters draw another stream.
+       ``size:sample_alone_and_among_others`` gets the same figure for a
+       seed alone, after another candidate and from ``signoff sim``, and
+       ``size:two_seeds_draw_apart`` gets different figures from seeds 1
+       and 2. A one-off comparison of the sizing samples with
+       ``signoff sim --samples 200`` differed by 0.0005 mV at most, at ff_hot
+       and ss_cold. ``size:cell_m_smallest_robust_both_orders`` and
+       ``size:sample_error_is_a_miss`` choose Cell M from made-up samples.
    * - R22
      - The tile script placed leaves at a fixed 3.99 um by 1.02 um and its
        labels at fixed spans, so a redrawn leaf such as a 0.49/0.42/0.42 um
@@ -331,6 +366,23 @@ built. The figures of the signoff run come from
        without its box or a label. A 2x2 tile of the stretched leaf passed
        ``signoff``'s DRC and LVS in a scratch configuration (run once), and the
        script as it was before failed both.
+   * - R23
+     - The pull-down fault on a 0.42 um pull-down is drawn at 0.36 um, which
+       the kit's nfet_01v8 does not model. ngspice stops, the whole batch
+       with its good candidates is lost, and the study stops before its
+       report.
+     - medium
+     - The fault is not simulated where the pull-down is at 0.42 um and is
+       no catch with that reason. Each fault case runs in a deck of its own,
+       so a failed run costs that case only and is no catch.
+     - ``size:failed_fault_deck_costs_its_case_only`` plants a pull-down at
+       0.36 um beside the access fault (``tests/cases/failing_fault_block.tcl``).
+       The failed case is recorded with ngspice's "could not find a valid
+       modelname", the access fault still reads 56.5 mV at ff_hot, and the
+       report's fault table gives the failed case as no catch.
+       ``size:fault_cases_as_planted`` and ``size:cell_t_needs_every_fault_caught``
+       cover the reason and a failed case among made-up ones. In ``make size``
+       the 12 candidates at 0.42 um were given the reason instead of a run.
 
 R2. Smallest cell against a testable pull-down
 ----------------------------------------------
@@ -354,13 +406,19 @@ to 16 mV of hold SNM at ss_hot (660 mV for the all-minimum cell against 644 to
 650 mV). That trades area and hold SNM for a caught fault, which the project
 does not do, so no fix keeps both requirements.
 
-The all-minimum cell is therefore drawn as Cell A, and the sizing tool must
-confirm that choice. The sizing report will add Cell T, the smallest cell in
-which both planted faults fail read SNM, with its area and figures as the
-price of testability. The pull-down fault is planted at 0.36 um and stays in
-the pending list as a listed miss with this analysis and four recorded
-attempts (``doc/faults.rst``). The cell datasheet (``doc/sram6t_cell.rst``,
-section Planted faults) states the conflict.
+The all-minimum cell was therefore drawn as Cell A. The sizing report adds
+Cell T, the smallest cell in which both planted faults fail read SNM, with its
+area and figures as the price of testability. ``make size`` gives Cell T at
+0.595/0.42/0.56 um (7.8838 um2, 0.605 um2 over Cell A), where the access
+device is wide enough that a 0.42 um pull-down falls to 142.7 mV at ff_hot.
+The cell to draw is Cell M (0.49/0.42/0.42 um), chosen for mismatch and not
+for testability. On it the pull-down fault is modelled and reads 213.7 mV at
+ff_hot on the schematic, so it stays a miss after the redraw, for the reason
+that the access device is too narrow rather than for a missing model. The
+pull-down fault is planted at 0.36 um on the drawn leaf and stays in the
+pending list as a listed miss with this analysis and four recorded attempts
+(``doc/faults.rst``). The cell datasheet (``doc/sram6t_cell.rst``, section
+Planted faults) states the conflict.
 
 The figures above come from the first schematic sweep given in ishlobe
 architecture (sections Bit cell, Choice of cell and Sign-off). The project's

@@ -198,9 +198,13 @@ the lowest read SNM is 164.6 mV at ff_hot. Both stay above the specification's
 The narrowest pull-down that the continuous models hold as nfet_01v8 is the
 drawn 0.42 um, so no further attempt is left that changes the cell. In this
 kit under logic rules you cannot have both the smallest cell that meets the
-table and a narrowed pull-down that fails read SNM. The sizing study, when it
-is built, reports the smallest cell in which both faults would fail (Cell T)
-and its price in area and hold SNM.
+table and a narrowed pull-down that fails read SNM. The sizing study
+(``make size``) reports the smallest cell in which both faults fail, Cell T,
+at 0.595/0.42/0.56 um (pull-down, pull-up, access) and 7.8838 um2. On its
+schematic the pull-down fault, XPD0 narrowed to 0.42 um, reads 142.7 mV at
+ff_hot, and its worst hold SNM is 651.5 mV at ss_hot against 660.6 mV for
+the all-minimum cell. On the cell to draw, 0.49/0.42/0.42 um, the same fault
+reads 213.7 mV at ff_hot and is no catch.
 
 Broken cell in the array
 ------------------------

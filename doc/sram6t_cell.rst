@@ -5,7 +5,9 @@
 drawn under ordinary logic rules. Every device is at the logic-rule minimum of
 0.42 um wide and 0.15 um long. These are the widths that the sizing tool
 (``make size``) chooses as Cell A, the smallest cell that meets every row of
-the specification at every corner.
+the specification at every corner. The sizing study names a larger cell to
+draw, Cell M at 0.49/0.42/0.42 um (pull-down, pull-up, access), for its read
+SNM over mismatch. The leaf described here is Cell A until that redraw.
 
 Ports and devices
 -----------------
@@ -87,9 +89,8 @@ corner, every other one is screened at that one's worst corners (ss_hot and
 ff_hot) with the write sweep in 5 mV steps, and the 95 that pass are confirmed
 at every corner in 1 mV steps.
 
-In the run of the default grid (``make size`` on a fresh clone, 8 jobs, 2 min
-45 s), 65 candidates meet
-every row at every corner. The all-minimum cell is the smallest of them, so it
+In the run of the default grid (``make size`` on a fresh clone, 8 jobs, see
+the table of stages below), 65 candidates meet every row at every corner. The all-minimum cell is the smallest of them, so it
 is Cell A and it is the drawn cell. Its schematic figures at the worst corners
 are given below.
 
@@ -133,10 +134,232 @@ scratch leaves stretched from this one (7.7439 um2 with both n strips at
 0.56 um, and 7.767225 um2 with only the pull-downs at 0.56 um, where the n strip
 steps between the gates and the cell grows 5 nm taller).
 
-``build/sizing/report.md`` gives Cell A's margins, every candidate's worst
-corners and verdict, and the drawn cell's schematic figures beside the
-extracted ones of the last ``make signoff``. ``build/sizing/candidates.csv``
-holds every figure at every corner simulated.
+Cells of the study
+~~~~~~~~~~~~~~~~~~
+
+The study goes on from the candidates that meet the table and reports three
+more cells, each the smallest inside 8 um2 with one more condition. Cell M
+needs a read SNM mean minus 3 sigma of at least 100 mV at every corner over
+seeds 1 to 200 on the schematic. Cell X needs every row, with three crossings,
+at the 12 corner crossings. Cell T needs both planted faults to fail read SNM
+at one corner or more. The figures below come from the run of the default
+grid named in the table of stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pull-down, pull-up, access (um)
+     - Area (um2)
+     - Hold SNM (mV)
+     - Read SNM (mV)
+     - Write margin (mV)
+   * - A
+     - 0.42, 0.42, 0.42
+     - 7.2791
+     - 660.6 (ss_hot)
+     - 221.2 (ff_hot)
+     - 529.6 (ss_hot)
+   * - M, the cell to draw
+     - 0.49, 0.42, 0.42
+     - 7.5341
+     - 658.7 (ss_hot)
+     - 234.9 (ff_hot)
+     - 512.6 (ss_hot)
+   * - X
+     - none inside 8 um2
+     -
+     -
+     -
+     -
+   * - T
+     - 0.595, 0.42, 0.56
+     - 7.8838
+     - 651.5 (ss_hot)
+     - 220.8 (ff_hot)
+     - 597.6 (ss_hot)
+
+The mismatch walk sampled the 12 candidates that meet the table up to
+7.5341 um2 at ff_hot, their worst read corner. The all-minimum cell gives
+71.5 mV, 0.455/0.42/0.42 um gives 89.9 mV and none of the others reaches
+100 mV until 0.49/0.42/0.42 um, which gives 105.9 mV. Sampled at every corner,
+Cell M's predicted read SNM on the schematic is as follows. Extraction costs up
+to 22 mV of read SNM on the drawn leaf, so the redrawn leaf must be measured
+after extraction before these figures stand for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Least (mV)
+   * - tt
+     - 297.5
+     - 32.5
+     - 200.0
+     - 165.2
+   * - tt_cold
+     - 317.2
+     - 31.5
+     - 222.7
+     - 188.8
+   * - tt_hot
+     - 272.7
+     - 33.2
+     - 173.0
+     - 137.4
+   * - ss_cold
+     - 327.3
+     - 29.7
+     - 238.2
+     - 210.0
+   * - ss_hot
+     - 310.8
+     - 31.8
+     - 215.3
+     - 181.5
+   * - ff_cold
+     - 270.9
+     - 32.6
+     - 173.2
+     - 138.1
+   * - ff_hot
+     - 207.8
+     - 33.9
+     - 105.9
+     - 69.0
+
+Each sample is a deck of its own with the candidate's widths written out. With
+the widths given as parameters, ngspice draws another stream for the same seed
+(205.7 mV against 225.3 mV of read SNM for the all-minimum cell, seed 1,
+ff_hot, one-off run), so only the written-out deck takes the draw of
+``signoff sim --schematic``. Over seeds 1 to 200 the sizing samples of the
+all-minimum cell differed from the samples of ``signoff sim`` by 0.0005 mV at
+most, at ff_hot and at ss_cold (one-off comparison).
+
+No candidate that meets the table has a read figure at sf_cold_1v62: every
+one crosses five times there. The read butterfly at sf_cold_1v98 has three
+crossings from a 0.56 um pull-down (0.56/0.42/0.42 um, 7.7672 um2, 299.2 mV).
+So there is no Cell X, and both the cell to draw and the drawn leaf miss read
+SNM at sf and -40 C at both supplies. Each of these stands in
+``signoff/pending`` as ``crossings:CROSSING:ROW``. The cell to draw meets every
+other row at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Cell A read SNM (mV)
+     - Cell M read SNM (mV)
+     - Cell M hold SNM (mV)
+     - Cell M write margin (mV)
+   * - ss_cold_1v98
+     - 358.9
+     - 390.1
+     - 819.6
+     - 756.6
+   * - ss_hot_1v98
+     - 313.4
+     - 344.6
+     - 743.4
+     - 717.7
+   * - ff_cold_1v62
+     - 280.8
+     - 294.0
+     - 672.8
+     - 631.6
+   * - ff_hot_1v62
+     - 243.7
+     - 249.3
+     - 592.0
+     - 619.7
+   * - sf_cold_1v62
+     - ``SNM_CROSSINGS 5``
+     - ``SNM_CROSSINGS 5``
+     - 582.5
+     - 738.6
+   * - sf_hot_1v62
+     - 195.4
+     - 214.6
+     - 591.9
+     - 725.6
+   * - sf_cold_1v98
+     - ``SNM_CROSSINGS 5``
+     - ``SNM_CROSSINGS 5``
+     - 703.3
+     - 972.6
+   * - sf_hot_1v98
+     - 180.1
+     - 210.2
+     - 665.1
+     - 957.6
+   * - fs_cold_1v62
+     - 393.4
+     - 401.4
+     - 700.4
+     - 439.6
+   * - fs_hot_1v62
+     - 359.0
+     - 366.6
+     - 619.2
+     - 428.7
+   * - fs_cold_1v98
+     - 400.3
+     - 422.0
+     - 823.7
+     - 661.6
+   * - fs_hot_1v98
+     - 351.3
+     - 369.6
+     - 724.4
+     - 634.7
+
+The faults stage planted both faults on the 65 candidates that meet the table,
+smallest first, at every corner, until 0.595/0.42/0.56 um. The access fault is
+caught on every candidate. The pull-down fault is not simulated on the 12
+candidates with 0.42 um pull-downs and is no catch on the others until the
+access device is wide enough, at 0.56 um over a 0.595 um pull-down, where it
+reads 142.7 mV at ff_hot. On the cell to draw it reads 213.7 mV at ff_hot
+(see Planted faults).
+
+The cell to draw is chosen by rule: the smallest candidate that meets the
+conditions of Cell M and Cell X, where none does the smallest that meets Cell
+M's, and where none does Cell A. With no Cell X inside 8 um2, it is Cell M.
+This leaf has not been redrawn yet, and the redraw stands in
+``signoff/pending`` as ``unbuilt:cell_redraw``.
+
+The study's time on 8 jobs, as the report gives it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall (s)
+     - CPU (s)
+   * - table
+     - 94.8
+     - 713.3
+   * - mismatch
+     - 115.2
+     - 891.2
+   * - crossings
+     - 39.5
+     - 302.6
+   * - faults
+     - 27.6
+     - 203.7
+   * - whole study
+     - 277.6
+     - 2111.3
+
+``build/sizing/report.md`` gives every cell with its figures, the candidates
+walked in each stage, the closest candidate where a cell does not fit, both
+faults on Cell A and on the cell to draw at every corner, and the drawn leaf's
+schematic figures beside the extracted ones of the last ``make signoff``.
+``build/sizing/candidates.csv`` holds every figure at every corner and
+crossing simulated.
 
 Layout
 ------
@@ -608,7 +831,10 @@ extracted leaf reads 51.4 mV at ff_hot, 89.3 mV at ff_cold and 139.7 mV at
 tt_hot, and the ``faults`` check of ``signoff`` catches it. A pull-down
 narrower than the drawn 0.42 um has no model in the kit's continuous models,
 which sign-off simulates, so with the drawn widths, which are the smallest
-cell, a narrowed pull-down cannot fail read SNM.
+cell, a narrowed pull-down cannot fail read SNM. On the schematic of the cell
+to draw (0.49/0.42/0.42 um) the pull-down narrowed to 0.42 um reads 213.7 mV at
+ff_hot and the access fault 34.4 mV. The smallest cell that catches both is
+Cell T (see Sizing).
 
 Corner crossings
 ----------------
@@ -654,6 +880,6 @@ The lowest crossing, fs at 1.62 V and 125 C, has 196.7 mV in hand.
 Not measured yet
 ----------------
 
-The pattern test and the data retention voltage have no bench yet, and the SNM
-bench has not been run at the corner crossings. Each open item is a row of
+The data retention voltage has no bench yet, and the SNM bench has not been
+run on the extracted leaf at the corner crossings. Each open item is a row of
 ``signoff/pending``.

@@ -107,6 +107,22 @@ set chosen $argv
 if {[llength $chosen] == 0} {
     set chosen $suites
 }
+# Take SUITE:CASE as a pattern of cases
+set patterns {}
+foreach word $chosen {
+    if {[string match *:* $word]} {
+        lappend patterns $word
+    }
+}
+set chosen [lsearch -all -inline -not -glob $chosen *:*]
+foreach pattern $patterns {
+    set found [lsearch -all -inline -glob [lmap entry $cases {join [lrange $entry 0 1] :}] $pattern]
+    if {![llength $found]} {
+        puts "FAIL $pattern: no such case"
+        incr failed
+        set status 1
+    }
+}
 foreach suite $chosen {
     if {$suite ni $suites} {
         puts "FAIL $suite: no such suite"
@@ -132,7 +148,13 @@ set failed_rows {}
 set matched_rows {}
 foreach entry $cases {
     lassign $entry suite name body
-    if {$suite ni $chosen} {
+    set picked [expr {$suite in $chosen}]
+    foreach pattern $patterns {
+        if {[string match $pattern $suite:$name]} {
+            set picked 1
+        }
+    }
+    if {!$picked} {
         continue
     }
     set key tests:$suite:$name

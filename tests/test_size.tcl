@@ -266,23 +266,38 @@ case size sweep_agrees_with_signoff {
     note [join $shown {, }]
 }
 
-case size quick_grid_same_choice_twice {
+case size quick_grid_same_cells_twice {
     set chosen {}
     foreach run {first second} {
         lassign [size_tests::size --quick --out build/tests/size/quick_$run] status output
         if {$status != 0} {
             error "$run run exit $status: [first_line [lindex [split $output \n] end]]"
         }
-        lappend chosen [regsub {, see .*} [lsearch -inline [split $output \n] "size: Cell A is *"] ""]
+        lappend chosen [lsearch -all -inline -regexp [split $output \n] {^size: (Cell . is|the cell to draw is) }]
     }
-    if {[lindex $chosen 0] ne [lindex $chosen 1] || [lindex $chosen 0] eq ""} {
+    if {[lindex $chosen 0] ne [lindex $chosen 1] || [llength [lindex $chosen 0]] != 5} {
         error "the runs chose '[lindex $chosen 0]' and '[lindex $chosen 1]'"
     }
     set tables [lmap run {first second} {read_text build/tests/size/quick_$run/candidates.csv}]
     if {[lindex $tables 0] ne [lindex $tables 1]} {
         error "the two runs' candidates.csv differ"
     }
-    note [string range [lindex $chosen 0] 6 end]
+
+    # On the quick grid Cell M is 0.525/0.42/0.42 at ff_hot, 120.0 mV over seeds 1 to 200
+    set report [read_text build/tests/size/quick_first/report.md]
+    foreach pattern {
+        "*| A | none | 0.420/0.420/0.420 | 7.2791 |*"
+        "*| M | *| 0.525/0.420/0.420 | 7.6507 |*"
+        "*| 5 | 0.525/0.420/0.420 | 7.6507 | ff_hot | 216.2 | 32.1 | 120.0 | 86.5 |*"
+        "*| sf_cold_1v62 | sf | 1.62 | -40 | * | SNM_CROSSINGS 5 (missed) | * |*"
+        "*The faults on Cell A (0.420/0.420/0.420):*"
+        "*The cell to draw is candidate 5:*"
+    } {
+        if {![string match $pattern $report]} {
+            error "the quick report lacks [string trim $pattern *]"
+        }
+    }
+    note [join [lmap line [lindex $chosen 0] {regsub {^size: } [regsub { \(.*} $line {}] {}}] {; }]
 }
 
 case size unmeetable_table_reports_no_cell {
@@ -303,4 +318,410 @@ case size failed_run_fails {
     if {$status == 0 || ![string match "*SIZE_RUN: batch reference/*" $output]} {
         error "exit $status: [first_line [lindex [split $output \n] end]]"
     }
+}
+
+# Give a candidate read SNM samples at a corner, one seed each from 1
+proc size_tests::sampled {candidate corner values} {
+    set seed 0
+    foreach value $values {
+        if {[string is double -strict $value]} {
+            dict set candidate mismatch $corner [incr seed] [list value $value]
+        } else {
+            dict set candidate mismatch $corner [incr seed] [list error $value]
+        }
+    }
+    return $candidate
+}
+
+# Give a candidate the same figures at crossings as given, read SNM per crossing
+proc size_tests::crossed {candidate read {write 500}} {
+    dict for {crossing value} $read {
+        set pair [expr {[string is double -strict $value] ? [list value $value] : [list error $value]}]
+        dict set candidate figures $crossing [dict create hold_snm {value 600} read_snm $pair \
+            write_margin [list value $write]]
+    }
+    return $candidate
+}
+
+# Give a candidate a fault's figures at each corner
+proc size_tests::faulted {candidate name entries} {
+    dict for {corner entry} $entries {
+        dict set candidate faults $name $corner $entry
+    }
+    return $candidate
+}
+
+# Require the same closest candidate in both orders
+proc size_tests::expect_closest {candidates measure expected} {
+    foreach order [list $candidates [lreverse $candidates]] {
+        set near [ishlobe::size::closest $order $measure]
+        if {[dict get $near id] != $expected} {
+            error "closest is [dict get $near id], expected $expected"
+        }
+    }
+}
+
+# Require the same choice from a list of candidates in both orders
+proc size_tests::expect_choice {candidates condition expected {corners ""}} {
+    if {$corners eq ""} {
+        set corners $size_tests::corners
+    }
+    foreach order [list $candidates [lreverse $candidates]] {
+        set chosen [ishlobe::size::smallest $size_tests::rows $corners $order $condition]
+        set id [expr {$chosen eq "" ? "" : [dict get $chosen id]}]
+        if {$id ne $expected} {
+            error "chose '$id', expected '$expected'"
+        }
+    }
+}
+
+namespace eval size_tests {
+    variable condition {row read_snm min 100 samples 5}
+    variable crossings {sf_cold_1v62 fs_hot_1v98}
+    variable faults {
+        {access_widened XAX0 {2 * $wpd} read_snm}
+        {pulldown_narrowed XPD0 0.42 read_snm}
+    }
+}
+
+case size mean_minus_3_sigma_by_hand {
+    # mean 120, sample sigma sqrt(1000 / 4) = 15.8114, mean - 3 sigma = 72.5658
+    foreach values {{100 110 120 130 140} {140 130 120 110 100}} {
+        set candidate [size_tests::sampled [size_tests::candidate 1 7.3 {ff_hot 300}] ff_hot $values]
+        set spread [ishlobe::size::spread [dict get $candidate mismatch ff_hot] 5]
+        expect_near mean [dict get $spread mean] 120.0 1e-9
+        expect_near sigma [dict get $spread sigma] 15.8113883 1e-6
+        expect_near "mean - 3 sigma" [dict get $spread low] 72.5658351 1e-6
+        expect_near least [dict get $spread least] 100.0 1e-9
+    }
+}
+
+case size cell_m_smallest_robust_both_orders {
+    set rows $size_tests::rows
+    set corners $size_tests::corners
+    set condition $size_tests::condition
+
+    # Just under 100 mV (99.99), just over (100.01), and well over on a larger cell
+    set under [size_tests::sampled [size_tests::sampled [size_tests::candidate 1 7.3 {tt 300 ff_hot 200}] \
+        ff_hot {111.20 121.20 121.20 121.20 131.20}] tt {200 200 200 200 200.1}]
+    set over [size_tests::sampled [size_tests::sampled [size_tests::candidate 2 7.5 {tt 300 ff_hot 210}] \
+        ff_hot {111.22 121.22 121.22 121.22 131.22}] tt {200 200 200 200 200.1}]
+    set wide [size_tests::sampled [size_tests::sampled [size_tests::candidate 3 7.9 {tt 300 ff_hot 250}] \
+        ff_hot {200 210 220 230 240}] tt {300 300 300 300 300.1}]
+    foreach name {under over} {
+        note "$name [format %.4f [dict get [ishlobe::size::spread [dict get [set $name] mismatch ff_hot] 5] low]] mV"
+    }
+    size_tests::expect_choice [list $under $over $wide] [list ishlobe::size::robust $condition $corners all] 2
+
+    # Scope all needs every corner, scope sampled only those sampled
+    set lone [size_tests::sampled [size_tests::candidate 4 7.4 {tt 300 ff_hot 220}] ff_hot {200 210 220 230 240}]
+    size_tests::expect_choice [list $lone $over] [list ishlobe::size::robust $condition $corners all] 2
+    size_tests::expect_choice [list $lone $over] [list ishlobe::size::robust $condition $corners sampled] 4
+}
+
+case size sample_error_is_a_miss {
+    set rows $size_tests::rows
+    set corners {ff_hot}
+    set condition $size_tests::condition
+    set failing [size_tests::sampled [size_tests::candidate 1 7.3 {ff_hot 300}] ff_hot {300 300 {SNM_CROSSINGS 5} 300 300.1}]
+    set short [size_tests::sampled [size_tests::candidate 2 7.4 {ff_hot 300}] ff_hot {300 300 300 300.1}]
+    set whole [size_tests::sampled [size_tests::candidate 3 7.5 {ff_hot 300}] ff_hot {150 160 170 180 190}]
+    size_tests::expect_choice [list $failing $short $whole] [list ishlobe::size::robust $condition $corners all] 3 $corners
+    set verdict [ishlobe::size::mismatch_verdict $failing $condition $corners all]
+    if {[dict get $verdict missed] ne {ff_hot {SNM_CROSSINGS 5 at seed 3}}} {
+        error "missed [dict get $verdict missed]"
+    }
+    set verdict [ishlobe::size::mismatch_verdict $short $condition $corners all]
+    if {![string match "seed 5 not simulated" [lindex [dict get $verdict missed] 1]]} {
+        error "missed [dict get $verdict missed]"
+    }
+}
+
+case size cell_x_crossing_error_is_a_miss {
+    set rows $size_tests::rows
+    set crossings $size_tests::crossings
+    set five [size_tests::crossed [size_tests::candidate 1 7.3 {tt 300 ff_hot 200}] {sf_cold_1v62 {SNM_CROSSINGS 5} fs_hot_1v98 300}]
+    set low [size_tests::crossed [size_tests::candidate 2 7.4 {tt 300 ff_hot 200}] {sf_cold_1v62 149.9 fs_hot_1v98 300}]
+    set write [size_tests::crossed [size_tests::candidate 3 7.5 {tt 300 ff_hot 200}] {sf_cold_1v62 300 fs_hot_1v98 300} 249.9]
+    set lacking [size_tests::crossed [size_tests::candidate 4 7.6 {tt 300 ff_hot 200}] {sf_cold_1v62 300}]
+    set good [size_tests::crossed [size_tests::candidate 5 7.7 {tt 300 ff_hot 200}] {sf_cold_1v62 150 fs_hot_1v98 300} 250]
+    set better [size_tests::crossed [size_tests::candidate 6 7.8 {tt 300 ff_hot 200}] {sf_cold_1v62 300 fs_hot_1v98 300}]
+    size_tests::expect_choice [list $five $low $write $lacking $good $better] \
+        [list ishlobe::size::crossed $rows $crossings] 5
+
+    # The closest of those that miss counts the rows missed, then the area
+    size_tests::expect_closest [list $five $lacking $low] [list ishlobe::size::crossing_distance $rows $crossings] 1
+}
+
+case size cell_t_needs_every_fault_caught {
+    set rows $size_tests::rows
+    set faults $size_tests::faults
+    set skipped {none "not simulated: XPD0 is at 0.420 um already, and nothing narrower is modelled"}
+    set base [size_tests::candidate 0 0 {tt 300 ff_hot 200}]
+
+    # Access caught, pull-down not simulated
+    set minimum [size_tests::faulted [size_tests::faulted [dict replace $base id 1 area 7.3] access_widened \
+        {tt {value 162} ff_hot {value 56.5}}] pulldown_narrowed [list tt $skipped ff_hot $skipped]]
+    # Pull-down just over the limit
+    set near [size_tests::faulted [size_tests::faulted [dict replace $base id 2 area 7.4] access_widened \
+        {tt {value 140} ff_hot {value 20}}] pulldown_narrowed {tt {value 300} ff_hot {value 150.0}}]
+    # Pull-down ends in an ngspice error at the corner where it would be caught
+    set crashed [size_tests::faulted [size_tests::faulted [dict replace $base id 3 area 7.5] access_widened \
+        {tt {value 140} ff_hot {value 20}}] pulldown_narrowed {tt {value 300} ff_hot {error "ngspice: could not find a valid modelname"}}]
+    # Both caught, just under the limit
+    set caught [size_tests::faulted [size_tests::faulted [dict replace $base id 4 area 7.6] access_widened \
+        {tt {value 140} ff_hot {value 20}}] pulldown_narrowed {tt {value 300} ff_hot {value 149.9}}]
+    set larger [size_tests::faulted [size_tests::faulted [dict replace $base id 5 area 7.9] access_widened \
+        {tt {value 100} ff_hot {value 10}}] pulldown_narrowed {tt {value 100} ff_hot {value 50}}]
+    size_tests::expect_choice [list $minimum $near $crashed $caught $larger] \
+        [list ishlobe::size::testable $rows $faults] 4
+    foreach {candidate caught} [list $minimum 0 $crashed 0 $near 0 $caught 1] {
+        set verdict [ishlobe::size::catch_verdict [dict get $rows read_snm] [dict get $candidate faults pulldown_narrowed]]
+        if {[dict get $verdict caught] != $caught} {
+            error "candidate [dict get $candidate id]: pull-down fault caught [dict get $verdict caught]"
+        }
+    }
+
+    # Closest: fewest faults missed, then the nearest miss
+    size_tests::expect_closest [list $minimum $crashed $near] [list ishlobe::size::fault_distance $rows $faults] 2
+}
+
+case size cell_to_draw_by_the_rule {
+    set rows $size_tests::rows
+    set corners {ff_hot}
+    set condition $size_tests::condition
+    set crossings $size_tests::crossings
+    set robust {150 160 170 180 190}
+    set fragile {60 70 80 90 100}
+    set fine {sf_cold_1v62 300 fs_hot_1v98 300}
+    set five {sf_cold_1v62 {SNM_CROSSINGS 5} fs_hot_1v98 300}
+    proc made {id area samples crossings} {
+        size_tests::crossed [size_tests::sampled [size_tests::candidate $id $area {ff_hot 200}] ff_hot $samples] $crossings
+    }
+
+    # Cell A, Cell M and a larger cell with both conditions
+    set a [made 1 7.3 $fragile $five]
+    set m [made 2 7.5 $robust $five]
+    set x [made 3 7.7 $fragile $fine]
+    set both [made 4 7.9 $robust $fine]
+    foreach {table expected rule} [list \
+        [list $a $m $x $both] 4 "*conditions of Cell M and Cell X" \
+        [list $a $m $x] 2 "*so Cell X's is dropped" \
+        [list $a $x] 1 "*so Cell A is drawn" \
+        {} "" "no candidate meets every row"] {
+        foreach order [list $table [lreverse $table]] {
+            lassign [ishlobe::size::to_draw $rows $corners $crossings $order $condition all] chosen why
+            set drew [expr {$chosen eq "" ? "" : [dict get $chosen id]}]
+            if {$drew ne $expected} {
+                error "drew '$drew', expected '$expected'"
+            }
+            if {![string match $rule $why]} {
+                error "rule '$why'"
+            }
+        }
+    }
+}
+
+case size fault_cases_as_planted {
+    set block [ishlobe::size::block sram6t]
+    foreach {widths expected} {
+        {wpd 0.420 wpu 0.420 wax 0.420} {{access_widened XAX0 0.840 read_snm {}}
+            {pulldown_narrowed XPD0 0.420 read_snm {not simulated: XPD0 is at 0.420 um already, and nothing narrower is modelled}}}
+        {wpd 0.490 wpu 0.420 wax 0.455} {{access_widened XAX0 0.980 read_snm {}} {pulldown_narrowed XPD0 0.420 read_snm {}}}
+    } {
+        set cases [ishlobe::size::cases $block [dict create id 1 widths $widths]]
+        if {$cases ne [lrange $expected 0 end]} {
+            error "cases of $widths: $cases"
+        }
+    }
+
+    # The faulted netlist changes one device
+    set text [ishlobe::size::literal $block {wpd 0.490 wpu 0.420 wax 0.455} {XPD0 0.420}]
+    foreach {device width} {XPD0 0.420 XPD1 0.490 XAX0 0.455 XPU0 0.420} {
+        if {![regexp -line "^$device \[^\n\]* w=$width l=0.15$" $text]} {
+            error "$device is not at $width um in the faulted netlist"
+        }
+    }
+    expect_error {ishlobe::size::literal $block {wpd 0.490 wpu 0.420 wax 0.455} {XNONE 0.42}} \
+        "SIZE_BLOCK: the template has no device XNONE*"
+    expect_error {ishlobe::size::literal $block {wpd 0.490 wpu 0.420}} "SIZE_BLOCK: the template keeps {wax}*"
+}
+
+# Set up a study from made-up candidates, choose its cells and write its report
+proc size_tests::study {candidates folder} {
+    set block [ishlobe::size::block sram6t]
+    dict set block mismatch $size_tests::condition
+    set corners [dict create \
+        tt {name tt process tt vdd 1.8 temp 27} \
+        ff_hot {name ff_hot process ff vdd 1.98 temp 125}]
+    set crossings [dict create \
+        sf_cold_1v62 {name sf_cold_1v62 process sf vdd 1.62 temp -40} \
+        fs_hot_1v98 {name fs_hot_1v98 process fs vdd 1.98 temp 125}]
+    set run [dict create block $block table [dict create corners $corners rows $size_tests::rows others {}] \
+        settings [dict merge $corners $crossings] crossings [dict keys $crossings] \
+        found {} steps {} mismatch {} faults {} walked {} dropped {} screens {} times {} cells {} \
+        simulated 0 batches 0 samples 0 cases 0 jobs 1 seconds 0.0 cpu "" most_area 8.0 combinations 2 \
+        drawn {wpd 0.420 wpu 0.420 wax 0.420} options [dict create quick 0 jobs 1 out $folder] \
+        limits signoff/sram6t.limits.toml]
+    foreach candidate $candidates {
+        set id [dict get $candidate id]
+        foreach {key store} {figures found mismatch mismatch faults faults} {
+            if {[dict exists $candidate $key]} {
+                dict set run $store $id [dict get $candidate $key]
+            }
+        }
+        if {[dict exists $candidate mismatch]} {
+            dict set run walked $id [lindex [dict keys [dict get $candidate mismatch]] 0]
+        }
+        dict set run steps $id {}
+        dict unset candidate figures
+        dict unset candidate mismatch
+        dict unset candidate faults
+        lappend bare $candidate
+    }
+    dict set run candidates $bare
+    set ::ishlobe::size::run $run
+
+    # Choose the cells as the study does
+    set rows $size_tests::rows
+    set names [dict keys $corners]
+    set all [ishlobe::size::gathered]
+    set condition $size_tests::condition
+    dict set ::ishlobe::size::run cells A [ishlobe::size::choose $rows $names $all]
+    dict set ::ishlobe::size::run cells M [ishlobe::size::smallest $rows $names $all \
+        [list ishlobe::size::robust $condition $names all]]
+    dict set ::ishlobe::size::run cells X [ishlobe::size::smallest $rows $names $all \
+        [list ishlobe::size::crossed $rows [dict keys $crossings]]]
+    dict set ::ishlobe::size::run cells T [ishlobe::size::smallest $rows $names $all \
+        [list ishlobe::size::testable $rows $size_tests::faults]]
+    lassign [ishlobe::size::to_draw $rows $names [dict keys $crossings] $all $condition all] draw rule
+    dict set ::ishlobe::size::run cells draw $draw
+    dict set ::ishlobe::size::run rule $rule
+    ishlobe::size::report $folder
+    return [read_text [file join $folder report.md]]
+}
+
+case size report_names_no_cell_and_why {
+    set skipped {none "not simulated: XPD0 is at 0.420 um already, and nothing narrower is modelled"}
+    set access {tt {value 162} ff_hot {value 56.5}}
+    set small [size_tests::candidate 1 7.3 {tt 300 ff_hot 200}]
+    dict set small widths {wpd 0.420 wpu 0.420 wax 0.420}
+    foreach corner {tt ff_hot} {
+        set small [size_tests::sampled $small $corner {60 70 80 90 100}]
+    }
+    set small [size_tests::crossed $small {sf_cold_1v62 {SNM_CROSSINGS 5} fs_hot_1v98 300}]
+    set small [size_tests::faulted [size_tests::faulted $small access_widened $access] pulldown_narrowed \
+        [list tt $skipped ff_hot $skipped]]
+    set large [size_tests::candidate 2 7.6 {tt 300 ff_hot 210}]
+    dict set large widths {wpd 0.490 wpu 0.420 wax 0.420}
+    foreach corner {tt ff_hot} {
+        set large [size_tests::sampled $large $corner {80 90 100 110 120}]
+    }
+    set large [size_tests::crossed $large {sf_cold_1v62 149.9 fs_hot_1v98 300}]
+    set large [size_tests::faulted [size_tests::faulted $large access_widened $access] pulldown_narrowed \
+        {tt {value 300} ff_hot {value 150.0}}]
+
+    set text [size_tests::study [list $large $small] build/tests/size/no_cell]
+    foreach pattern {
+        "*| M | *| none | | does not fit, see below |*"
+        "*No candidate inside 8.0 um2 meets the Cell M condition. The closest is wpd 0.490, wpu 0.420, wax 0.420 (7.6000 um2), which misses it at tt (52.6 mV), ff_hot (52.6 mV).*"
+        "*No candidate inside 8.0 um2 meets every row at every crossing. The closest is wpd 0.420, wpu 0.420, wax 0.420 (7.3000 um2), which misses read_snm at sf_cold_1v62 (SNM_CROSSINGS 5).*"
+        "*No candidate inside 8.0 um2 catches every planted fault. The closest is wpd 0.490, wpu 0.420, wax 0.420 (7.6000 um2), on which pulldown_narrowed gives at least 150.0 mV at ff_hot.*"
+        "*The cell to draw is candidate 1: wpd 0.420, wpu 0.420, wax 0.420 (7.3000 um2), because no candidate meets Cell M's condition, so Cell A is drawn.*"
+        "*| sf_cold_1v62 | read_snm | SNM_CROSSINGS 5 | none of the 2 inside 8.0 um2 |*"
+        "*| 1 | 0.420/0.420/0.420 | 7.3000 | caught, 56.5 mV at ff_hot | no catch (not simulated: XPD0 is at 0.420 um already, and nothing narrower is modelled) |*"
+    } {
+        if {![string match $pattern $text]} {
+            error "the report lacks [string trim $pattern *]"
+        }
+    }
+}
+
+# Read one figure of a signoff sim sample
+proc size_tests::signoff_sample {folder corner seed figure} {
+    return [ishlobe::sim::figure [read_text [file join $folder spec snm ${corner}_sample_$seed post.log]] $figure]
+}
+
+case size sample_alone_and_among_others {
+    ishlobe::size::begin [dict create quick 1 jobs 2 block sram6t out build/tests/size/samples]
+    set minimum {id 1 widths {wpd 0.420 wpu 0.420 wax 0.420} area 7.2791}
+    set other {id 2 widths {wpd 0.490 wpu 0.420 wax 0.455} area 7.5341}
+
+    # Seed 1 alone, then seeds 1 and 2 after another candidate
+    ishlobe::size::samples [list [list $minimum ff_hot]] 1
+    set alone [dict get $ishlobe::size::run mismatch 1 ff_hot 1]
+    dict set ishlobe::size::run mismatch {}
+    ishlobe::size::samples [list [list $other ff_hot] [list $minimum ff_hot]] 2
+    set among [dict get $ishlobe::size::run mismatch 1 ff_hot 1]
+    set second [dict get $ishlobe::size::run mismatch 1 ff_hot 2]
+    if {[lindex $alone 0] ne "value" || $alone ne $among} {
+        error "seed 1 alone gives $alone, among others $among"
+    }
+
+    # The same seed in signoff's schematic run
+    lassign [run_command signoff sim signoff/sram6t.toml snm --schematic --corner ff_hot --samples 2] status output
+    if {$status != 0} {
+        error "signoff sim failed: [first_line $output]"
+    }
+    set folder build/signoff/sram6t.sim.snm
+    foreach {seed ours} [list 1 [lindex $among 1] 2 [lindex $second 1]] {
+        set theirs [size_tests::signoff_sample $folder ff_hot $seed read_snm]
+        expect_near "seed $seed" $ours $theirs 0.001
+    }
+    note [format "seed 1 %.3f mV alone and among others, seed 2 %.3f mV, as signoff sim" [lindex $among 1] [lindex $second 1]]
+}
+
+case size two_seeds_draw_apart {
+    ishlobe::size::begin [dict create quick 1 jobs 2 block sram6t out build/tests/size/seeds]
+    set minimum {id 1 widths {wpd 0.420 wpu 0.420 wax 0.420} area 7.2791}
+    ishlobe::size::samples [list [list $minimum ff_hot]] 2
+    lassign [dict get $ishlobe::size::run mismatch 1 ff_hot 1] - first
+    lassign [dict get $ishlobe::size::run mismatch 1 ff_hot 2] - second
+    if {abs($first - $second) < 1.0} {
+        error "seeds 1 and 2 give [format %.3f $first] and [format %.3f $second] mV"
+    }
+    note [format "%.3f and %.3f mV" $first $second]
+}
+
+case size failed_fault_deck_costs_its_case_only {
+    ishlobe::size::begin [dict create quick 1 jobs 2 block tests/cases/failing_fault_block.tcl out build/tests/size/failing_fault]
+    set minimum {id 1 widths {wpd 0.420 wpu 0.420 wax 0.420} area 7.2791}
+    ishlobe::size::plant [list $minimum] {ff_hot}
+    set faults [dict get $ishlobe::size::run faults 1]
+    lassign [dict get $faults pulldown_unmodelled ff_hot] kind message
+    if {$kind ne "error" || ![string match "*could not find a valid modelname*" $message]} {
+        error "the unmodelled pull-down gave $kind '$message'"
+    }
+    lassign [dict get $faults access_widened ff_hot] kind value
+    if {$kind ne "value" || $value >= 150} {
+        error "the widened access gave $kind $value after the failed case"
+    }
+
+    # The report table names the failed case as no catch
+    set rows [dict get $ishlobe::size::run table rows]
+    set candidate [dict merge $minimum [dict create faults $faults]]
+    set text [ishlobe::size::fault_table $rows {ff_hot} [dict get $ishlobe::size::run block faults] $candidate]
+    if {![string match "*pulldown_unmodelled (XPD0 at 0.36 um): no catch.*" $text]
+            || ![string match "*access_widened (XAX0 at 2 * wpd um): caught*" $text]} {
+        error "fault table: $text"
+    }
+    if {[ishlobe::size::testable $rows [dict get $ishlobe::size::run block faults] $candidate]} {
+        error "a candidate with a failed fault case counts as Cell T"
+    }
+    note [format "access_widened %.1f mV, pulldown_unmodelled: %s" $value [string range $message 0 60]]
+}
+
+case size cpu_counts_finished_children {
+    # A child that burns 0.5 s of CPU must add that much, and not twice it
+    set before [ishlobe::size::cpu]
+    exec python3 -c "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.5: pass"
+    set after [ishlobe::size::cpu]
+    if {$before eq "" || $after eq ""} {
+        error "no CPU time read from /proc/self/stat"
+    }
+    set spent [expr {$after - $before}]
+    if {$spent < 0.49 || $spent > 0.8} {
+        error "a child of 0.5 s CPU counted [format %.2f $spent] s"
+    }
+    note [format "%.2f s counted" $spent]
 }

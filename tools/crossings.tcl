@@ -25,36 +25,15 @@ if {[catch {ishlobe::sim::corners $limits} corners]} {
     puts stderr "crossings: $corners"
     exit 1
 }
-set supplies {}
-set temperatures {}
-set known {}
-dict for {name corner} $corners {
-    lappend supplies [dict get $corner vdd]
-    lappend temperatures [dict get $corner temp]
-    lappend known [list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
-}
-set supplies [lsort -real -unique $supplies]
-set temperatures [lsort -real -unique $temperatures]
-set low_supply [lindex $supplies 0]
-set high_supply [lindex $supplies end]
-set cold [lindex $temperatures 0]
-set hot [lindex $temperatures end]
 
 # list every extreme combination not in the specification
-set crossings {}
-foreach process {ss ff sf fs} {
-    foreach supply [list $low_supply $high_supply] {
-        foreach temperature [list $cold $hot] {
-            if {[lsearch -exact $known [list $process $supply $temperature]] >= 0} {
-                continue
-            }
-            set name [format "%s_%s_%s" $process \
-                [expr {$temperature == $cold ? "cold" : "hot"}] \
-                [string map {. v} [format %.2f $supply]]]
-            lappend crossings [list $name $process $supply $temperature]
-        }
-    }
+if {[catch {ishlobe::sim::crossings $corners} listed]} {
+    puts stderr "crossings: $listed"
+    exit 1
 }
+set crossings [lmap {name corner} $listed {
+    list $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]
+}]
 
 if {$list_only} {
     foreach crossing $crossings {

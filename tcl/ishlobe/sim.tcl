@@ -125,8 +125,8 @@ proc ishlobe::sim::section {path name} {
     error "section $name of $path has no .endl"
 }
 
-# Write the model header of a corner
-proc ishlobe::sim::header {corner} {
+# Write the model header of a corner, with the mismatch section of its process where asked
+proc ishlobe::sim::header {corner {seed 1} {mismatch 0}} {
     foreach key {process vdd temp} {
         if {![dict exists $corner $key]} {
             error "the corner has no $key"
@@ -136,12 +136,56 @@ proc ishlobe::sim::header {corner} {
     if {![regexp {^\w+$} $process]} {
         error "process name '$process' is not a word"
     }
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "seed '$seed' is not a whole number of at least 1"
+    }
+    if {$mismatch} {
+        append process _mm
+    }
     set cards [section [library] $process]
     if {[lsearch -regexp $cards {^\.include}] < 0} {
         error "section $process of [library] includes no models"
     }
-    lappend cards ".option seed=1" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    lappend cards ".option seed=$seed" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
     return [join $cards \n]\n
+}
+
+# List the crossings that the corners leave out, as name to corner
+#
+# Each process of the kit is taken at the lowest and highest supply and
+# temperature of the corners, and a combination that is a corner is left out.
+proc ishlobe::sim::crossings {corners} {
+    set supplies {}
+    set temperatures {}
+    set known {}
+    dict for {name corner} $corners {
+        lappend supplies [dict get $corner vdd]
+        lappend temperatures [dict get $corner temp]
+        lappend known [list [dict get $corner process] [expr {double([dict get $corner vdd])}] \
+            [expr {double([dict get $corner temp])}]]
+    }
+    if {![llength $supplies]} {
+        error "no corners to cross"
+    }
+    set supplies [lsort -real -unique $supplies]
+    set temperatures [lsort -real -unique $temperatures]
+    set cold [lindex $temperatures 0]
+    set hot [lindex $temperatures end]
+
+    set result [dict create]
+    foreach process {ss ff sf fs} {
+        foreach supply [list [lindex $supplies 0] [lindex $supplies end]] {
+            foreach temperature [list $cold $hot] {
+                if {[list $process [expr {double($supply)}] [expr {double($temperature)}]] in $known} {
+                    continue
+                }
+                set name [format "%s_%s_%s" $process [expr {$temperature == $cold ? "cold" : "hot"}] \
+                    [string map {. v} [format %.2f $supply]]]
+                dict set result $name [dict create name $name process $process vdd $supply temp $temperature]
+            }
+        }
+    }
+    return $result
 }
 
 # Assemble a deck from the header, cell netlists and a bench

@@ -25,6 +25,16 @@ namespace eval ishlobe::blocks::sram6t {
     dict set block recipes {snm benches/snm.sp write benches/write.sp}
     dict set block step {parameter write_step screen 0.005 confirm 0.001}
 
+    # Cell M condition: read SNM mean minus 3 sigma over fixed-seed samples on the schematic
+    dict set block mismatch {row read_snm min 100 samples 200}
+
+    # Planted faults as signoff plants them, as {name device width row}, the
+    # width in terms of the candidate's widths
+    dict set block faults {
+        {access_widened XAX0 {2 * $wpd} read_snm}
+        {pulldown_narrowed XPD0 0.42 read_snm}
+    }
+
     dict set block template {
 .subckt sram6t_cell BL BLB WL VDD VSS
 XPU0 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w={wpu} l=0.15
@@ -37,13 +47,16 @@ XAX1 BLB WL QB VSS sky130_fd_pr__nfet_01v8 w={wax} l=0.15
 }
 }
 
-# Read hold and read SNM from the curves of one candidate's folder
+# Read hold and read SNM, or those of them wanted, from the curves of one candidate's folder
 #
 # An extractor error is a figure of its own (its code), because a butterfly
 # with five crossings is a cell that misses the row, not a broken run.
-proc ishlobe::blocks::sram6t::post {folder vdd} {
+proc ishlobe::blocks::sram6t::post {folder vdd {wanted {hold_snm read_snm}}} {
     set figures [dict create]
     foreach case {hold read} {
+        if {"${case}_snm" ni $wanted} {
+            continue
+        }
         if {[catch {ishlobe::snm::from_run $folder $case $vdd} result options]} {
             set code [dict get $options -errorcode]
             if {[lindex $code 0] ne "SNM" || [lindex $code 1] eq "SNM_INPUT"} {

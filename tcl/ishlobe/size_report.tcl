@@ -1,0 +1,553 @@
+# Sizing report
+
+package require Tcl 8.6
+package require csv
+package require ishlobe::size::choice
+package provide ishlobe::size::report 0.1
+
+# Format one figure of a summary
+proc ishlobe::size::shown {entry} {
+    if {[dict get $entry kind] eq "error"} {
+        return [dict get $entry figure]
+    }
+    return [format %.1f [dict get $entry figure]]
+}
+
+# Format one figure as {kind value}, or a dash where there is none
+proc ishlobe::size::cell {pair {digits 1}} {
+    if {$pair eq ""} {
+        return -
+    }
+    lassign $pair kind value
+    if {$kind eq "value"} {
+        return [format %.${digits}f $value]
+    }
+    return $value
+}
+
+# Read the figures of one netlist from a values.csv that signoff left
+proc ishlobe::size::extracted {path {netlist layout}} {
+    set result [dict create]
+    if {![file isfile $path]} {
+        return $result
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    foreach line [lrange $lines 1 end] {
+        lassign [csv::split $line] row where value unit kind
+        if {$kind eq $netlist && [string is double -strict $value]} {
+            dict set result $row $where $value
+        }
+    }
+    return $result
+}
+
+# Find a candidate by id among the gathered ones
+proc ishlobe::size::lookup {candidate} {
+    if {$candidate eq ""} {
+        return ""
+    }
+    foreach entry [gathered] {
+        if {[dict get $entry id] == [dict get $candidate id]} {
+            return $entry
+        }
+    }
+    return ""
+}
+
+# Name a candidate by its widths alone, as pull-down/pull-up/access
+proc ishlobe::size::widths {candidate} {
+    return [join [dict values [dict get $candidate widths]] /]
+}
+
+# Write the table of a candidate's figures at some corners
+proc ishlobe::size::figure_table {rows corners candidate} {
+    variable run
+    set names {}
+    dict for {name row} $rows {
+        if {![area_row $row]} {
+            lappend names $name
+        }
+    }
+    set text "| Corner | Process | VDD (V) | Temperature (C) | [join $names { | }] |\n"
+    append text "|[string repeat ---| [expr {4 + [llength $names]}]]\n"
+    foreach corner $corners {
+        set settings [dict get $run settings $corner]
+        append text "| $corner | [dict get $settings process] | [dict get $settings vdd] | [dict get $settings temp] |"
+        foreach name $names {
+            set figure [measure [dict get $rows $name]]
+            set pair [expr {[dict exists $candidate figures $corner $figure] ? [dict get $candidate figures $corner $figure] : ""}]
+            set mark ""
+            if {$pair ne "" && ![lindex [judge [dict get $rows $name] {*}$pair] 0]} {
+                set mark " (missed)"
+            }
+            append text " [cell $pair]$mark |"
+        }
+        append text "\n"
+    }
+    return $text
+}
+
+# Write the table of a candidate's mismatch samples
+proc ishlobe::size::spread_table {candidate count corners} {
+    set text "| Corner | Mean (mV) | Sigma (mV) | Mean minus 3 sigma (mV) | Least (mV) |\n|---|---|---|---|---|\n"
+    foreach corner $corners {
+        if {![dict exists $candidate mismatch $corner]} {
+            continue
+        }
+        set spread [spread [dict get $candidate mismatch $corner] $count]
+        if {[dict get $spread kind] eq "error"} {
+            append text "| $corner | [dict get $spread figure] | | | |\n"
+            continue
+        }
+        append text [format "| %s | %.1f | %.1f | %.1f | %.1f |\n" $corner [dict get $spread mean] \
+            [dict get $spread sigma] [dict get $spread low] [dict get $spread least]]
+    }
+    return $text
+}
+
+# Write the table of both planted faults' figures on a candidate at every corner
+proc ishlobe::size::fault_table {rows corners faults candidate} {
+    set text "| Corner | [join [lmap fault $faults {lindex $fault 0}] { | }] |\n|---|[string repeat ---| [llength $faults]]\n"
+    foreach corner $corners {
+        append text "| $corner |"
+        foreach fault $faults {
+            set name [lindex $fault 0]
+            if {![dict exists $candidate faults $name $corner]} {
+                append text " - |"
+                continue
+            }
+            lassign [dict get $candidate faults $name $corner] kind value
+            if {$kind eq "value"} {
+                set caught [expr {[lindex [judge [dict get $rows [lindex $fault 3]] value $value] 0] ? "" : " (caught)"}]
+                append text " [format %.1f $value] mV$caught |"
+            } else {
+                append text " $value |"
+            }
+        }
+        append text "\n"
+    }
+    foreach fault $faults {
+        lassign $fault name device width row
+        if {![dict exists $candidate faults $name]} {
+            append text "\n$name was not simulated on this candidate.\n"
+            continue
+        }
+        set verdict [catch_verdict [dict get $rows $row] [dict get $candidate faults $name]]
+        append text "\n$name ($device at [string map {$ {}} $width] um): [fault_words $verdict].\n"
+    }
+    return $text
+}
+
+# Say whether a fault is caught, with its least figure or the reason there is none
+proc ishlobe::size::fault_words {verdict} {
+    set word [expr {[dict get $verdict caught] ? "caught" : "no catch"}]
+    set least [dict get $verdict least]
+    if {$least ne ""} {
+        return [format "%s, %.1f mV at %s" $word [lindex $least 1] [lindex $least 0]]
+    }
+    return "$word ([regsub {^[^:]*: } [lindex [dict get $verdict reasons] 0] {}])"
+}
+
+# Write the line of one cell in the summary table
+proc ishlobe::size::cell_line {label condition candidate missing} {
+    if {$candidate eq ""} {
+        return "| $label | $condition | none | | $missing |\n"
+    }
+    return "| $label | $condition | [widths $candidate] | [format %.4f [dict get $candidate area]] | |\n"
+}
+
+# Write report.md and candidates.csv
+proc ishlobe::size::report {folder} {
+    variable run
+    set block [dict get $run block]
+    set table [dict get $run table]
+    set rows [dict get $table rows]
+    set corners [dict keys [dict get $table corners]]
+    set crossings [dict get $run crossings]
+    set candidates [gathered]
+    set options [dict get $run options]
+    set condition [dict get $block mismatch]
+    set count [dict get $condition samples]
+    set faults [dict get $block faults]
+    set scope [expr {[dict get $options quick] ? "sampled" : "all"}]
+    set parameters [lmap entry [dict get $block widths] {lindex $entry 0}]
+    set limit [dict get $run most_area]
+    file mkdir $folder
+    foreach name {A M X T draw} {
+        set $name [lookup [expr {[dict exists $run cells $name] ? [dict get $run cells $name] : ""}]]
+    }
+
+    # Candidates, one line each
+    set header [list id {*}$parameters area_um2 verdict]
+    set figures {}
+    dict for {name row} $rows {
+        if {![area_row $row]} {
+            lappend figures $name [measure $row]
+        }
+    }
+    foreach {name figure} $figures {
+        foreach corner [list {*}$corners {*}$crossings] {
+            lappend header $name:$corner
+        }
+        lappend header $name:worst $name:corner
+    }
+    set lines [list [join $header ,]]
+    set verdicts [dict create]
+    foreach candidate $candidates {
+        set id [dict get $candidate id]
+        set summary [summary $rows $corners $candidate]
+        if {[dict get $summary met]} {
+            set verdict "meets every row"
+        } elseif {[dict exists $run dropped $id]} {
+            set verdict "screened out: [dict get $run dropped $id]"
+        } elseif {[dict get $summary complete]} {
+            set missed {}
+            dict for {name entry} [dict get $summary rows] {
+                if {![dict get $entry met]} {
+                    lappend missed "$name at [place $entry]"
+                }
+            }
+            set verdict "misses [join $missed {, }]"
+        } else {
+            set verdict "not simulated at every corner"
+        }
+        dict set verdicts $id $verdict
+        set fields [list $id {*}[dict values [dict get $candidate widths]] [format %.4f [dict get $candidate area]] $verdict]
+        foreach {name figure} $figures {
+            foreach corner [list {*}$corners {*}$crossings] {
+                if {[dict exists $candidate figures $corner $figure]} {
+                    lassign [dict get $candidate figures $corner $figure] kind value
+                    lappend fields [expr {$kind eq "error" ? $value : [format %.3f $value]}]
+                } else {
+                    lappend fields ""
+                }
+            }
+            if {[dict exists $summary rows $name]} {
+                set entry [dict get $summary rows $name]
+                lappend fields [shown $entry] [dict get $entry corner]
+            } else {
+                lappend fields "" ""
+            }
+        }
+        lappend lines [csv::join $fields]
+    }
+    set channel [open [file join $folder candidates.csv] w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    # Settings of the run
+    set title [dict get $block name]
+    set step [dict get $block step]
+    set text "# Sizing of $title\n\n"
+    set command "bin/ishlobe size[expr {[dict get $options quick] ? " --quick" : ""}] -j [dict get $options jobs]"
+    append text "This report was written by `$command` with the limits of `[dict get $run limits]`.\n"
+    append text "It took [format %.1f [dict get $run seconds]] s of wall time"
+    if {[dict get $run cpu] ne ""} {
+        append text " and [format %.1f [dict get $run cpu]] s of CPU time"
+    }
+    append text ". It simulated [dict get $run simulated] candidate-corners in [dict get $run batches] batches,\
+        [dict get $run samples] mismatch samples and [dict get $run cases] fault cases, each sample and case in a deck of its own.\n\n"
+    append text "| Width | Values (um) |\n|---|---|\n"
+    foreach entry [dict get $block widths] {
+        set values [values $entry [dict get $options quick]]
+        append text "| [lindex $entry 1] ([lindex $entry 0]) | [lindex $values 0] to [lindex $values end], [llength $values] values |\n"
+    }
+    append text "\nOf [dict get $run combinations] combinations, [llength $candidates] fit the area limit by the area model.\n"
+    if {[llength [dict get $run screens]]} {
+        append text "Every candidate was screened at [join [dict get $run screens] { and }], the worst corners of the smallest one,\
+            with the write sweep in [format %g [expr {1000 * [dict get $step screen]}]] mV steps.\
+            The candidates that passed were confirmed at every corner in [format %g [expr {1000 * [dict get $step confirm]}]] mV steps.\n"
+    }
+
+    # Rows
+    append text "\n## Rows\n\n| Row | Limit | Judged |\n|---|---|---|\n"
+    dict for {name row} $rows {
+        set bound [expr {[dict exists $row min] ? "at least [dict get $row min]" : "at most [dict get $row max]"}]
+        set where [expr {[area_row $row] ? "here, by the area model" : "here, at every corner and crossing"}]
+        append text "| $name | $bound [dict get $row unit] | $where |\n"
+    }
+    foreach {name reason} [dict get $table others] {
+        append text "| $name | | $reason |\n"
+    }
+
+    # Cells
+    set row_m [dict get $condition row]
+    set m_text "[dict get $condition row] mean minus 3 sigma at least [dict get $condition min] mV over $count seeds"
+    append text "\n## Cells\n\nEach cell is the smallest candidate inside $limit um2 that meets every row at every corner and its own condition.\n\n"
+    append text "| Cell | Condition | Widths (um) | Area (um2) | Note |\n|---|---|---|---|---|\n"
+    append text [cell_line A "none" $A "no candidate meets every row"]
+    append text [cell_line M "$m_text[expr {$scope eq "all" ? ", every corner" : ", worst corner only"}]" $M "does not fit, see below"]
+    append text [cell_line X "every row met at the [llength $crossings] crossings" $X "does not fit, see below"]
+    append text [cell_line T "every planted fault fails its row at one corner or more" $T "does not fit, see below"]
+    append text [cell_line "to draw" "see below" $draw [expr {[dict exists $run rule] ? [dict get $run rule] : "no Cell A"}]]
+    append text "\nWidths are given as [join [lmap entry [dict get $block widths] {lindex $entry 1}] /].\n"
+
+    # Cell A
+    append text "\n## Cell A\n\n"
+    if {$A eq ""} {
+        append text "No candidate meets every row at every corner, so there is no Cell A, and no other cell was studied.\n"
+    } else {
+        set summary [summary $rows $corners $A]
+        append text "Cell A is candidate [dict get $A id]: [describe $A].\n\n"
+        append text "| Row | Worst corner | Figure | Margin |\n|---|---|---|---|\n"
+        dict for {row entry} [dict get $summary rows] {
+            set unit [dict get $rows $row unit]
+            append text "| $row | [place $entry] | [format %.4g [dict get $entry figure]] $unit | [format %.4g [dict get $entry margin]] $unit |\n"
+        }
+    }
+
+    # Cell M
+    if {$A ne ""} {
+        append text "\n## Cell M\n\n"
+        append text "The candidates that meet the table were walked smallest first, each sampled at its worst corner of\
+            $row_m with seeds 1 to $count on the schematic, mismatch sections of the kit.\
+            A sample whose butterfly gives an error code is a miss of its candidate.\n\n"
+        append text "| # | Widths | Area (um2) | Corner | Mean (mV) | Sigma (mV) | Mean minus 3 sigma (mV) | Least (mV) |\n|---|---|---|---|---|---|---|---|\n"
+        foreach candidate $candidates {
+            set id [dict get $candidate id]
+            if {![dict exists $run walked $id]} {
+                continue
+            }
+            set corner [dict get $run walked $id]
+            set spread [spread [dict get $candidate mismatch $corner] $count]
+            if {[dict get $spread kind] eq "error"} {
+                append text "| $id | [widths $candidate] | [format %.4f [dict get $candidate area]] | $corner | [dict get $spread figure] | | | |\n"
+            } else {
+                append text [format "| %s | %s | %.4f | %s | %.1f | %.1f | %.1f | %.1f |\n" $id [widths $candidate] \
+                    [dict get $candidate area] $corner [dict get $spread mean] [dict get $spread sigma] \
+                    [dict get $spread low] [dict get $spread least]]
+            }
+        }
+        if {$M ne ""} {
+            append text "\nCell M is candidate [dict get $M id]: [describe $M].\n\n"
+            append text [spread_table $M $count $corners]
+            if {$scope ne "all"} {
+                append text "\nThe quick grid samples Cell M at its worst corner only.\n"
+            }
+        } else {
+            set near [closest $candidates [list ishlobe::size::mismatch_distance $condition $corners $scope]]
+            append text "\nNo candidate inside $limit um2 meets the Cell M condition"
+            if {$near ne ""} {
+                set verdict [mismatch_verdict $near $condition $corners $scope]
+                append text ". The closest is [describe $near], which misses it at\
+                    [join [lmap {corner why} [dict get $verdict missed] {format "%s (%s)" $corner $why}] {, }]"
+            }
+            append text ".\n"
+        }
+    }
+
+    # Cell X
+    if {$A ne ""} {
+        append text "\n## Cell X\n\n"
+        append text "The candidates that meet the table were simulated at the [llength $crossings] crossings that the corners leave out\
+            ([join $crossings {, }]) with the write sweep in [format %g [expr {1000 * [dict get $step screen]}]] mV steps.\
+            Those within one step of every row there, Cell A and Cell M were run again in\
+            [format %g [expr {1000 * [dict get $step confirm]}]] mV steps.\n"
+        if {$X ne ""} {
+            append text "\nCell X is candidate [dict get $X id]: [describe $X].\n"
+        } else {
+            set near [closest [finalists] [list ishlobe::size::crossing_distance $rows $crossings]]
+            append text "\nNo candidate inside $limit um2 meets every row at every crossing"
+            if {$near ne ""} {
+                append text ". The closest is [describe $near], which misses\
+                    [join [misses $rows $crossings [lookup $near]] {, }]"
+            }
+            append text ".\n"
+        }
+        append text "\nCell A at the crossings:\n\n[figure_table $rows $crossings $A]"
+        if {$draw ne "" && [dict get $draw id] != [dict get $A id]} {
+            append text "\nThe cell to draw at the crossings:\n\n[figure_table $rows $crossings $draw]"
+        }
+    }
+
+    # Cell T
+    if {$A ne ""} {
+        append text "\n## Cell T\n\n"
+        append text "The planted faults are simulated as signoff plants them, one device each, on the candidates that meet the table,\
+            smallest first, until Cell T. Each fault case at each corner is a deck of its own, so a failed run costs that case only,\
+            and a failed run, an error code or a case not simulated is no catch.\n\n"
+        append text "| Fault | Device | Width |\n|---|---|---|\n"
+        foreach fault $faults {
+            lassign $fault name device width row
+            append text "| $name | $device | [string map {$ {}} $width] um |\n"
+        }
+        append text "\n| # | Widths | Area (um2) |[join [lmap fault $faults {lindex $fault 0}] { |}] |\n|---|---|---|[string repeat ---| [llength $faults]]\n"
+        foreach candidate $candidates {
+            if {![dict size [dict get $candidate faults]]} {
+                continue
+            }
+            append text "| [dict get $candidate id] | [widths $candidate] | [format %.4f [dict get $candidate area]] |"
+            foreach fault $faults {
+                lassign $fault name device width row
+                if {![dict exists $candidate faults $name]} {
+                    append text " - |"
+                    continue
+                }
+                append text " [fault_words [catch_verdict [dict get $rows $row] [dict get $candidate faults $name]]] |"
+            }
+            append text "\n"
+        }
+        if {$T ne ""} {
+            append text "\nCell T is candidate [dict get $T id]: [describe $T]. It is reported and never drawn for its own sake.\n"
+        } else {
+            set near [closest [finalists] [list ishlobe::size::fault_distance $rows $faults]]
+            append text "\nNo candidate inside $limit um2 catches every planted fault"
+            if {$near ne ""} {
+                set near [lookup $near]
+                append text ". The closest is [describe $near], on which"
+                set words {}
+                foreach fault $faults {
+                    lassign $fault name device width row
+                    set verdict [catch_verdict [dict get $rows $row] [dict get $near faults $name]]
+                    if {[dict get $verdict caught]} {
+                        continue
+                    }
+                    set least [dict get $verdict least]
+                    if {$least eq ""} {
+                        lappend words "$name is no catch ([regsub {^[^:]*: } [lindex [dict get $verdict reasons] 0] {}])"
+                    } else {
+                        lappend words [format "%s gives at least %.1f mV at %s" $name [lindex $least 1] [lindex $least 0]]
+                    }
+                }
+                append text " [join $words {, and }]"
+            }
+            append text ".\n"
+        }
+        append text "\nThe faults on Cell A ([widths $A]):\n\n[fault_table $rows $corners $faults $A]"
+        if {$draw ne "" && [dict get $draw id] != [dict get $A id]} {
+            append text "\nThe faults on the cell to draw ([widths $draw]):\n\n[fault_table $rows $corners $faults $draw]"
+        }
+    }
+
+    # Cell to draw
+    append text "\n## Cell to draw\n\n"
+    set drawn [dict get $run drawn]
+    if {$draw eq ""} {
+        append text "There is no cell to draw, because no candidate meets every row.\n"
+    } else {
+        append text "The cell to draw is candidate [dict get $draw id]: [describe $draw], because [dict get $run rule].\n"
+        foreach {label cell} [list A $A M $M X $X T $T] {
+            if {$cell ne "" && [dict get $cell id] == [dict get $draw id]} {
+                append text "It is Cell $label.\n"
+            }
+        }
+        if {[dict size [dict get $draw mismatch]]} {
+            append text "\nIts $row_m over seeds 1 to $count on the schematic:\n\n[spread_table $draw $count $corners]"
+        }
+        set failed [misses $rows $crossings $draw]
+        if {[llength $failed]} {
+            append text "\nIt misses rows at these crossings. For each, the smallest candidate that meets the table and that row there is named.\n\n"
+            append text "| Crossing | Row | Figure | Smallest candidate that meets it |\n|---|---|---|---|\n"
+            foreach crossing $crossings {
+                dict for {name row} $rows {
+                    if {[area_row $row]} {
+                        continue
+                    }
+                    set figure [measure $row]
+                    set pair [expr {[dict exists $draw figures $crossing $figure] ? [dict get $draw figures $crossing $figure] : ""}]
+                    if {$pair ne "" && [lindex [judge $row {*}$pair] 0]} {
+                        continue
+                    }
+                    set mend "none of the [llength [finalists]] inside $limit um2"
+                    foreach candidate [finalists] {
+                        if {[dict exists $candidate figures $crossing $figure]
+                                && [lindex [judge $row {*}[dict get $candidate figures $crossing $figure]] 0]} {
+                            set mend "[describe $candidate], [cell [dict get $candidate figures $crossing $figure]] [dict get $row unit]"
+                            break
+                        }
+                    }
+                    append text "| $crossing | $name | [cell $pair] | $mend |\n"
+                }
+            }
+        } else {
+            append text "\nIt meets every row at every crossing.\n"
+        }
+    }
+
+    # Drawn leaf
+    append text "\n## Drawn leaf\n\n"
+    set match ""
+    foreach candidate $candidates {
+        if {[dict get $candidate widths] eq $drawn} {
+            set match $candidate
+        }
+    }
+    set words [lmap parameter $parameters {format "%s %s" $parameter [dict get $drawn $parameter]}]
+    append text "The drawn leaf (`[dict get $block schematic]`) has [join $words {, }].\n"
+    if {$draw ne ""} {
+        if {[dict get $draw widths] eq $drawn} {
+            append text "It is the cell to draw.\n"
+        } else {
+            append text "It is not the cell to draw, so the leaf is to be redrawn at [widths $draw].\n"
+        }
+    }
+    set values [file join build signoff $title spec values.csv]
+    set extracted [extracted $values]
+    if {$match ne ""} {
+        set candidate $match
+        append text "\nIts schematic figures from this sweep are set beside the extracted ones"
+        if {[dict size $extracted]} {
+            append text " of the last signoff run (`$values`).\n\n"
+        } else {
+            append text ". No signoff run was found (`$values`), so the extracted column is empty.\n\n"
+        }
+        append text "| Row | Corner | Schematic (mV) | Extracted (mV) | Extraction costs (mV) |\n|---|---|---|---|---|\n"
+        foreach {row figure} $figures {
+            foreach corner $corners {
+                set schematic ""
+                set kind ""
+                if {[dict exists $candidate figures $corner $figure]} {
+                    lassign [dict get $candidate figures $corner $figure] kind value
+                    set schematic [expr {$kind eq "error" ? $value : [format %.1f $value]}]
+                }
+                set layout ""
+                set cost ""
+                if {[dict exists $extracted $row $corner]} {
+                    set measured [dict get $extracted $row $corner]
+                    set layout [format %.1f $measured]
+                    if {$kind eq "value"} {
+                        set cost [format %.1f [expr {$value - $measured}]]
+                    }
+                }
+                append text "| $row | $corner | $schematic | $layout | $cost |\n"
+            }
+        }
+    }
+
+    # Time by stage
+    append text "\n## Time\n\n| Stage | Wall (s) | CPU (s) |\n|---|---|---|\n"
+    dict for {label entry} [dict get $run times] {
+        set cpu [dict get $entry cpu]
+        append text [format "| %s | %.1f | %s |\n" $label [dict get $entry wall] \
+            [expr {$cpu eq "" ? "not read" : [format %.1f $cpu]}]]
+    }
+    set cpu [dict get $run cpu]
+    append text [format "| whole study | %.1f | %s |\n" [dict get $run seconds] \
+        [expr {$cpu eq "" ? "not read" : [format %.1f $cpu]}]]
+
+    # Every candidate
+    append text "\n## Candidates\n\nWorst corners are over the corners simulated. Every figure at every corner and crossing is in `candidates.csv`.\n\n"
+    append text "| # | [join $parameters { | }] | Area (um2) |"
+    foreach {name figure} $figures {
+        append text " $name |"
+    }
+    append text " Verdict |\n|[string repeat ---| [expr {[llength $parameters] + 3 + [llength $figures] / 2}]]\n"
+    foreach candidate $candidates {
+        set summary [summary $rows $corners $candidate]
+        append text "| [dict get $candidate id] | [join [dict values [dict get $candidate widths]] { | }] | [format %.4f [dict get $candidate area]] |"
+        foreach {name figure} $figures {
+            if {[dict exists $summary rows $name]} {
+                set entry [dict get $summary rows $name]
+                append text " [shown $entry] ([dict get $entry corner]) |"
+            } else {
+                append text " |"
+            }
+        }
+        append text " [dict get $verdicts [dict get $candidate id]] |\n"
+    }
+    set channel [open [file join $folder report.md] w]
+    puts -nonewline $channel $text
+    close $channel
+}

@@ -9,7 +9,7 @@ Hold and read static noise margins are measured by the project's own extractor, 
 You need the sky130A PDK in `$PDK_ROOT` and these tools on the path: `ngspice`, `magic`, `netgen`, `klayout`, `tclsh` (8.6, with tcllib), `python3` (3.11 or later, with numpy), `patch` and `signoff`, the sign-off command installed on the machine (read `signoff help`). `make` installs tcllib and patch from Debian and numpy from PyPI where they are missing, and stops with the name of any other missing tool.
 
 ```
-make size       # sizes the 6T cell over the default grid at every corner and writes build/sizing/report.md
+make size       # runs the sizing study of the 6T cell over the default grid and writes build/sizing/report.md
 make check      # runs every test of the project, then the sign-off
 ```
 
@@ -19,19 +19,41 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 ## Sizing
 
-`bin/ishlobe size` chooses the widths of the 6T cell from the specification. It reads the corners and rows of `signoff/sram6t.limits.toml` by name, and judges hold SNM, read SNM and write margin on the schematic at every corner and the cell area by an area model of the drawn leaf (`tcl/ishlobe/area.tcl`). The pattern test and the stretch rows are judged by `signoff` alone. The widths, their grid, the template netlist and the recipes of the cell are given in `tcl/ishlobe/blocks/sram6t.tcl`.
+`bin/ishlobe size` chooses the widths of the 6T cell from the specification. It reads the corners and rows of `signoff/sram6t.limits.toml` by name, and judges hold SNM, read SNM and write margin on the schematic at every corner and the cell area by an area model of the drawn leaf (`tcl/ishlobe/area.tcl`). The pattern test and the stretch rows are judged by `signoff` alone. The widths, their grid, the template netlist, the recipes, the mismatch condition and the planted faults of the cell are given in `tcl/ishlobe/blocks/sram6t.tcl`.
 
-The grid runs from 0.42 um to 1.26 um for the pull-down and access devices and to 0.84 um for the pull-up, in 0.035 um steps, and only candidates that the area model puts inside the area limit are simulated. Each ngspice process loops over a batch of candidates with `alterparam` and `reset`, running the recipes of `benches/snm.sp` and `benches/write.sp`. The smallest candidate is simulated at every corner first. Every other candidate is screened at the worst corners of that one, with the write sweep in 5 mV steps, and the candidates that pass are confirmed at every corner in 1 mV steps. Cell A is the smallest candidate that meets every row at every corner, and a tie in area goes to the largest worst-case margin in mV.
+The study reports four cells. Each is the smallest candidate inside the area limit that meets every row at every corner, and each adds one condition.
+
+| Cell | Condition |
+|---|---|
+| A | none |
+| M | read SNM mean minus 3 sigma of at least 100 mV at every corner, over seeds 1 to 200 on the schematic |
+| X | every row met, with three crossings, at the 12 corner crossings that `tools/crossings.tcl` lists |
+| T | both planted faults, as `signoff` plants them, fail read SNM at one corner or more |
+
+The cell to draw is the smallest candidate that meets the conditions of Cell M and Cell X. Where none does, Cell X's condition is dropped, and where no candidate meets Cell M's either, Cell A is drawn. Cell T is reported and never drawn for its own sake. A tie in area goes to the largest worst-case margin in mV.
+
+The study runs in four stages, each in a file of its own under `tcl/ishlobe/`.
+
+| Stage | File | What runs |
+|---|---|---|
+| table | `size.tcl` | The grid runs from 0.42 um to 1.26 um for the pull-down and access devices and to 0.84 um for the pull-up, in 0.035 um steps, and only candidates that the area model puts inside the area limit are simulated. The smallest candidate is simulated at every corner first. Every other candidate is screened at the worst corners of that one, with the write sweep in 5 mV steps, and those that pass are confirmed at every corner in 1 mV steps. |
+| mismatch | `size_mismatch.tcl` | The candidates that meet the table are walked smallest first with 200 samples at their worst read corner, and the first that passes is sampled at every other corner. |
+| crossings | `size_crossings.tcl` | The candidates that meet the table are simulated at the crossings, with the write sweep in 5 mV steps, and those within one step of every row, Cell A and Cell M again in 1 mV steps. |
+| faults | `size_faults.tcl` | Both faults are planted at every corner on the candidates that meet the table, smallest first, until Cell T, and on Cell A and the cell to draw. |
+
+The grid, the decks and batches, the choice of each cell and the report are in `size_grid.tcl`, `size_batch.tcl`, `size_choice.tcl` and `size_report.tcl`. In the table and crossing stages each ngspice process loops over a batch of candidates with `alterparam` and `reset`, and each recipe (`benches/snm.sp`, `benches/write.sp`) has a deck of its own. A mismatch sample or a fault case is a deck of its own, with the widths written out. A deck with `.option seed=N` draws the same numbers again on every `reset`, and widths given as parameters draw another stream than the same widths written out, so a sample deck holds one candidate and takes the draw that `signoff sim --schematic` takes for that seed. A sample whose butterfly gives an error code, and a fault case whose run fails, count as misses.
 
 | Option | Effect |
 |---|---|
-| `--quick` | three widths each, for the tests |
-| `-j N` | batches run at once, one ngspice thread each (default: the cores) |
+| `--quick` | three widths each, and Cell M sampled at its worst corner only, for the tests |
+| `-j N` | ngspice runs at once, one thread each (default: the cores) |
 | `--limits FILE` | another limits file |
 | `--block NAME` | another block description |
 | `--out FOLDER` | where `report.md`, `candidates.csv` and the runs go (default `build/sizing`) |
 
-The command prints a progress line for each batch and exits non-zero when no candidate meets the table or a run fails. `report.md` names Cell A with its worst-corner figures and margins, and sets the drawn cell's schematic figures beside the extracted ones of the last `make signoff`. `candidates.csv` holds every candidate's figures at every corner that it was simulated at.
+The command prints a progress line for each batch, sampled corner and fault case, the wall and CPU time of each stage, then each cell and the cell to draw. It exits non-zero when no candidate meets the table or a batch of the table stage fails. `report.md` gives each cell with its figures, the closest candidate and what it misses where a cell does not fit, the crossings that the cell to draw misses with the smallest candidate that mends each, both faults on Cell A and on the cell to draw at every corner, the drawn leaf's schematic figures beside the extracted ones of the last `make signoff`, and the time of each stage. `candidates.csv` holds every candidate's figures at every corner and crossing that it was simulated at.
+
+`make size` on a fresh clone with 8 jobs took 4 min 38 s of wall time and 2111 s of CPU time: 95 s for the table, 115 s for the mismatch walk, 40 s for the crossings and 28 s for the faults (run of the issue that built the study, `doc/sram6t_cell.rst`, section Sizing). It reports Cell A at 0.42/0.42/0.42 um (pull-down, pull-up, access), Cell M at 0.49/0.42/0.42 um, no Cell X inside 8 um2 and Cell T at 0.595/0.42/0.56 um, and names Cell M as the cell to draw. The drawn leaf is still Cell A.
 
 ## Layout of the repository
 
@@ -49,7 +71,7 @@ The command prints a progress line for each batch and exits non-zero when no can
 
 ## Tests
 
-`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`) and `crossings`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, its mismatch samples against `signoff sim`, and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`) and `crossings`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
 
 ## Corner crossings
 
