@@ -136,11 +136,12 @@ built. The figures of the signoff run come from
      - ``destroy`` the plots after ``wrdata``, filter the grid through the
        area model before simulating, run batches in parallel and load the
        models as includes.
-     - ``make size`` on a fresh clone, default grid, 8 jobs, whole study:
-       98 of 8125 combinations inside 8 um2, 1670 candidate-corners in 498
-       batches, 3600 mismatch samples and 756 fault cases, 4 min 38 s wall
-       time, 1975 s user and 136 s system CPU time, and at most 35 MB
-       resident in any process. The table stage alone took 95 s. ``tools/batch_bench.tcl`` timed 8 candidates at ff_hot in one
+     - ``make size`` on a clean clone of 456e050, default grid, 8 jobs,
+       whole study: 98 of 8125 combinations inside 8 um2, 1670
+       candidate-corners in 498 batches, 3600 mismatch samples and 756 fault
+       cases, 5 min 45 s wall time, 2248 s user and 155 s system CPU time,
+       and at most 35 MB resident in any process. The table stage took
+       116 s. An earlier run in the working checkout took 4 min 38 s. ``tools/batch_bench.tcl`` timed 8 candidates at ff_hot in one
        batched process (13.27 s) against one process a candidate with the
        models loaded through ``.lib`` (44.55 s), a ratio of 3.36.
    * - R8
@@ -245,7 +246,7 @@ built. The figures of the signoff run come from
        smallest candidate with 5 mV write steps and confirms at every corner
        in 1 mV steps (see R7 for its time). The faults stage plants both
        faults on the candidates that meet the table in area order and stops
-       at Cell T (28 s wall of the study's 4 min 38 s).
+       at Cell T (26 s wall of the study's 5 min 45 s).
    * - R16
      - A column load built from the wiring capacitance alone misses the access
        junctions and overlaps and overstates read_dv by 1.5 to 1.75 times.

@@ -90,7 +90,8 @@ ff_hot) with the write sweep in 5 mV steps, and the 95 that pass are confirmed
 at every corner in 1 mV steps.
 
 In the run of the default grid (``make size`` on a fresh clone, 8 jobs, see
-the table of stages below), 65 candidates meet every row at every corner. The all-minimum cell is the smallest of them, so it
+the table of stages below), 65 candidates meet every row at every corner. The
+all-minimum cell is the smallest of them, so it
 is Cell A and it is the drawn cell. Its schematic figures at the worst corners
 are given below.
 
@@ -143,7 +144,7 @@ needs a read SNM mean minus 3 sigma of at least 100 mV at every corner over
 seeds 1 to 200 on the schematic. Cell X needs every row, with three crossings,
 at the 12 corner crossings. Cell T needs both planted faults to fail read SNM
 at one corner or more. The figures below come from the run of the default
-grid named in the table of stages.
+grid named above the table of stages.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +331,8 @@ M's, and where none does Cell A. With no Cell X inside 8 um2, it is Cell M.
 This leaf has not been redrawn yet, and the redraw stands in
 ``signoff/pending`` as ``unbuilt:cell_redraw``.
 
-The study's time on 8 jobs, as the report gives it:
+The study's time on 8 jobs, as the report of ``make size`` on a clean clone of
+456e050 gives it (an earlier run in the working checkout took 277.6 s):
 
 .. list-table::
    :header-rows: 1
@@ -339,20 +341,20 @@ The study's time on 8 jobs, as the report gives it:
      - Wall (s)
      - CPU (s)
    * - table
-     - 94.8
-     - 713.3
+     - 116.0
+     - 827.4
    * - mismatch
-     - 115.2
-     - 891.2
+     - 152.3
+     - 1041.5
    * - crossings
-     - 39.5
-     - 302.6
+     - 49.7
+     - 342.8
    * - faults
-     - 27.6
-     - 203.7
+     - 25.7
+     - 190.2
    * - whole study
-     - 277.6
-     - 2111.3
+     - 344.3
+     - 2402.4
 
 ``build/sizing/report.md`` gives every cell with its figures, the candidates
 walked in each stage, the closest candidate where a cell does not fit, both

@@ -53,7 +53,7 @@ The grid, the decks and batches, the choice of each cell and the report are in `
 
 The command prints a progress line for each batch, sampled corner and fault case, the wall and CPU time of each stage, then each cell and the cell to draw. It exits non-zero when no candidate meets the table or a batch of the table stage fails. `report.md` gives each cell with its figures, the closest candidate and what it misses where a cell does not fit, the crossings that the cell to draw misses with the smallest candidate that mends each, both faults on Cell A and on the cell to draw at every corner, the drawn leaf's schematic figures beside the extracted ones of the last `make signoff`, and the time of each stage. `candidates.csv` holds every candidate's figures at every corner and crossing that it was simulated at.
 
-`make size` on a fresh clone with 8 jobs took 4 min 38 s of wall time and 2111 s of CPU time: 95 s for the table, 115 s for the mismatch walk, 40 s for the crossings and 28 s for the faults (run of the issue that built the study, `doc/sram6t_cell.rst`, section Sizing). It reports Cell A at 0.42/0.42/0.42 um (pull-down, pull-up, access), Cell M at 0.49/0.42/0.42 um, no Cell X inside 8 um2 and Cell T at 0.595/0.42/0.56 um, and names Cell M as the cell to draw. The drawn leaf is still Cell A.
+`make size` on a clean clone of commit 456e050 with 8 jobs took 5 min 45 s of wall time and 2403 s of CPU time: 116 s for the table, 152 s for the mismatch walk, 50 s for the crossings and 26 s for the faults. An earlier run of the same stages in the working checkout took 4 min 38 s and 2111 s of CPU time, so on this machine the time varied by a quarter between two runs, on either side of the plan's goal of 5 minutes. It reports Cell A at 0.42/0.42/0.42 um (pull-down, pull-up, access), Cell M at 0.49/0.42/0.42 um, no Cell X inside 8 um2 and Cell T at 0.595/0.42/0.56 um, and names Cell M as the cell to draw. The drawn leaf is still Cell A.
 
 ## Layout of the repository
 
