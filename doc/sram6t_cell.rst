@@ -631,7 +631,8 @@ The stretch rows read_snm_mc and hold_snm_mc run the snm bench on 40 mismatch
 samples at every corner, and every sample of every corner gives a butterfly
 with three crossings in hold and in read. ``signoff`` prints both rows. The
 read row is missed: its mean minus 3 sigma is 29.3 mV at ff_hot, under the
-stretch limit of 50 mV, and the row stands in ``signoff/pending``. The hold row
+stretch limit of 50 mV, and the row stands in ``signoff/pending``. Cell M of
+the sizing study (see Sizing) is the cell sized for this row. The hold row
 has no limit, and its least mean minus 3 sigma is 551.0 mV at ff_hot.
 
 The table gives the statistics of each corner from the ``post.log`` of each

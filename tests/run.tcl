@@ -107,6 +107,7 @@ set chosen $argv
 if {[llength $chosen] == 0} {
     set chosen $suites
 }
+
 # Take SUITE:CASE as a pattern of cases
 set patterns {}
 foreach word $chosen {

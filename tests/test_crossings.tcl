@@ -1,5 +1,7 @@
 # Corner crossing tests
 
+package require ishlobe::sim
+
 proc crossing_list {config} {
     exec tclsh tools/crossings.tcl write --list --config $config 2>@1
 }
@@ -32,4 +34,8 @@ case crossings garbled_limits_fails {
 
 case crossings corner_without_supply_fails {
     expect_error {crossing_list tests/cases/novdd.toml} "*a corner of tests/cases/novdd.limits.toml has no vdd*"
+}
+
+case crossings no_corners_fails {
+    expect_error {ishlobe::sim::crossings {}} "no corners to cross"
 }

@@ -701,7 +701,7 @@ case size failed_fault_deck_costs_its_case_only {
     set rows [dict get $ishlobe::size::run table rows]
     set candidate [dict merge $minimum [dict create faults $faults]]
     set text [ishlobe::size::fault_table $rows {ff_hot} [dict get $ishlobe::size::run block faults] $candidate]
-    if {![string match "*pulldown_unmodelled (XPD0 at 0.36 um): no catch.*" $text]
+    if {![string match "*pulldown_unmodelled (XPD0 at 0.36 um): no catch (run failed: *could not find a valid modelname*).*" $text]
             || ![string match "*access_widened (XAX0 at 2 * wpd um): caught*" $text]} {
         error "fault table: $text"
     }

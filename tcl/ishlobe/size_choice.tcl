@@ -230,11 +230,12 @@ proc ishlobe::size::catch_verdict {row entries} {
             lappend reasons "$corner: $figure"
             continue
         }
-        if {![lindex [judge $row value $figure] 0]} {
+        lassign [judge $row value $figure] met margin
+        if {!$met} {
             set caught 1
         }
-        if {$least eq "" || [lindex [judge $row value $figure] 1] < [lindex $least 2]} {
-            set least [list $corner $figure [lindex [judge $row value $figure] 1]]
+        if {$least eq "" || $margin < [lindex $least 2]} {
+            set least [list $corner $figure $margin]
         }
     }
     return [dict create caught $caught least $least reasons $reasons]
