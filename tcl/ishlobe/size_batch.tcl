@@ -371,6 +371,19 @@ proc ishlobe::size::batch {block corner candidates step name printed {text ""}} 
     return $batch_result
 }
 
+# Read one figure of a run of one candidate, as {value X} or {error WHY}
+#
+# A run that fails is an error of its own, so the caller goes on.
+proc ishlobe::size::outcome {block task figure vdd} {
+    if {[catch {lindex [harvest $block $task {} $vdd] 0} figures]} {
+        return [list error [failure $task $figures]]
+    }
+    if {![dict exists $figures $figure]} {
+        return [list error "no $figure"]
+    }
+    return [dict get $figures $figure]
+}
+
 # Say why a run failed, from the error lines of its log
 proc ishlobe::size::failure {task message} {
     set lines {}

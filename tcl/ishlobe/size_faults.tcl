@@ -83,13 +83,7 @@ proc ishlobe::size::planted {task} {
     set corner [dict get $task corner]
     set figure [dict get $task figure]
     set vdd [dict get $run settings $corner vdd]
-    if {[catch {lindex [harvest [dict get $run block] $task {} $vdd] 0} figures]} {
-        set entry [list error [failure $task $figures]]
-    } elseif {![dict exists $figures $figure]} {
-        set entry [list error "no $figure"]
-    } else {
-        set entry [dict get $figures $figure]
-    }
+    set entry [outcome [dict get $run block] $task $figure $vdd]
     dict set run faults $id [dict get $task fault] $corner $entry
     dict incr run cases
     lassign $entry kind value

@@ -50,13 +50,9 @@ proc ishlobe::size::sampled {block figure count task} {
     set id [dict get $candidate id]
     set corner [dict get $task corner]
     set vdd [dict get $run settings $corner vdd]
-    if {[catch {lindex [harvest $block $task {} $vdd] 0} figures]} {
-        set entry [list error [failure $task $figures]]
+    set entry [outcome $block $task $figure $vdd]
+    if {[string match "run failed:*" [lindex $entry 1]]} {
         puts "size: mismatch $corner candidate $id seed [dict get $task seed]: [lindex $entry 1]"
-    } elseif {![dict exists $figures $figure]} {
-        set entry [list error "no $figure"]
-    } else {
-        set entry [dict get $figures $figure]
     }
     dict set run mismatch $id $corner [dict get $task seed] $entry
     dict incr run samples
