@@ -16,12 +16,7 @@ proc ishlobe::size::cross {} {
     set finalists [finalists]
     stage crossings $finalists $crossings [dict get $step screen]
 
-    set ids [lmap candidate $finalists {dict get $candidate id}]
-    set screened [lmap candidate [gathered] {
-        if {[dict get $candidate id] ni $ids} continue
-        set candidate
-    }]
-    lassign [screened $rows $crossings $screened [allowance]] passed dropped
+    set passed [lindex [screened $rows $crossings [finalists] [allowance]] 0]
     set confirm {}
     set seen {}
     foreach candidate [list {*}$passed [dict get $run cells A] [dict get $run cells M]] {
