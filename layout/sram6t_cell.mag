@@ -1,273 +1,281 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798199046
+timestamp 1798238789
 << nwell >>
-rect 223 -61 591 265
+rect 237 -61 605 266
 << nmos >>
-rect 71 134 155 164
-rect 659 134 743 164
-rect 71 40 155 70
-rect 659 40 743 70
+rect 71 135 155 165
+rect 673 147 771 177
+rect 71 28 169 58
+rect 673 40 757 70
 << pmos >>
-rect 471 134 555 164
-rect 259 40 343 70
+rect 485 147 569 177
+rect 273 28 357 58
 << ndiff >>
-rect 71 221 155 229
-rect 71 187 96 221
-rect 130 187 155 221
-rect 71 164 155 187
-rect 71 119 155 134
-rect 659 221 743 229
-rect 659 187 684 221
-rect 718 187 743 221
-rect 659 164 743 187
-rect 71 85 96 119
-rect 130 85 155 119
-rect 71 70 155 85
-rect 659 119 743 134
-rect 659 85 684 119
-rect 718 85 743 119
-rect 71 17 155 40
-rect 71 -17 96 17
-rect 130 -17 155 17
-rect 71 -25 155 -17
-rect 659 70 743 85
-rect 659 17 743 40
-rect 659 -17 684 17
-rect 718 -17 743 17
-rect 659 -25 743 -17
+rect 71 222 155 230
+rect 71 188 96 222
+rect 130 188 155 222
+rect 71 165 155 188
+rect 673 222 771 230
+rect 673 188 705 222
+rect 739 188 771 222
+rect 673 177 771 188
+rect 71 108 155 135
+rect 71 103 169 108
+rect 71 69 103 103
+rect 137 69 169 103
+rect 71 58 169 69
+rect 673 136 771 147
+rect 673 102 705 136
+rect 739 102 771 136
+rect 673 97 771 102
+rect 673 70 757 97
+rect 71 17 169 28
+rect 71 -17 103 17
+rect 137 -17 169 17
+rect 71 -25 169 -17
+rect 673 17 757 40
+rect 673 -17 698 17
+rect 732 -17 757 17
+rect 673 -25 757 -17
 << pdiff >>
-rect 471 221 555 229
-rect 471 187 496 221
-rect 530 187 555 221
-rect 471 164 555 187
-rect 259 119 343 127
-rect 259 85 284 119
-rect 318 85 343 119
-rect 259 70 343 85
-rect 471 119 555 134
-rect 471 85 496 119
-rect 530 85 555 119
-rect 471 77 555 85
-rect 259 17 343 40
-rect 259 -17 284 17
-rect 318 -17 343 17
-rect 259 -25 343 -17
+rect 485 222 569 230
+rect 485 188 510 222
+rect 544 188 569 222
+rect 485 177 569 188
+rect 485 136 569 147
+rect 273 103 357 111
+rect 273 69 298 103
+rect 332 69 357 103
+rect 485 102 510 136
+rect 544 102 569 136
+rect 485 94 569 102
+rect 273 58 357 69
+rect 273 17 357 28
+rect 273 -17 298 17
+rect 332 -17 357 17
+rect 273 -25 357 -17
 << ndiffc >>
-rect 96 187 130 221
-rect 684 187 718 221
-rect 96 85 130 119
-rect 684 85 718 119
-rect 96 -17 130 17
-rect 684 -17 718 17
+rect 96 188 130 222
+rect 705 188 739 222
+rect 103 69 137 103
+rect 705 102 739 136
+rect 103 -17 137 17
+rect 698 -17 732 17
 << pdiffc >>
-rect 496 187 530 221
-rect 284 85 318 119
-rect 496 85 530 119
-rect 284 -17 318 17
+rect 510 188 544 222
+rect 298 69 332 103
+rect 510 102 544 136
+rect 298 -17 332 17
 << psubdiff >>
 rect -17 17 17 42
 rect -17 -42 17 -17
 << nsubdiff >>
-rect 259 187 284 221
-rect 318 187 343 221
-rect 471 -17 496 17
-rect 530 -17 555 17
+rect 273 188 298 222
+rect 332 188 357 222
+rect 485 -17 510 17
+rect 544 -17 569 17
 << psubdiffcont >>
 rect -17 -17 17 17
 << nsubdiffcont >>
-rect 284 187 318 221
-rect 496 -17 530 17
+rect 298 188 332 222
+rect 510 -17 544 17
 << poly >>
-rect -33 166 33 176
-rect -33 132 -17 166
-rect 17 164 33 166
-rect 374 167 440 177
-rect 17 134 71 164
-rect 155 134 181 164
-rect 17 132 33 134
-rect -33 122 33 132
-rect 374 133 390 167
-rect 424 164 440 167
-rect 424 134 471 164
-rect 555 134 659 164
-rect 743 134 769 164
-rect 424 133 440 134
-rect 374 123 440 133
-rect 374 71 440 81
-rect 374 70 390 71
-rect 45 40 71 70
-rect 155 40 259 70
-rect 343 40 390 70
-rect 374 37 390 40
-rect 424 37 440 71
-rect 765 72 831 82
-rect 765 70 781 72
-rect 633 40 659 70
-rect 743 40 781 70
-rect 374 27 440 37
-rect 765 38 781 40
-rect 815 38 831 72
-rect 765 28 831 38
+rect -33 167 33 177
+rect -33 133 -17 167
+rect 17 165 33 167
+rect 388 167 485 177
+rect 17 135 71 165
+rect 155 135 181 165
+rect 17 133 33 135
+rect -33 123 33 133
+rect 388 133 404 167
+rect 438 147 485 167
+rect 569 147 673 177
+rect 771 147 797 177
+rect 438 133 454 147
+rect 388 123 454 133
+rect 388 71 454 81
+rect 388 58 404 71
+rect 45 28 71 58
+rect 169 28 273 58
+rect 357 37 404 58
+rect 438 37 454 71
+rect 793 72 859 82
+rect 793 70 809 72
+rect 647 40 673 70
+rect 757 40 809 70
+rect 357 28 454 37
+rect 388 27 454 28
+rect 793 38 809 40
+rect 843 38 859 72
+rect 793 28 859 38
 << polycont >>
-rect -17 132 17 166
-rect 390 133 424 167
-rect 390 37 424 71
-rect 781 38 815 72
+rect -17 133 17 167
+rect 404 133 438 167
+rect 404 37 438 71
+rect 809 38 843 72
 << locali >>
-rect 80 187 96 221
-rect 130 187 146 221
-rect 268 187 284 221
-rect 318 187 334 221
-rect 480 187 496 221
-rect 530 187 546 221
-rect 668 187 684 221
-rect 718 187 734 221
-rect -17 166 17 182
-rect 374 153 390 167
-rect 268 133 390 153
-rect 424 133 440 167
-rect 268 119 440 133
-rect 80 85 96 119
-rect 130 85 284 119
-rect 318 85 334 119
-rect 480 85 496 119
-rect 530 85 684 119
-rect 718 85 734 119
-rect 374 71 546 85
-rect 374 37 390 71
-rect 424 51 546 71
-rect 424 37 440 51
-rect 781 22 815 38
+rect 80 188 96 222
+rect 130 188 146 222
+rect 282 188 298 222
+rect 332 188 348 222
+rect 494 188 510 222
+rect 544 188 560 222
+rect 689 188 705 222
+rect 739 188 755 222
+rect -17 167 17 183
+rect 388 153 404 167
+rect 282 133 404 153
+rect 438 133 454 167
+rect 282 119 454 133
+rect 282 103 348 119
+rect 87 69 103 103
+rect 137 69 298 103
+rect 332 69 348 103
+rect 494 102 510 136
+rect 544 102 705 136
+rect 739 102 755 136
+rect 494 85 560 102
+rect 388 71 560 85
+rect 388 37 404 71
+rect 438 51 560 71
+rect 438 37 454 51
+rect 809 22 843 38
 rect -33 -17 -17 17
-rect 17 -17 96 17
-rect 130 -17 146 17
-rect 268 -17 284 17
-rect 318 -17 334 17
-rect 480 -17 496 17
-rect 530 -17 546 17
-rect 668 -17 684 17
-rect 718 -17 734 17
+rect 17 -17 33 17
+rect 87 -17 103 17
+rect 137 -17 153 17
+rect 282 -17 298 17
+rect 332 -17 348 17
+rect 494 -17 510 17
+rect 544 -17 560 17
+rect 682 -17 698 17
+rect 732 -17 748 17
 << viali >>
-rect 96 187 130 221
-rect 284 187 318 221
-rect 496 187 530 221
-rect 684 187 718 221
-rect -17 132 17 144
-rect -17 110 17 132
-rect 781 72 815 94
-rect 781 60 815 72
+rect 96 188 130 222
+rect 298 188 332 222
+rect 510 188 544 222
+rect 705 188 739 222
+rect -17 133 17 144
+rect -17 110 17 133
+rect 809 72 843 94
+rect 809 60 843 72
 rect -17 -17 17 17
-rect 284 -17 318 17
-rect 496 -17 530 17
-rect 684 -17 718 17
+rect 103 -17 137 17
+rect 298 -17 332 17
+rect 510 -17 544 17
+rect 698 -17 732 17
 << metal1 >>
-rect 81 178 87 230
-rect 139 178 145 230
-rect 272 221 381 230
-rect 272 187 284 221
-rect 318 187 381 221
-rect 272 178 381 187
-rect 433 221 542 230
-rect 433 187 496 221
-rect 530 187 542 221
-rect 433 178 542 187
-rect 672 221 772 230
-rect 672 187 684 221
-rect 718 187 772 221
-rect 672 178 772 187
-rect 824 178 830 230
-rect -32 144 830 150
+rect 81 179 87 231
+rect 139 179 145 231
+rect 286 222 395 231
+rect 286 188 298 222
+rect 332 188 395 222
+rect 286 179 395 188
+rect 447 222 556 231
+rect 447 188 510 222
+rect 544 188 556 222
+rect 447 179 556 188
+rect 693 222 800 231
+rect 693 188 705 222
+rect 739 188 800 222
+rect 693 179 800 188
+rect 852 179 858 231
+rect -32 144 858 150
 rect -32 110 -17 144
-rect 17 110 830 144
-rect -32 94 830 110
-rect -32 60 781 94
-rect 815 60 830 94
-rect -32 54 830 60
+rect 17 110 858 144
+rect -32 94 858 110
+rect -32 60 809 94
+rect 843 60 858 94
+rect -32 54 858 60
 rect -32 -26 -26 26
-rect 26 -26 32 26
-rect 272 17 381 26
-rect 272 -17 284 17
-rect 318 -17 381 17
-rect 272 -26 381 -17
-rect 433 17 542 26
-rect 433 -17 496 17
-rect 530 -17 542 17
-rect 433 -26 542 -17
-rect 669 -26 675 26
-rect 727 -26 733 26
+rect 26 17 153 26
+rect 26 -17 103 17
+rect 137 -17 153 17
+rect 26 -26 153 -17
+rect 286 17 395 26
+rect 286 -17 298 17
+rect 332 -17 395 17
+rect 286 -26 395 -17
+rect 447 17 556 26
+rect 447 -17 510 17
+rect 544 -17 556 17
+rect 447 -26 556 -17
+rect 683 -26 689 26
+rect 741 -26 747 26
 << via1 >>
-rect 87 221 139 230
-rect 87 187 96 221
-rect 96 187 130 221
-rect 130 187 139 221
-rect 87 178 139 187
-rect 381 178 433 230
-rect 772 178 824 230
+rect 87 222 139 231
+rect 87 188 96 222
+rect 96 188 130 222
+rect 130 188 139 222
+rect 87 179 139 188
+rect 395 179 447 231
+rect 800 179 852 231
 rect -26 17 26 26
 rect -26 -17 -17 17
 rect -17 -17 17 17
 rect 17 -17 26 17
 rect -26 -26 26 -17
-rect 381 -26 433 26
-rect 675 17 727 26
-rect 675 -17 684 17
-rect 684 -17 718 17
-rect 718 -17 727 17
-rect 675 -26 727 -17
+rect 395 -26 447 26
+rect 689 17 741 26
+rect 689 -17 698 17
+rect 698 -17 732 17
+rect 732 -17 741 17
+rect 689 -26 741 -17
 << metal2 >>
-rect -28 232 28 241
-rect -28 26 28 176
+rect -28 233 28 242
+rect -28 26 28 177
 rect -28 -26 -26 26
 rect 26 -26 28 26
 rect -28 -37 28 -26
-rect 87 230 139 241
-rect 87 -37 139 178
-rect 379 230 435 241
-rect 379 178 381 230
-rect 433 178 435 230
-rect 379 28 435 178
-rect 379 -37 435 -28
-rect 675 26 727 241
-rect 675 -37 727 -26
-rect 770 232 826 241
-rect 770 -37 826 176
+rect 87 231 139 242
+rect 87 -37 139 179
+rect 393 231 449 242
+rect 393 179 395 231
+rect 447 179 449 231
+rect 393 28 449 179
+rect 393 -37 449 -28
+rect 689 26 741 242
+rect 689 -37 741 -26
+rect 798 233 854 242
+rect 798 -37 854 177
 << via2 >>
-rect -28 176 28 232
-rect 379 26 435 28
-rect 379 -26 381 26
-rect 381 -26 433 26
-rect 433 -26 435 26
-rect 379 -28 435 -26
-rect 770 230 826 232
-rect 770 178 772 230
-rect 772 178 824 230
-rect 824 178 826 230
-rect 770 176 826 178
+rect -28 177 28 233
+rect 393 26 449 28
+rect 393 -26 395 26
+rect 395 -26 447 26
+rect 447 -26 449 26
+rect 393 -28 449 -26
+rect 798 231 854 233
+rect 798 179 800 231
+rect 800 179 852 231
+rect 852 179 854 231
+rect 798 177 854 179
 << metal3 >>
-rect -33 232 831 237
-rect -33 176 -28 232
-rect 28 176 770 232
-rect 826 176 831 232
-rect -33 171 831 176
-rect -33 28 831 33
-rect -33 -28 379 28
-rect 435 -28 831 28
-rect -33 -33 831 -28
+rect -33 233 859 238
+rect -33 177 -28 233
+rect 28 177 798 233
+rect 854 177 859 233
+rect -33 172 859 177
+rect -33 28 859 33
+rect -33 -28 393 28
+rect 449 -28 859 28
+rect -33 -33 859 -28
 << labels >>
 rlabel metal2 87 20 139 60 0 BL
 port 1 nsew default bidirectional
-rlabel metal2 675 20 727 60 0 BLB
+rlabel metal2 689 20 741 60 0 BLB
 port 2 nsew default bidirectional
 rlabel metal1 200 80 240 120 0 WL
 port 3 nsew default input
-rlabel metal2 379 60 435 100 0 VDD
+rlabel metal2 393 60 449 100 0 VDD
 port 4 nsew power bidirectional
 rlabel metal2 -28 150 28 190 0 VSS
 port 5 nsew ground bidirectional
-rlabel locali 160 85 200 119 0 Q
-rlabel locali 600 85 640 119 0 QB
+rlabel locali 170 69 210 103 0 Q
+rlabel locali 600 102 640 136 0 QB
 << properties >>
-string FIXED_BBOX 0 0 798 204
+string FIXED_BBOX 0 0 826 205
 << end >>
