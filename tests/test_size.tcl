@@ -213,20 +213,64 @@ case size template_matches_schematic {
     }
 }
 
-case size area_model_matches_signoff {
-    set fixture [split [read_text tests/fixtures/signoff_cell_area.txt] \n]
-    set recorded [lindex [lsearch -inline -regexp $fixture {^layout_sha256 }] 1]
-    set current [lindex [exec sha256sum layout/sram6t_cell.mag] 0]
+# Read a recorded area, checking that the layout is the one it was measured on
+proc size_tests::recorded_area {fixture layout} {
+    set lines [split [read_text $fixture] \n]
+    set recorded [lindex [lsearch -inline -regexp $lines {^layout_sha256 }] 1]
+    set current [lindex [exec sha256sum $layout] 0]
     if {$recorded ne $current} {
-        error "layout/sram6t_cell.mag changed since its area was recorded, rerun signoff and update the fixture"
+        error "$layout changed since its area was recorded, rerun signoff and update $fixture"
     }
-    set measured [lindex [split [lsearch -inline -regexp $fixture {^cell_area,}] ,] 2]
+    set measured [lindex [split [lsearch -inline -regexp $lines {^cell_area,}] ,] 2]
+    if {![string is double -strict $measured]} {
+        error "$fixture has no cell_area figure"
+    }
+    return $measured
+}
+
+case size area_model_matches_signoff {
+    set measured [size_tests::recorded_area tests/fixtures/signoff_cell_area.txt layout/sram6t_cell.mag]
     set drawn [ishlobe::size::drawn [ishlobe::size::block sram6t]]
     set model [dict get [ishlobe::area::sram6t {*}[dict values $drawn]] area]
     note "model [format %.4f $model] um2, signoff $measured um2"
     if {abs($model - $measured) > 0.01 * $measured} {
         error "area model [format %.4f $model] um2 is more than 1% off signoff's $measured um2"
     }
+}
+
+# The study leaf has two contacts on each pull-down source, which widens the Q-side n strip only
+case size area_model_matches_two_contact_leaf {
+    set measured [size_tests::recorded_area tests/fixtures/signoff_two_contacts_area.txt \
+        layout/study/sram6t_cell_two_contacts.mag]
+    set model [dict get [ishlobe::area::sram6t 0.49 0.42 0.42 {n 2 p 1}] area]
+    note "model [format %.4f $model] um2, signoff $measured um2"
+    if {abs($model - $measured) > 0.01 * $measured} {
+        error "area model [format %.4f $model] um2 is more than 1% off signoff's $measured um2"
+    }
+}
+
+case size area_of_second_source_contacts {
+    set one [dict get [ishlobe::area::sram6t 0.49 0.42 0.42] area]
+    expect_near "one contact" [expr {$one * 1000}] 7534.125 0.001
+    set n [dict get [ishlobe::area::sram6t 0.49 0.42 0.42 {n 2 p 1}] area]
+    expect_near "two n contacts" [expr {$n * 1000}] [expr {4.645 * 1.665 * 1000}] 0.001
+    set p [dict get [ishlobe::area::sram6t 0.49 0.42 0.42 {p 2 n 1}] area]
+    expect_near "two p contacts" [expr {$p * 1000}] [expr {4.905 * 1.665 * 1000}] 0.001
+
+    # a wide pull-down already holds two contacts
+    set wide [dict get [ishlobe::area::sram6t 0.63 0.42 0.42] area]
+    set both [dict get [ishlobe::area::sram6t 0.63 0.42 0.42 {n 2 p 1}] area]
+    expect_near "two contacts on a 0.63 um pull-down" [expr {$both * 1000}] [expr {$wide * 1000}] 0.001
+    if {$p <= 8.0 || $n >= 8.0} {
+        error "two n contacts give $n um2 and two p contacts $p um2"
+    }
+    note "two n contacts [format %.4f $n] um2, two p contacts [format %.4f $p] um2"
+}
+
+case size area_rejects_bad_contacts {
+    expect_error {ishlobe::area::sram6t 0.49 0.42 0.42 {n 3 p 1}} "source contacts 'n 3 p 1' must give n and p one or two each"
+    expect_error {ishlobe::area::sram6t 0.49 0.42 0.42 {n 2 q 1}} "source contacts 'n 2 q 1' must*"
+    expect_error {ishlobe::area::sram6t 0.49 0.42 0.42 {n}} "source contacts 'n' are not a dict of n and p"
 }
 
 case size area_rejects_bad_widths {
@@ -628,6 +672,7 @@ case size report_names_no_cell_and_why {
         "*No candidate inside 8.0 um2 meets every row at every crossing. The closest is wpd 0.420, wpu 0.420, wax 0.420 (7.3000 um2), which misses read_snm at sf_cold_1v62 (SNM_CROSSINGS 5).*"
         "*No candidate inside 8.0 um2 catches every planted fault. The closest is wpd 0.490, wpu 0.420, wax 0.420 (7.6000 um2), on which pulldown_narrowed gives at least 150.0 mV at ff_hot.*"
         "*The cell to draw is candidate 1: wpd 0.420, wpu 0.420, wax 0.420 (7.3000 um2), because no candidate meets Cell M's condition, so Cell A is drawn.*"
+        "*The drawn leaf (`cells/sram6t_cell.spice`) has wpd 0.420, wpu 0.420, wax 0.420.\nIt is the cell to draw (Cell A).*"
         "*| sf_cold_1v62 | read_snm | SNM_CROSSINGS 5 | none of the 2 inside 8.0 um2 |*"
         "*| 1 | 0.420/0.420/0.420 | 7.3000 | caught, 56.5 mV at ff_hot | no catch (not simulated: XPD0 is at 0.420 um already, and nothing narrower is modelled) |*"
     } {

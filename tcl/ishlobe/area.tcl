@@ -13,17 +13,17 @@ namespace eval ishlobe::area {
         {0.125 "psdm that Magic grows around the p tap"}
         {0.17 "p tap, as wide as its contact (licon.1)"}
         {0.27 "p tap to n diffusion (diff/tap.3)"}
-        {nstrip "n strip, the wider of pull-down and access"}
+        {qstrip "Q-side n strip, the widest of pull-down, access and source end"}
         {0.34 "n diffusion to n-well (diff/tap.9)"}
         {0.18 "n-well past p diffusion (diff/tap.8)"}
-        {pullup "p strip"}
+        {pstrip "p strip, the wider of pull-up and source end"}
         {0.235 "p diffusion to the cross-couple poly contact (licon.9, psdm.5a)"}
         {0.17 "cross-couple poly contacts, stacked in y (licon.1)"}
         {0.235 "poly contact to p diffusion (licon.9, psdm.5a)"}
-        {pullup "p strip"}
+        {pstrip "p strip"}
         {0.18 "n-well past p diffusion (diff/tap.8)"}
         {0.34 "n-well to n diffusion (diff/tap.9)"}
-        {nstrip "n strip"}
+        {nstrip "QB-side n strip, whose source end lies beside the upper gate row, clear of the word-line contact"}
         {0.19 "n diffusion to the word-line poly contact (licon.14)"}
         {0.17 "word-line poly contact (licon.1)"}
         {0.1 "npc that Magic grows around the poly contact"}
@@ -48,6 +48,11 @@ namespace eval ishlobe::area {
     # (poly.4), so the 0.32 um gap between the gates grows by 0.005 um and
     # every row above it moves up.
     variable jog 0.005
+
+    # A source end with two contacts side by side, each under its own mcon:
+    # two contacts (licon.1), the mcon space (mcon.2) and the diffusion
+    # around them (licon.5a)
+    variable source_end [expr {2 * 0.17 + 0.19 + 2 * 0.04}]
 }
 
 # Check one width (um)
@@ -76,17 +81,36 @@ proc ishlobe::area::chain {terms sizes} {
 }
 
 # Bounding box of the lone 6T cell as a dict of width, height and area (um, um2)
-proc ishlobe::area::sram6t {pulldown pullup access} {
+#
+# The contacts dict gives the diffusion contacts of each pull-down source (n)
+# and pull-up source (p), one or two.
+proc ishlobe::area::sram6t {pulldown pullup access {contacts {n 1 p 1}}} {
     variable across
     variable down
     variable jog
+    variable source_end
     set pulldown [width pull-down $pulldown]
     set pullup [width pull-up $pullup]
     set access [width access $access]
+    set ends [dict create n 0.0 p 0.0]
+    if {[catch {dict keys $contacts} keys] || [llength $contacts] % 2} {
+        error "source contacts '$contacts' are not a dict of n and p"
+    }
+    foreach key $keys {
+        set count [dict get $contacts $key]
+        if {$key ni {n p} || $count ni {1 2}} {
+            error "source contacts '$contacts' must give n and p one or two each"
+        }
+        if {$count == 2} {
+            dict set ends $key $source_end
+        }
+    }
 
+    set nstrip [expr {max($pulldown, $access)}]
     set sizes [dict create \
-        nstrip [expr {$pulldown > $access ? $pulldown : $access}] \
-        pullup $pullup \
+        nstrip $nstrip \
+        qstrip [expr {max($nstrip, [dict get $ends n])}] \
+        pstrip [expr {max($pullup, [dict get $ends p])}] \
         jog [expr {abs($pulldown - $access) > 1e-9 ? $jog : 0.0}]]
     set width [chain $across $sizes]
     set height [chain $down $sizes]

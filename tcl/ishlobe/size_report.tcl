@@ -478,7 +478,13 @@ proc ishlobe::size::report {folder} {
     append text "The drawn leaf (`[dict get $block schematic]`) has [join $words {, }].\n"
     if {$draw ne ""} {
         if {[dict get $draw widths] eq $drawn} {
-            append text "It is the cell to draw.\n"
+            set labels {}
+            foreach {label cell} [list A $A M $M X $X T $T] {
+                if {$cell ne "" && [dict get $cell widths] eq $drawn} {
+                    lappend labels "Cell $label"
+                }
+            }
+            append text "It is the cell to draw[expr {[llength $labels] ? " ([join $labels {, }])" : ""}].\n"
         } else {
             append text "It is not the cell to draw, so the leaf is to be redrawn at [widths $draw].\n"
         }
