@@ -1,0 +1,568 @@
+# Resistor mesh of an extracted cell
+
+package require Tcl 8.6
+package provide ishlobe::mesh 0.1
+
+namespace eval ishlobe::mesh {
+    # Scale letters of a SPICE value
+    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+
+    # Terminal names of a four-terminal device, in SPICE order
+    variable roles {drain gate source bulk}
+
+    # Contact of each terminal, by device polarity
+    variable contact_types {
+        n {drain ndc source ndc gate pc bulk psc}
+        p {drain pdc source pdc gate pc bulk nsc}
+    }
+
+    # Widths and lengths of a schematic and an extracted device may differ by this share
+    variable size_tolerance 0.01
+}
+
+# Raise a mesh error whose message starts with its code
+proc ishlobe::mesh::fail {code detail} {
+    return -code error -errorcode [list MESH $code] "$code: $detail"
+}
+
+# Read a SPICE value in plain or engineering notation
+proc ishlobe::mesh::value {text} {
+    variable scales
+    set pattern {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?(?:ohms?)?$}
+    if {![regexp -nocase $pattern $text -> number scale]} {
+        fail MESH_VALUE "'$text' is not a number"
+    }
+    set factor [expr {$scale eq "" ? 1.0 : [dict get $scales [string tolower $scale]]}]
+    if {[catch {expr {double($number) * $factor}} result] || !($result == $result) || abs($result) > 1e30} {
+        fail MESH_VALUE "'$text' is out of range"
+    }
+    return $result
+}
+
+# Join continuation lines and drop comments, keeping each card's line number
+proc ishlobe::mesh::cards {text} {
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {(^|\s);.*$} $line {}]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $result]} {
+                fail MESH_SYNTAX "line $number continues no card"
+            }
+            lset result end 1 "[lindex $result end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend result [list $number $line]
+    }
+    return $result
+}
+
+# Read a netlist into its ports, resistors and devices
+#
+# Node names are kept in lower case, because SPICE ignores case.
+proc ishlobe::mesh::read {path} {
+    if {![file isfile $path]} {
+        fail MESH_FILE "no netlist $path"
+    }
+    if {[catch {
+        set channel [open $path]
+        set text [::read $channel]
+        close $channel
+    } message]} {
+        fail MESH_FILE "cannot read $path: $message"
+    }
+
+    set name ""
+    set ports {}
+    set resistors {}
+    set devices [dict create]
+    set inside 0
+    set subckts 0
+    foreach card [cards $text] {
+        lassign $card number line
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+
+        # Take the ports of the first subcircuit, and only its cards
+        if {$first eq ".subckt"} {
+            incr subckts
+            set inside 1
+            if {$subckts == 1} {
+                set name [lindex $words 1]
+                set ports [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {$subckts > 1 || ($subckts == 1 && !$inside)} {
+            continue
+        }
+
+        switch -glob -- $first {
+            r* {
+                set fields [lsearch -all -inline -not -glob [lrange $words 3 end] *=*]
+                set named [lsearch -inline -glob [lrange $words 3 end] r=*]
+                if {[llength $words] < 4 || [llength $fields] > 1
+                        || ([llength $fields] == 0) == ($named eq "")} {
+                    fail MESH_SYNTAX "line $number is no resistor: $line"
+                }
+                set text [expr {[llength $fields] ? [lindex $fields 0] : [string range $named 2 end]}]
+                if {[catch {value $text} ohms]} {
+                    fail MESH_VALUE "line $number: resistor [lindex $words 0] has value '$text', not a number"
+                }
+                if {$ohms <= 0} {
+                    fail MESH_VALUE "line $number: resistor [lindex $words 0] is $text ohm, not above zero"
+                }
+                lappend resistors [list [lindex $words 1] [lindex $words 2] $ohms [lindex $words 0]]
+            }
+            x* - m* {
+                set index [lsearch -glob $words *=*]
+                if {$index < 0} {
+                    set index [llength $words]
+                }
+                set nodes [lrange $words 1 $index-2]
+                set model [lindex $words $index-1]
+                if {[llength $nodes] < 2} {
+                    fail MESH_SYNTAX "line $number is no device: $line"
+                }
+                set parameters [dict create]
+                foreach pair [lrange $words $index end] {
+                    if {![regexp {^([^=]+)=(.+)$} $pair -> key setting]} {
+                        fail MESH_SYNTAX "line $number has '$pair' among its parameters"
+                    }
+                    dict set parameters $key $setting
+                }
+                if {[dict exists $devices $first]} {
+                    fail MESH_SYNTAX "line $number repeats device $first"
+                }
+                dict set devices $first [dict create nodes $nodes model $model parameters $parameters]
+            }
+        }
+    }
+    if {$subckts == 1 && $inside} {
+        fail MESH_SYNTAX "$path has no .ends"
+    }
+    return [dict create path $path name $name ports $ports resistors $resistors devices $devices]
+}
+
+# Name a device's terminals
+proc ishlobe::mesh::terminals {device} {
+    variable roles
+    set nodes [dict get $device nodes]
+    if {[llength $nodes] == 4} {
+        set names $roles
+    } else {
+        set names {}
+        for {set index 1} {$index <= [llength $nodes]} {incr index} {
+            lappend names $index
+        }
+    }
+    set result [dict create]
+    foreach name $names node $nodes {
+        dict set result $name $node
+    }
+    return $result
+}
+
+# Find the node of one device terminal
+proc ishlobe::mesh::terminal {netlist device role} {
+    set device [string tolower $device]
+    if {![dict exists $netlist devices $device]} {
+        fail MESH_DEVICE "no device $device in [dict get $netlist path]"
+    }
+    set names [terminals [dict get $netlist devices $device]]
+    if {![dict exists $names $role]} {
+        fail MESH_DEVICE "device $device has no terminal $role (it has [join [dict keys $names] {, }])"
+    }
+    return [dict get $names $role]
+}
+
+# Name the net of an extracted node
+#
+# Magic's extresist names the pieces of net N as N__label..., so the net is the part before the first __.
+proc ishlobe::mesh::net {node} {
+    return [regsub {__.*$} $node {}]
+}
+
+# List each node's neighbours and the conductance to each
+proc ishlobe::mesh::graph {netlist} {
+    set neighbours [dict create]
+    foreach resistor [dict get $netlist resistors] {
+        lassign $resistor first second ohms
+        dict lappend neighbours $first
+        dict lappend neighbours $second
+        if {$first eq $second} {
+            continue
+        }
+        dict lappend neighbours $first $second [expr {1.0 / $ohms}]
+        dict lappend neighbours $second $first [expr {1.0 / $ohms}]
+    }
+    return $neighbours
+}
+
+# Collect the nodes joined to one node through resistors
+proc ishlobe::mesh::component {neighbours start} {
+    set seen [dict create $start 0]
+    set queue [list $start]
+    while {[llength $queue]} {
+        set queue [lassign $queue node]
+        foreach {other conductance} [dict get $neighbours $node] {
+            if {![dict exists $seen $other]} {
+                dict set seen $other 0
+                lappend queue $other
+            }
+        }
+    }
+    return [dict keys $seen]
+}
+
+# Solve a dense linear system by Gaussian elimination with partial pivoting
+proc ishlobe::mesh::solve {matrix vector} {
+    set size [llength $vector]
+    for {set row 0} {$row < $size} {incr row} {
+        lset matrix $row [list {*}[lindex $matrix $row] [lindex $vector $row]]
+    }
+
+    for {set column 0} {$column < $size} {incr column} {
+        # Pick the largest pivot
+        set best $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $best $column])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $column]) < 1e-300} {
+            fail MESH_SINGULAR "the network has no unique solution"
+        }
+        if {$best != $column} {
+            set swap [lindex $matrix $best]
+            lset matrix $best [lindex $matrix $column]
+            lset matrix $column $swap
+        }
+
+        # Eliminate below the pivot
+        set pivot [lindex $matrix $column]
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $pivot $column]}]
+            if {$factor == 0.0} {
+                continue
+            }
+            set current [lindex $matrix $row]
+            for {set index $column} {$index <= $size} {incr index} {
+                lset current $index [expr {[lindex $current $index] - $factor * [lindex $pivot $index]}]
+            }
+            lset matrix $row $current
+        }
+    }
+
+    # Substitute back
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $matrix $row $size]
+        for {set index [expr {$row + 1}]} {$index < $size} {incr index} {
+            set sum [expr {$sum - [lindex $matrix $row $index] * [lindex $result $index]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Give the two-point resistance between two nodes of the mesh
+#
+# The first node is grounded and one ampere is driven into the second, so
+# the second node's voltage is the resistance.
+proc ishlobe::mesh::resistance {netlist from to} {
+    set from [string tolower $from]
+    set to [string tolower $to]
+    set neighbours [graph $netlist]
+    foreach node [list $from $to] {
+        if {![dict exists $neighbours $node]} {
+            fail MESH_NODE "node $node is on no resistor of [dict get $netlist path]"
+        }
+    }
+    if {$from eq $to} {
+        return 0.0
+    }
+    set nodes [component $neighbours $from]
+    if {$to ni $nodes} {
+        fail MESH_UNREACHABLE "node $to is not joined to $from through resistors in [dict get $netlist path]"
+    }
+
+    # Number every node but the grounded one
+    set index [dict create]
+    foreach node $nodes {
+        if {$node ne $from} {
+            dict set index $node [dict size $index]
+        }
+    }
+    set size [dict size $index]
+
+    # Stamp the conductances
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    dict for {node row} $index {
+        foreach {other conductance} [dict get $neighbours $node] {
+            lset matrix $row $row [expr {[lindex $matrix $row $row] + $conductance}]
+            if {[dict exists $index $other]} {
+                set column [dict get $index $other]
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $conductance}]
+            }
+        }
+    }
+    set vector [lrepeat $size 0.0]
+    lset vector [dict get $index $to] 1.0
+    return [lindex [solve $matrix $vector] [dict get $index $to]]
+}
+
+# Compare two sizes within the tolerance
+proc ishlobe::mesh::same_size {first second} {
+    variable size_tolerance
+    if {[catch {value $first} first] || [catch {value $second} second]} {
+        return 0
+    }
+    return [expr {abs($first - $second) <= $size_tolerance * max(abs($first), abs($second))}]
+}
+
+# Pair every schematic device with the extracted device of the same model, size and nets
+#
+# The drain and source of an extracted device may be swapped, so its
+# terminals are named after the schematic's.
+proc ishlobe::mesh::match {extracted schematic} {
+    set result [dict create]
+    dict for {name device} [dict get $schematic devices] {
+        set wanted [terminals $device]
+        set found {}
+        dict for {other candidate} [dict get $extracted devices] {
+            if {[dict get $candidate model] ne [dict get $device model]} {
+                continue
+            }
+            set sized 1
+            foreach key {w l} {
+                set first [expr {[dict exists $device parameters $key] ? [dict get $device parameters $key] : ""}]
+                set second [expr {[dict exists $candidate parameters $key] ? [dict get $candidate parameters $key] : ""}]
+                if {$first ne "" && ![same_size $first $second]} {
+                    set sized 0
+                }
+            }
+            if {!$sized} {
+                continue
+            }
+            set nodes [terminals $candidate]
+            if {[dict keys $nodes] ne [dict keys $wanted]} {
+                continue
+            }
+
+            # Try the terminals as drawn, then with drain and source swapped
+            set orders [list [dict keys $nodes]]
+            if {[dict exists $nodes drain] && [dict exists $nodes source]} {
+                lappend orders [lmap role [dict keys $nodes] {
+                    expr {$role eq "drain" ? "source" : $role eq "source" ? "drain" : $role}
+                }]
+            }
+            foreach order $orders {
+                set named [dict create]
+                foreach role [dict keys $wanted] from $order {
+                    dict set named $role [dict get $nodes $from]
+                }
+                set nets [dict map {role node} $named {net $node}]
+                if {$nets eq $wanted} {
+                    lappend found [list $other $named]
+                    break
+                }
+            }
+        }
+        if {[llength $found] != 1} {
+            set detail [expr {[llength $found] ? "[llength $found] devices ([join [lmap entry $found {lindex $entry 0}] {, }])" : "none"}]
+            fail MESH_DEVICE "schematic device $name matches $detail in [dict get $extracted path]"
+        }
+        lassign [lindex $found 0] other named
+        dict set result $name [dict create device $other terminals $named model [dict get $device model]]
+    }
+    return $result
+}
+
+# Find the kit's Magic technology file
+proc ishlobe::mesh::kit_tech {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail MESH_TECH "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+}
+
+# Read the contact resistances of the default extraction style, in ohm a contact
+#
+# Magic takes the first style and the first of its variants unless told
+# otherwise, and gives contact resistance in milliohm.
+proc ishlobe::mesh::contacts {{path ""}} {
+    if {$path eq ""} {
+        set path [kit_tech]
+    }
+    if {![file isfile $path]} {
+        fail MESH_TECH "no technology file $path"
+    }
+    set channel [open $path]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    set section 0
+    set styles 0
+    set variant ""
+    set active 1
+    set result [dict create]
+    foreach line $lines {
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {!$section} {
+            set section [expr {$line eq "extract"}]
+            continue
+        }
+        if {$line eq "end"} {
+            break
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            style {
+                incr styles
+                if {$styles > 1} {
+                    break
+                }
+                if {[lindex $words 2] eq "variants"} {
+                    set variant [lindex [split [lindex $words 3] ,] 0]
+                }
+            }
+            variants {
+                set listed [split [lindex $words 1] ,]
+                set active [expr {$variant eq "" || "*" in $listed || $variant in $listed}]
+            }
+            contact {
+                if {$active && $styles == 1} {
+                    set milliohm [lindex $words end]
+                    if {![string is double -strict $milliohm]} {
+                        fail MESH_TECH "contact line '$line' of $path has no resistance"
+                    }
+                    foreach type [split [lindex $words 1] ,] {
+                        dict set result $type [expr {$milliohm / 1000.0}]
+                    }
+                }
+            }
+        }
+    }
+    foreach type {ndc nsc pdc psc pc} {
+        if {![dict exists $result $type]} {
+            fail MESH_TECH "$path gives no extraction resistance for contact $type"
+        }
+    }
+    return $result
+}
+
+# Name the contact that a terminal's path crosses
+proc ishlobe::mesh::contact_type {model role} {
+    variable contact_types
+    if {[regexp {nfet|nmos} $model]} {
+        set polarity n
+    } elseif {[regexp {pfet|pmos} $model]} {
+        set polarity p
+    } else {
+        fail MESH_DEVICE "model $model is neither an nfet nor a pfet"
+    }
+    return [dict get $contact_types $polarity $role]
+}
+
+# Give every path from a labelled node to a device terminal on its net
+#
+# A path starts at the extracted node that carries the net's own name, a
+# port or a label such as Q. Each path crosses one contact cut, as every
+# terminal of the drawn leaf has a single cut, and the rest is diffusion,
+# local interconnect and metal.
+proc ishlobe::mesh::table {extracted schematic {kit ""}} {
+    set resistances [contacts $kit]
+    set neighbours [graph $extracted]
+    set rows {}
+    foreach port [dict get $schematic ports] {
+        if {![dict exists $neighbours $port]} {
+            fail MESH_PORT "port $port is on no resistor of [dict get $extracted path]"
+        }
+    }
+    dict for {name entry} [match $extracted $schematic] {
+        set wanted [terminals [dict get $schematic devices $name]]
+        dict for {role node} [dict get $entry terminals] {
+            set root [dict get $wanted $role]
+            if {$root eq $node && ![dict exists $neighbours $node]} {
+                set ohms 0.0
+            } elseif {![dict exists $neighbours $root]} {
+                fail MESH_PORT "net $root of $name.$role has no node of its own name in [dict get $extracted path]"
+            } else {
+                set ohms [resistance $extracted $root $node]
+            }
+            set contact [dict get $resistances [contact_type [dict get $entry model] $role]]
+            lappend rows [dict create net $root device $name role $role node $node \
+                ohms $ohms contact $contact rest [expr {$ohms - $contact}]]
+        }
+    }
+    return [lsort -command [namespace code order] $rows]
+}
+
+# Order rows by net, then device and terminal
+proc ishlobe::mesh::order {first second} {
+    foreach key {net device role} {
+        set result [string compare [dict get $first $key] [dict get $second $key]]
+        if {$result != 0} {
+            return $result
+        }
+    }
+    return 0
+}
+
+# List the supply nets, the ports that hold a device's bulk
+proc ishlobe::mesh::supplies {schematic} {
+    set result {}
+    dict for {name device} [dict get $schematic devices] {
+        set names [terminals $device]
+        if {[dict exists $names bulk] && [dict get $names bulk] in [dict get $schematic ports]} {
+            lappend result [dict get $names bulk]
+        }
+    }
+    return [lsort -unique $result]
+}
+
+# Write the schematic cell with each path's resistance in series
+#
+# Every terminal on a listed net gets its own node, joined to the net by a
+# resistor. A path of no resistance is left as drawn.
+proc ishlobe::mesh::series {schematic rows {nets ""}} {
+    set chosen [dict create]
+    foreach row $rows {
+        if {$nets eq "" || [dict get $row net] in [string tolower $nets]} {
+            dict set chosen [dict get $row device] [dict get $row role] [dict get $row ohms]
+        }
+    }
+
+    set cell [dict get $schematic name]
+    set lines [list "* $cell with its extracted path resistances in series" \
+        ".subckt $cell [join [dict get $schematic ports]]"]
+    set resistors {}
+    dict for {name device} [dict get $schematic devices] {
+        set nodes {}
+        dict for {role node} [terminals $device] {
+            if {[dict exists $chosen $name $role] && [dict get $chosen $name $role] > 0} {
+                set inner ${node}_${name}_$role
+                lappend resistors [format "r%s_%s %s %s %.6g" $name $role $node $inner [dict get $chosen $name $role]]
+                set node $inner
+            }
+            lappend nodes $node
+        }
+        set parameters [dict map {key setting} [dict get $device parameters] {set setting}]
+        lappend lines [join [list $name {*}$nodes [dict get $device model] \
+            {*}[lmap {key setting} $parameters {string cat $key = $setting}]]]
+    }
+    lappend lines {*}$resistors ".ends $cell"
+    return [join $lines \n]\n
+}

@@ -55,6 +55,12 @@ The command prints a progress line for each batch, sampled corner and fault case
 
 `make size` on a clean clone of commit 456e050 with 8 jobs took 5 min 45 s of wall time and 2403 s of CPU time: 116 s for the table, 152 s for the mismatch walk, 50 s for the crossings and 26 s for the faults. An earlier run of the same stages in the working checkout took 4 min 38 s and 2111 s of CPU time, so on this machine the time varied by a quarter between two runs, on either side of the plan's goal of 5 minutes. It reports Cell A at 0.42/0.42/0.42 um (pull-down, pull-up, access), Cell M at 0.49/0.42/0.42 um, no Cell X inside 8 um2 and Cell T at 0.595/0.42/0.56 um, and names Cell M as the cell to draw. The drawn leaf is still Cell A.
 
+## Path resistance of the extracted leaf
+
+`bin/ishlobe resistance` reads the R/C mesh that `signoff extract signoff/sram6t.toml sram6t_cell` writes to `build/extracted/sram6t_cell.spice` and prints the two-point resistance from every port and labelled node (Q, QB) to each device terminal on its net, solved over the whole mesh of the net. Each extracted device is paired with its schematic device by model, width, length and nets, so the rows carry the schematic names (for example `VSS XPD0.source 299`). Each row also splits the resistance into the diffusion or poly contact that the kit's Magic extraction charges (read from `sky130A.tech` under `$PDK_ROOT`) and the remainder in diffusion, local interconnect and metal. The split counts one contact cut a terminal, as drawn. `--netlist`, `--schematic` and `--tech` name other files. A missing or garbled netlist, a resistor of zero or less, a device that the extraction lacks and a terminal with no resistor path to its port each stop the command with a `MESH_` error.
+
+`tclsh tools/series_check.tcl` writes the schematic leaf with these resistances in series on the supply nets to `build/mesh/sram6t_cell_series.spice`, runs `benches/snm.sp` at ff_hot on it and on the extracted netlist, and fails when the two read SNMs differ by more than 1 mV. `--nets` puts other nets in series and `--corner` picks another corner. Note that the storage nodes must not be put in series this way, because the access source and the pull-down drain are joined directly in the mesh and not through the Q label.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -71,7 +77,7 @@ The command prints a progress line for each batch, sampled corner and fault case
 
 ## Tests
 
-`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, its mismatch samples against `signoff sim`, and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`) and `crossings`. A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, its mismatch samples against `signoff sim`, and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`), `crossings` and `mesh` (the path resistances on hand-written networks, and the series check on the extracted leaf). A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
 
 ## Corner crossings
 
