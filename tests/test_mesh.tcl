@@ -28,6 +28,13 @@ namespace eval mesh_tests {
         y xp drain 350.0 300.0]
 }
 
+# Compare two resistances in ohm
+proc mesh_tests::near {label value expected tolerance} {
+    if {abs($value - $expected) > $tolerance} {
+        error "$label is [format %.6f $value] ohm, expected [format %.6f $expected] ohm within $tolerance"
+    }
+}
+
 # Write a changed copy of a case file into the scratch folder
 proc mesh_tests::variant {name source changes} {
     variable scratch
@@ -91,7 +98,7 @@ case mesh values_in_engineering_notation {
 case mesh series_pair {
     set netlist [ishlobe::mesh::read $mesh_tests::extracted]
     set ohms [ishlobe::mesh::resistance $netlist VDD [ishlobe::mesh::terminal $netlist X1 drain]]
-    expect_near "VDD to X1.drain" $ohms 1300.0 1e-6
+    mesh_tests::near "VDD to X1.drain" $ohms 1300.0 1e-6
     note "[format %.1f $ohms] ohm"
 }
 
@@ -99,14 +106,14 @@ case mesh parallel_pair_both_orders {
     set netlist [ishlobe::mesh::read $mesh_tests::extracted]
     set forward [ishlobe::mesh::resistance $netlist Y Y__label1xt0]
     set backward [ishlobe::mesh::resistance $netlist Y__label1xt0 Y]
-    expect_near "Y to X0.drain" $forward 200.0 1e-9
-    expect_near "X0.drain to Y" $backward 200.0 1e-9
+    mesh_tests::near "Y to X0.drain" $forward 200.0 1e-9
+    mesh_tests::near "X0.drain to Y" $backward 200.0 1e-9
 }
 
 case mesh bridge_is_no_one_resistor {
     set netlist [ishlobe::mesh::read $mesh_tests::extracted]
     set ohms [ishlobe::mesh::resistance $netlist VSS [ishlobe::mesh::terminal $netlist X0 source]]
-    expect_near "VSS to X0.source" $ohms $mesh_tests::bridge 1e-6
+    mesh_tests::near "VSS to X0.source" $ohms $mesh_tests::bridge 1e-6
     foreach resistor [dict get $netlist resistors] {
         if {abs([lindex $resistor 2] - $ohms) < 1.0} {
             error "the bridge gives [lindex $resistor 3]'s value"
@@ -158,7 +165,51 @@ case mesh width_tolerance {
 case mesh smallest_resistor {
     set small [mesh_tests::variant small.spice $mesh_tests::extracted {"Rw12 A A__label0xt0 150" "Rw12 A A__label0xt0 1m"}]
     set ohms [ishlobe::mesh::resistance [ishlobe::mesh::read $small] A A__label0xt0]
-    expect_near "A to X0.gate" $ohms 1e-3 1e-12
+    mesh_tests::near "A to X0.gate" $ohms 1e-3 1e-12
+}
+
+# Kept VSS, n0 and the source, the inner node n1 is a star of 200 ohm to VSS,
+# 300 ohm to n0 and 500 ohm to the source. With P = 200*300 + 300*500 +
+# 500*200 = 310000, it becomes 620, 1033.333 and 1550 ohm between the kept
+# nodes, in parallel with the 100 and 400 ohm resistors already there.
+case mesh bridge_reduced {
+    set netlist [ishlobe::mesh::read $mesh_tests::extracted]
+    set network [ishlobe::mesh::reduce $netlist VSS {VSS__label3xn0 VSS__label3xt0}]
+    set expected [list \
+        vss vss__label3xn0 [expr {1.0 / (1.0 / 100 + 1.0 / 620)}] \
+        vss vss__label3xt0 [expr {310000.0 / 300}] \
+        vss__label3xn0 vss__label3xt0 [expr {1.0 / (1.0 / 400 + 1.0 / 1550)}]]
+    if {[llength $network] != 3} {
+        error "[llength $network] resistors: $network"
+    }
+    foreach resistor $network {first second ohms} $expected {
+        if {[lrange $resistor 0 1] ne [list $first $second]} {
+            error "resistor [lrange $resistor 0 1], expected $first $second"
+        }
+        mesh_tests::near "$first to $second" [lindex $resistor 2] $ohms 1e-6
+    }
+
+    # The whole bridge kept is the bridge as drawn
+    set whole [ishlobe::mesh::reduce $netlist VSS {VSS__label3xn0 VSS__label3xn1 VSS__label3xt0}]
+    set values [lsort -real [lmap resistor $whole {lindex $resistor 2}]]
+    foreach value $values wanted {100 200 300 400 500} {
+        mesh_tests::near "bridge resistor" $value $wanted 1e-6
+    }
+
+    # Two parallel resistors kept become one
+    set pair [ishlobe::mesh::reduce $netlist Y {Y__label1xt0 Y__label1xt1}]
+    if {[llength $pair] != 2} {
+        error "the Y net reduces to [llength $pair] resistors"
+    }
+    mesh_tests::near "Y to X0.drain" [lindex $pair 0 2] 200.0 1e-9
+    note "[join [lmap resistor $network {format %.3f [lindex $resistor 2]}] {, }] ohm"
+}
+
+case mesh reduce_unreachable {
+    set netlist [ishlobe::mesh::read tests/cases/mesh_unreachable.spice]
+    expect_error {ishlobe::mesh::reduce $netlist VSS {VSS__label3xt1 VSS__label3xt0}} \
+        "MESH_UNREACHABLE: node vss__label3xt0 is not joined to vss*"
+    expect_error {ishlobe::mesh::reduce $netlist nowhere {VSS__label3xt1}} "MESH_NODE: node nowhere*"
 }
 
 case mesh contacts_of_first_style {
@@ -257,6 +308,15 @@ case mesh command_fails_on_bad_input {
 
 # drawn leaf
 
+# Run the series check and return both read SNMs, failing on a non-zero exit
+proc mesh_tests::series_check {arguments} {
+    lassign [run_command tclsh tools/series_check.tcl {*}$arguments] status output
+    if {$status != 0} {
+        error "series_check: exit $status, [lindex [split [string trim $output] \n] end]"
+    }
+    return [list [ishlobe::sim::figure $output read_snm_extracted] [ishlobe::sim::figure $output read_snm_series]]
+}
+
 case mesh leaf_series_check {
     lassign [run_command signoff extract signoff/sram6t.toml sram6t_cell] status output
     if {$status != 0} {
@@ -278,12 +338,7 @@ case mesh leaf_series_check {
 
     # Run both read SNMs, then again with the tolerance just under their difference
     set out [ishlobe::sim::folder mesh/series]
-    lassign [run_command tclsh tools/series_check.tcl --netlist $netlist --out $out] status output
-    if {$status != 0} {
-        error "series_check: exit $status, [lindex [split [string trim $output] \n] end]"
-    }
-    set extracted [ishlobe::sim::figure $output read_snm_extracted]
-    set series [ishlobe::sim::figure $output read_snm_series]
+    lassign [mesh_tests::series_check [list --netlist $netlist --out $out]] extracted series
     expect_near "series read SNM" $series $extracted 1.0
     set tight [format %.3f [expr {abs($series - $extracted) - 0.01}]]
     lassign [run_command tclsh tools/series_check.tcl --netlist $netlist --out $out --tolerance $tight] status output
@@ -291,4 +346,46 @@ case mesh leaf_series_check {
         error "series_check passed with a tolerance of $tight mV"
     }
     note "sources [join $sources {, }] ohm, read SNM extracted [format %.2f $extracted], series [format %.2f $series] mV"
+}
+
+# The stretched leaf has 0.49 um pull-downs and access devices. It is
+# extracted under a cell name of its own, so the default leaf's netlist stays,
+# and renamed for the bench.
+case mesh stretched_leaf_series_check {
+    set folder [ishlobe::sim::folder mesh/stretched]
+    file delete -force $folder
+    file mkdir $folder
+    file copy tests/cases/sram6t_cell_stretched.mag [file join $folder sram6t_stretched.mag]
+    set channel [open [file join $folder sram6t_stretched.spice] w]
+    puts -nonewline $channel [string map {sram6t_cell sram6t_stretched} [read_text tests/cases/sram6t_cell_stretched.spice]]
+    close $channel
+    set config [file join $folder stretched.toml]
+    set channel [open $config w]
+    puts $channel "include = \"signoff/sram6t.limits.toml\"\n\n\[library\]\nmag_path = \[\"$folder\"\]\n"
+    puts $channel "\[\[cell\]\]\nname = \"sram6t_stretched\"\nlayout = \"$folder/sram6t_stretched.mag\""
+    puts $channel "schematic = \"$folder/sram6t_stretched.spice\"\nports = \"BL BLB WL VDD VSS\"\nparasitics = \"rc\""
+    close $channel
+    lassign [run_command signoff extract $config sram6t_stretched] status output
+    if {$status != 0} {
+        error "signoff extract: exit $status, [first_line $output]"
+    }
+    set netlist [file join $folder sram6t_cell.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel [string map {sram6t_stretched sram6t_cell} [read_text build/extracted/sram6t_stretched.spice]]
+    close $channel
+
+    # Both pull-downs pair with their 0.49 um devices
+    set extracted [ishlobe::mesh::read $netlist]
+    set matched [ishlobe::mesh::match $extracted [ishlobe::mesh::read tests/cases/sram6t_cell_stretched.spice]]
+    foreach name {xpd0 xpd1 xax0 xax1} {
+        set width [dict get $extracted devices [dict get $matched $name device] parameters w]
+        if {$width != 0.49} {
+            error "$name pairs with a device of w=$width"
+        }
+    }
+
+    lassign [mesh_tests::series_check [list --netlist $netlist --schematic tests/cases/sram6t_cell_stretched.spice \
+        --out [file join $folder runs]]] extracted series
+    expect_near "series read SNM" $series $extracted 1.0
+    note "read SNM extracted [format %.2f $extracted], series [format %.2f $series] mV"
 }

@@ -320,6 +320,81 @@ proc ishlobe::mesh::resistance {netlist from to} {
     return [lindex [solve $matrix $vector] [dict get $index $to]]
 }
 
+# Reduce the mesh of a net to resistors between its root and the given nodes
+#
+# The inner nodes are eliminated from the conductance matrix (Kron
+# reduction), which keeps every two-point resistance between the nodes kept.
+# Conductances under 1 pS are dropped.
+proc ishlobe::mesh::reduce {netlist root nodes} {
+    set root [string tolower $root]
+    set neighbours [graph $netlist]
+    if {![dict exists $neighbours $root]} {
+        fail MESH_NODE "node $root is on no resistor of [dict get $netlist path]"
+    }
+    set members [component $neighbours $root]
+    set kept [list $root]
+    foreach node [string tolower $nodes] {
+        if {$node ni $members} {
+            fail MESH_UNREACHABLE "node $node is not joined to $root through resistors in [dict get $netlist path]"
+        }
+        if {$node ni $kept} {
+            lappend kept $node
+        }
+    }
+    set inner {}
+    foreach node $members {
+        if {$node ni $kept} {
+            lappend inner $node
+        }
+    }
+
+    # Stamp the conductance matrix of the whole net
+    set order [concat $kept $inner]
+    set index [dict create]
+    foreach node $order {
+        dict set index $node [dict size $index]
+    }
+    set size [llength $order]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    foreach node $order {
+        set row [dict get $index $node]
+        foreach {other conductance} [dict get $neighbours $node] {
+            set column [dict get $index $other]
+            lset matrix $row $row [expr {[lindex $matrix $row $row] + $conductance}]
+            lset matrix $row $column [expr {[lindex $matrix $row $column] - $conductance}]
+        }
+    }
+
+    # Eliminate the inner nodes, one kept column at a time
+    set count [llength $kept]
+    set reduced [lmap row [lrange $matrix 0 $count-1] {lrange $row 0 $count-1}]
+    if {[llength $inner]} {
+        set block [lmap row [lrange $matrix $count end] {lrange $row $count end}]
+        for {set column 0} {$column < $count} {incr column} {
+            set vector [lmap row [lrange $matrix $count end] {lindex $row $column}]
+            set solution [solve $block $vector]
+            for {set row 0} {$row < $count} {incr row} {
+                set sum 0.0
+                foreach coupling [lrange [lindex $matrix $row] $count end] value $solution {
+                    set sum [expr {$sum + $coupling * $value}]
+                }
+                lset reduced $row $column [expr {[lindex $reduced $row $column] - $sum}]
+            }
+        }
+    }
+
+    set result {}
+    for {set row 0} {$row < $count} {incr row} {
+        for {set column [expr {$row + 1}]} {$column < $count} {incr column} {
+            set conductance [expr {-[lindex $reduced $row $column]}]
+            if {$conductance > 1e-12} {
+                lappend result [list [lindex $kept $row] [lindex $kept $column] [expr {1.0 / $conductance}]]
+            }
+        }
+    }
+    return $result
+}
+
 # Compare two sizes within the tolerance
 proc ishlobe::mesh::same_size {first second} {
     variable size_tolerance
@@ -521,26 +596,20 @@ proc ishlobe::mesh::order {first second} {
     return 0
 }
 
-# List the supply nets, the ports that hold a device's bulk
-proc ishlobe::mesh::supplies {schematic} {
-    set result {}
-    dict for {name device} [dict get $schematic devices] {
-        set names [terminals $device]
-        if {[dict exists $names bulk] && [dict get $names bulk] in [dict get $schematic ports]} {
-            lappend result [dict get $names bulk]
-        }
-    }
-    return [lsort -unique $result]
-}
-
 # Write the schematic cell with each path's resistance in series
 #
 # Every terminal on a listed net gets its own node, joined to the net by a
-# resistor. A path of no resistance is left as drawn.
-proc ishlobe::mesh::series {schematic rows {nets ""}} {
+# resistor. A path of no resistance is left as drawn. A net of networks
+# keeps the extracted terminal nodes instead, joined by the resistors given
+# for it (those of reduce).
+proc ishlobe::mesh::series {schematic rows {nets ""} {networks {}}} {
     set chosen [dict create]
+    set kept [dict create]
     foreach row $rows {
-        if {$nets eq "" || [dict get $row net] in [string tolower $nets]} {
+        set net [dict get $row net]
+        if {[dict exists $networks $net]} {
+            dict set kept [dict get $row device] [dict get $row role] [dict get $row node]
+        } elseif {$nets eq "" || $net in [string tolower $nets]} {
             dict set chosen [dict get $row device] [dict get $row role] [dict get $row ohms]
         }
     }
@@ -552,7 +621,9 @@ proc ishlobe::mesh::series {schematic rows {nets ""}} {
     dict for {name device} [dict get $schematic devices] {
         set nodes {}
         dict for {role node} [terminals $device] {
-            if {[dict exists $chosen $name $role] && [dict get $chosen $name $role] > 0} {
+            if {[dict exists $kept $name $role]} {
+                set node [dict get $kept $name $role]
+            } elseif {[dict exists $chosen $name $role] && [dict get $chosen $name $role] > 0} {
                 set inner ${node}_${name}_$role
                 lappend resistors [format "r%s_%s %s %s %.6g" $name $role $node $inner [dict get $chosen $name $role]]
                 set node $inner
@@ -562,6 +633,15 @@ proc ishlobe::mesh::series {schematic rows {nets ""}} {
         set parameters [dict map {key setting} [dict get $device parameters] {set setting}]
         lappend lines [join [list $name {*}$nodes [dict get $device model] \
             {*}[lmap {key setting} $parameters {string cat $key = $setting}]]]
+    }
+
+    # Write each reduced net
+    dict for {net network} $networks {
+        set number 0
+        foreach resistor $network {
+            lassign $resistor first second ohms
+            lappend resistors [format "r%s_%d %s %s %.6g" $net [incr number] $first $second $ohms]
+        }
     }
     lappend lines {*}$resistors ".ends $cell"
     return [join $lines \n]\n

@@ -59,7 +59,18 @@ The command prints a progress line for each batch, sampled corner and fault case
 
 `bin/ishlobe resistance` reads the R/C mesh that `signoff extract signoff/sram6t.toml sram6t_cell` writes to `build/extracted/sram6t_cell.spice` and prints the two-point resistance from every port and labelled node (Q, QB) to each device terminal on its net, solved over the whole mesh of the net. Each extracted device is paired with its schematic device by model, width, length and nets, so the rows carry the schematic names (for example `VSS XPD0.source 299`). Each row also splits the resistance into the diffusion or poly contact that the kit's Magic extraction charges (read from `sky130A.tech` under `$PDK_ROOT`) and the remainder in diffusion, local interconnect and metal. The split counts one contact cut a terminal, as drawn. `--netlist`, `--schematic` and `--tech` name other files. A missing or garbled netlist, a resistor of zero or less, a device that the extraction lacks and a terminal with no resistor path to its port each stop the command with a `MESH_` error.
 
-`tclsh tools/series_check.tcl` writes the schematic leaf with these resistances in series on the supply nets to `build/mesh/sram6t_cell_series.spice`, runs `benches/snm.sp` at ff_hot on it and on the extracted netlist, and fails when the two read SNMs differ by more than 1 mV. `--nets` puts other nets in series and `--corner` picks another corner. Note that the storage nodes must not be put in series this way, because the access source and the pull-down drain are joined directly in the mesh and not through the Q label.
+`tclsh tools/series_check.tcl` writes the schematic leaf with these resistances to `build/mesh/sram6t_cell_series.spice`, runs `benches/snm.sp` at ff_hot on it and on the extracted netlist, and fails when the two read SNMs differ by more than 1 mV. Each path of a port is placed as a resistor in series with its terminal. The storage nodes are not, because the mesh joins the access source and the pull-down drain directly (about 91 ohm) and not through the Q label, so a resistor from the label to each terminal puts the read SNM 7.4 mV above the extracted figure at ff_hot. Instead, the mesh of each labelled net is reduced to resistors between its label and its terminals, which keeps every two-point resistance among them. `--nets` and `--reduce` choose other nets (`none` for none), and `--corner` picks another corner.
+
+The all-minimum leaf at ff_hot gives these read SNMs.
+
+| Netlist | Read SNM (mV) |
+|---|---|
+| schematic | 221.19 |
+| extracted | 201.33 |
+| ports in series, Q and QB reduced (the default) | 201.53 |
+| VDD and VSS in series only | 200.74 |
+
+The default stays within 0.3 mV of the extracted figure at all seven corners. The supply paths alone miss it by 1.6 mV at tt and 3.4 mV at ff_cold.
 
 ## Layout of the repository
 
