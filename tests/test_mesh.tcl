@@ -236,6 +236,10 @@ case mesh contacts_of_kit {
 case mesh missing_file {
     expect_error {ishlobe::mesh::read tests/cases/no_such_mesh.spice} "MESH_FILE: no netlist*"
     expect_error {ishlobe::mesh::contacts tests/cases/no_such.tech} "MESH_TECH: no technology file*"
+
+    # A file that is no netlist
+    expect_error {ishlobe::mesh::read tests/cases/mesh_contacts.tech} "MESH_SYNTAX:*"
+    expect_error {ishlobe::mesh::read tests/cases/pattern_strobes.txt} "MESH_SYNTAX:*"
 }
 
 case mesh garbled_resistor_line {

@@ -149,6 +149,9 @@ proc ishlobe::mesh::read {path} {
     if {$subckts == 1 && $inside} {
         fail MESH_SYNTAX "$path has no .ends"
     }
+    if {![llength $resistors] && ![dict size $devices]} {
+        fail MESH_SYNTAX "$path holds no resistor and no device"
+    }
     return [dict create path $path name $name ports $ports resistors $resistors devices $devices]
 }
 
