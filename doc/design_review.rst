@@ -8,8 +8,9 @@ each hunted one kind of fault (ordinary operation, the limits with errors and
 mode changes, or the budgets). Findings R12 to R17 came from a second round,
 in which one reviewer also read the landed leaf cell and the next work items.
 Findings R18 to R20 came from later reviews of the landed SNM work, R22
-from a review of the tile script against a redrawn leaf, and R21 and R23 from
-reviews of the sizing study.
+from a review of the tile script against a redrawn leaf, R21 and R23 from
+reviews of the sizing study, and R25, R27 and R29 from the review of the
+plan's fourth change (the redraw to Cell M and the CI budget).
 Every finding came with its failing case. The fixes are now part of the plan.
 
 Findings
@@ -57,10 +58,13 @@ built. The figures of the signoff run come from
        and never drawn for its own sake, and the fault at 0.36 um stays a
        listed miss. See
        `R2. Smallest cell against a testable pull-down`_.
-     - The ``faults`` check of ``signoff`` runs pulldown_narrowed, which
-       ends in ngspice's "could not find a valid modelname" at every corner
-       and stays the listed miss ``sram6t:faults:pulldown_narrowed``. Its
-       four attempts are in ``doc/faults.rst``. ``make size`` reports Cell T
+     - On the all-minimum leaf the ``faults`` check of ``signoff`` ran
+       pulldown_narrowed at 0.36 um, which ended in ngspice's "could not find
+       a valid modelname" at every corner. On the redrawn Cell M leaf it is
+       XPD0 at 0.42 um, which is modelled and reads 199.1 mV at ff_hot after
+       extraction, and it stays the listed miss
+       ``sram6t:faults:pulldown_narrowed``. Its attempts are in
+       ``doc/faults.rst``. ``make size`` reports Cell T
        at 0.595/0.42/0.56 um (pull-down, pull-up, access; 7.8838 um2), on
        which the pull-down fault reads 142.7 mV at ff_hot, and both faults at
        every corner on Cell A and on the cell to draw.
@@ -314,7 +318,7 @@ built. The figures of the signoff run come from
        ``crosscheck:rotated_rejects_bad_pairs`` rejects the overshooting
        monostable pair. Without the clamp, both methods reject the
        overshooting hand pair with ``SNM_CROSSINGS 1`` (run once on a scratch
-       copy). On the drawn leaf the clamp changes no figure.
+       copy). On the all-minimum leaf the clamp changed no figure.
    * - R20
      - The 40-sample read SNM figure at ff_hot swings from 23 to 84 mV with
        the seed set, so a cell aimed at the stretch row's 50 mV passes or
@@ -329,8 +333,9 @@ built. The figures of the signoff run come from
        against the figure that ``signoff`` printed. ``make size`` gives
        Cell M at 0.49/0.42/0.42 um (7.5341 um2) with 105.9 mV at ff_hot over
        seeds 1 to 200 on the schematic, and 173.0 mV or more at every other
-       corner. It is the cell to draw, and the redraw waits for
-       ``unbuilt:cell_redraw``.
+       corner. It is the drawn leaf since the redraw, and over seeds 1 to
+       400 at ff_hot after extraction it gives 97.6 mV, with 69.9 to
+       120.7 mV over the ten sets of 40.
    * - R21
      - Every candidate takes the same draw from a seed, and seeds 1 to 40
        are a low set, so a 40-sample screen at 100 mV rejects the real Cell M
@@ -384,14 +389,52 @@ built. The figures of the signoff run come from
        ``size:fault_cases_as_planted`` and ``size:cell_t_needs_every_fault_caught``
        cover the reason and a failed case among made-up ones. In ``make size``
        the 12 candidates at 0.42 um were given the reason instead of a run.
+   * - R25
+     - The CI budget converted CPU-minutes to wall time at two busy cores,
+       but ``signoff`` runs each fault's corners one after another, so the
+       broken-cell fault alone is seven pattern runs in a row, 10 to 18
+       minutes whatever the number of cores.
+     - high
+     - Each stage is budgeted in wall minutes on 2 cores, the fault chain is
+       named, and the pattern bench's time a run is the lever.
+     - The time of each stage on 2 cores is given with each change, and the
+       pattern bench's own time is in ``doc/sram6t_array.rst``, measured
+       side by side with ``farm-bench`` against the bench it replaced.
+   * - R27
+     - The plan read the extracted resistors of the all-minimum leaf (1.2 to
+       2.2 kOhm) as series resistances and aimed at an extraction loss of
+       8 mV, under the floor that one diffusion contact a source sets.
+     - medium
+     - The redraw aims at the one-contact floor, with every other resistance
+       of the source and storage paths small, and a second source contact
+       is drawn only where the area allows.
+     - ``bin/ishlobe resistance`` solves each net's mesh for the path
+       resistances, and ``mesh:leaf_series_check`` puts them in series with
+       the schematic and matches the extracted read SNM at ff_hot within
+       1 mV (218.79 mV against 218.78 mV on the redrawn leaf, 201.53 mV
+       against 201.33 mV on the all-minimum leaf). The redrawn leaf loses
+       16.1 mV of read SNM at ff_hot, against 19.9 mV before. The study leaf
+       with two contacts on each pull-down source loses 12.5 mV at
+       7.7339 um2, which the area model's source-contact term gives
+       (``size:area_model_matches_two_contact_leaf``).
+   * - R29
+     - Widening both n strips for Cell M also widens the access devices,
+       giving 0.49/0.42/0.49 um, which misses the Cell M condition.
+     - medium
+     - Only the pull-down part of each n strip is widened, with a step in
+       the diffusion edge between the gates.
+     - The signoff run's LVS matches the leaf to the Cell M schematic, and
+       ``layout:drawn_leaf_is_cell_m`` reads gates of 0.42 um and 0.49 um
+       from the layout. The leaf measures 7.534125 um2, the area model's
+       7.5341 um2 (``size:area_model_matches_signoff``).
 
 R2. Smallest cell against a testable pull-down
 ----------------------------------------------
 
 The requirements ask for the smallest cell that meets the table, and for a
-narrowed pull-down that fails read SNM. The drawn cell uses the all-minimum
-widths (0.42 um for every device), which the plan's first schematic sweep
-places inside every row. Its pull-downs cannot be narrowed under the
+narrowed pull-down that fails read SNM. The all-minimum cell (0.42 um for
+every device), which was drawn first, is the one that the plan's first
+schematic sweep places inside every row. Its pull-downs cannot be narrowed under the
 logic-rule minimum (diff/tap.2). The kit's continuous models, which
 ``signoff`` simulates, hold nfet_01v8 from 0.42 um up, and only
 special_nfet_01v8, a device of the SRAM core rules, down to 0.36 um. On the
@@ -407,29 +450,31 @@ to 16 mV of hold SNM at ss_hot (660 mV for the all-minimum cell against 644 to
 650 mV). That trades area and hold SNM for a caught fault, which the project
 does not do, so no fix keeps both requirements.
 
-The all-minimum cell was therefore drawn as Cell A. The sizing report adds
+The all-minimum cell was therefore drawn first, as Cell A. The sizing report adds
 Cell T, the smallest cell in which both planted faults fail read SNM, with its
 area and figures as the price of testability. ``make size`` gives Cell T at
 0.595/0.42/0.56 um (7.8838 um2, 0.605 um2 over Cell A), where the access
 device is wide enough that a 0.42 um pull-down falls to 142.7 mV at ff_hot.
 The cell to draw is Cell M (0.49/0.42/0.42 um), chosen for mismatch and not
-for testability. On it the pull-down fault is modelled and reads 213.7 mV at
-ff_hot on the schematic, so it stays a miss after the redraw, for the reason
-that the access device is too narrow rather than for a missing model. The
-pull-down fault is planted at 0.36 um on the drawn leaf and stays in the
-pending list as a listed miss with this analysis and four recorded attempts
-(``doc/faults.rst``). The cell datasheet (``doc/sram6t_cell.rst``, section
+for testability, and it is the drawn leaf since the redraw. On it the
+pull-down fault is XPD0 at 0.42 um, which is modelled and reads 213.7 mV at
+ff_hot on the schematic and 199.1 mV after extraction, so it stays a miss, for
+the reason that the access device is too narrow rather than for a missing
+model. It stays in the pending list as a listed miss with this analysis and
+the recorded attempts (``doc/faults.rst``). The cell datasheet (``doc/sram6t_cell.rst``, section
 Planted faults) states the conflict.
 
 The figures above come from the first schematic sweep given in ishlobe
 architecture (sections Bit cell, Choice of cell and Sign-off). The project's
 snm bench reproduces 221.2 mV of read SNM at ff_hot and 660.6 mV of hold SNM
-at ss_hot on the schematic, and 191.0 mV for 0.36 um special_nfet_01v8
-pull-downs (``doc/faults.rst``). The continuous models have no nfet_01v8
-bin under 0.42 um, so the drawn fault at 0.36 um ends in an ngspice error at every
-corner, which is no catch either. The access_widened fault, with XAX0 alone
-at 0.84 um (R18), reads 51.4 mV at ff_hot after extraction, and the
-``faults`` check of ``signoff`` catches it.
+at ss_hot on the schematic of the all-minimum cell, and 191.0 mV for 0.36 um
+special_nfet_01v8 pull-downs (``doc/faults.rst``). The continuous models have
+no nfet_01v8 bin under 0.42 um, so on the all-minimum leaf the fault at
+0.36 um ended in an ngspice error at every corner, which is no catch either.
+The access_widened fault, with XAX0 alone at twice the drawn pull-down (R18),
+read 51.4 mV at ff_hot after extraction on the all-minimum leaf and reads
+25.9 mV on the redrawn leaf, and the ``faults`` check of ``signoff`` catches
+it.
 
 R8. Drawn cell and area model
 -----------------------------
@@ -443,9 +488,12 @@ width. Down the cell it is 1.66 um, plus 0.005 um where the pull-down and
 access widths differ, because the n strip then steps between the two gates
 and the 0.32 um gate gap must grow to 0.325 um (poly.7 and poly.4).
 
-The model was compared with real layouts at three points. The two scratch
-leaves were stretched from the drawn one in a scratch copy and are not
-committed. Both passed DRC and LVS in the signoff run.
+The model was compared with real layouts at five points. The two scratch
+leaves were stretched from the all-minimum leaf in a scratch copy and are not
+committed. Every one passed DRC and LVS in a signoff run. A second contact on
+a pull-down source needs a source end 0.61 um wide, which the model takes as
+a term of its own on the Q-side n strip only, because the QB-side source end
+lies beside the upper gate row, away from the word-line contact.
 
 .. list-table::
    :header-rows: 1
@@ -454,8 +502,16 @@ committed. Both passed DRC and LVS in the signoff run.
      - Layout
      - Model (um2)
      - Signoff (um2)
+   * - 0.49, 0.42, 0.42
+     - drawn leaf, Cell M
+     - 7.5341
+     - 7.534125
+   * - 0.49, 0.42, 0.42, two contacts a pull-down source
+     - study leaf (``layout/study``)
+     - 7.7339
+     - 7.7339
    * - 0.42, 0.42, 0.42
-     - drawn leaf
+     - all-minimum leaf, drawn before Cell M
      - 7.2791
      - 7.2791
    * - 0.56, 0.42, 0.56

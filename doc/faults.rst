@@ -23,14 +23,14 @@ every corner on the extracted netlists.
      - Verdict of ``signoff``
      - Pending row
    * - access_widened
-     - XAX0 at 0.84 um, twice the drawn pull-down width
+     - XAX0 at 0.98 um, twice the drawn pull-down width
      - read_snm
-     - caught: 51.4 mV at ff_hot, under 150 mV at three corners
+     - caught: 25.9 mV at ff_hot, under 150 mV at four corners
      - none
    * - pulldown_narrowed
-     - XPD0 at 0.36 um, under the drawn 0.42 um
+     - XPD0 at 0.42 um, under the drawn 0.49 um
      - read_snm
-     - not caught: ngspice finds no model at every corner
+     - not caught: 199.1 mV at ff_hot, the lowest corner
      - ``sram6t:faults:pulldown_narrowed``
    * - broken_cell
      - Q of the array's cell in row 5, column 2 tied to VSS
@@ -39,18 +39,22 @@ every corner on the extracted netlists.
      - none
 
 No fault makes the design weaker. They live only in the patches, the drawn
-leaf stays at 0.42 um for every device, and the array is built from the
-unchanged leaf.
+leaf stays at its widths (0.49/0.42/0.42 um), and the array is built from the
+unchanged leaf. The patches follow the drawn leaf, so a redraw of the leaf
+redraws them too. The ``layout`` suite of ``make test`` applies each patch to
+a copy of the leaf and the array script and checks that it changes the one
+device that it names, in layout and schematic alike, and that the
+broken-cell strap lands on the leaf's source pad and Q row.
 
 Access device widened
 ---------------------
 
 ``tests/faults/access_widened.patch`` widens the Q-side access channel by
-0.42 um on its outer side, away from the n-well, together with the bit-line
+0.56 um on its outer side, away from the n-well, together with the bit-line
 diffusion beyond it, and moves the word-line poly contact out with it. Only
 the widened part of the storage node breaks a rule in Magic's DRC (poly.7),
-because it ends 0.19 um from the access gate to keep 0.27 um from the
-substrate tap.
+because it ends 0.195 um from the access gate to keep 0.27 um from the
+substrate tap. The faulted leaf passes LVS against the faulted schematic.
 
 With XAX0 at twice the width of XPD0, the cell ratio of the Q side is 0.5. In
 a read, the wide access device holds a stored 0 on Q at a higher level, so the
@@ -62,7 +66,7 @@ The figures below are the read SNM after extraction, from
 ``signoff sim signoff/sram6t.toml snm --samples 0`` in a patched copy, and on
 the patched schematic with ``--schematic``. The drawn leaf is given beside them
 from the signoff run. The ``faults`` check of the signoff run gave the same
-51.401 mV at ff_hot.
+25.921 mV at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -72,36 +76,38 @@ from the signoff run. The ``faults`` check of the signoff run gave the same
      - access_widened, extracted (mV)
      - access_widened, schematic (mV)
    * - tt
-     - 291.4
-     - 159.4
-     - 162.0
+     - 314.2
+     - 146.2
+     - 151.9
    * - tt_cold
-     - 308.5
-     - 176.2
-     - 178.1
+     - 333.1
+     - 163.9
+     - 169.5
    * - tt_hot
-     - 269.3
-     - 139.7
-     - 143.1
+     - 289.8
+     - 125.4
+     - 131.2
    * - ss_cold
-     - 329.0
-     - 223.9
-     - 224.9
+     - 347.1
+     - 215.1
+     - 218.1
    * - ss_hot
-     - 312.5
-     - 198.5
-     - 200.2
+     - 332.2
+     - 190.8
+     - 194.1
    * - ff_cold
-     - 249.0
-     - 89.3
-     - 92.6
+     - 280.0
+     - 72.8
+     - 81.7
    * - ff_hot
-     - 201.3
-     - 51.4
-     - 56.5
+     - 218.8
+     - 25.9
+     - 34.4
 
-The fault fails the specification's 150 mV at tt_hot, ff_cold and ff_hot.
-Hold SNM is unchanged within 0.1 mV, because the access device is off in hold.
+The fault fails the specification's 150 mV at tt, tt_hot, ff_cold and ff_hot.
+Hold SNM is unchanged, because the access device is off in hold. On the
+all-minimum leaf, with XAX0 at 0.84 um, the fault read 51.4 mV at ff_hot after
+extraction.
 
 Both access devices widened
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -120,17 +126,75 @@ simulates ``tests/cases/sram6t_cell_wide_access.spice`` at tt and requires
 Pull-down narrowed
 ------------------
 
-``tests/faults/pulldown_narrowed.patch`` draws XPD0 at 0.36 um. The channel
-loses 0.06 um on its outer side, and the source diffusion is narrowed over its
-whole length. Magic's DRC reports diff/tap.2 for the narrow channel and poly.7
-at the storage-node step.
+``tests/faults/pulldown_narrowed.patch`` draws XPD0 at 0.42 um, the access
+width, in place of the drawn 0.49 um. The pull-down part of the Q-side n strip
+loses 0.07 um on its inner side, so the strip runs straight from end to end
+without the step between the gates. XPD1 keeps 0.49 um. The faulted leaf
+passes Magic's DRC and LVS against the faulted schematic.
 
-The drawn pull-downs are at 0.42 um, the logic-rule minimum (diff/tap.2) and
-the narrowest width of ``sky130_fd_pr__nfet_01v8`` in the kit's continuous
-models, which ``signoff`` simulates. The kit's binned models reach down to
-0.36 um, but they are not the ones that sign-off uses. A narrower pull-down
-therefore either has no model or is a different device. The all-minimum cell
-cannot take this fault, so it stays a ``[[fault]]`` entry and a listed miss.
+On the redrawn leaf the fault is modelled, because the kit's continuous
+nfet_01v8 model holds 0.42 um. A Q-side cell ratio of 1 against the drawn 1.17
+lowers the read SNM by 19.7 mV at ff_hot, which is not enough to fail the row
+at any corner. The figures are the read SNM from
+``signoff sim signoff/sram6t.toml snm --samples 0`` in a patched copy, on the
+extracted netlist and with ``--schematic``. The ``faults`` check of the signoff
+run gave FAULTS_FIGURE mV at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drawn leaf (mV)
+     - pulldown_narrowed, extracted (mV)
+     - pulldown_narrowed, schematic (mV)
+   * - tt
+     - 314.2
+     - 287.9
+     - 296.2
+   * - tt_cold
+     - 333.1
+     - 305.8
+     - 314.0
+   * - tt_hot
+     - 289.8
+     - 265.0
+     - 273.5
+   * - ss_cold
+     - 347.1
+     - 319.1
+     - 322.6
+   * - ss_hot
+     - 332.2
+     - 301.7
+     - 305.4
+   * - ff_cold
+     - 280.0
+     - 252.7
+     - 267.6
+   * - ff_hot
+     - 218.8
+     - 199.1
+     - 213.7
+
+The sizing study predicted 213.7 mV at ff_hot on the schematic, which the
+patched schematic gives. The fault stays a ``[[fault]]`` entry and a listed
+miss. Catching it needs an access device wide enough to overpower a 0.42 um
+pull-down. The smallest cell that does so inside 8 um2 is Cell T of the sizing
+study, 0.595/0.42/0.56 um (7.8838 um2), where the fault reads 142.7 mV at
+ff_hot. Cell T's own read SNM at ff_hot is 220.8 mV on the schematic against
+234.9 mV for Cell M, and its hold SNM at ss_hot 651.5 mV against 658.7 mV, so
+drawing it to catch this fault would weaken the design. In this kit under
+logic rules you cannot have both the smallest robust cell, which the
+specification asks to draw, and a narrowed pull-down that fails read SNM.
+
+Attempts on the all-minimum leaf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the redraw the drawn pull-downs were at 0.42 um, the logic-rule minimum
+(diff/tap.2) and the narrowest width of ``sky130_fd_pr__nfet_01v8`` in the
+kit's continuous models, which ``signoff`` simulates. The kit's binned models
+reach down to 0.36 um, but they are not the ones that sign-off uses. A
+narrower pull-down therefore either had no model or was a different device.
 Four attempts were made to plant it within the kit's models.
 
 .. list-table::
@@ -177,42 +241,31 @@ Four attempts were made to plant it within the kit's models.
      - 191.0 mV
      - 164.6 mV
 
-Attempts 1 and 2 are the patches ``pulldown_narrowed_both.patch`` and
-``pulldown_narrowed.patch``, run on the extracted leaf with
+Attempts 1 and 2 were patches of the all-minimum leaf (XPD0 and XPD1, or XPD0
+alone, at 0.36 um), run on the extracted leaf with
 ``signoff sim signoff/sram6t.toml snm --samples 0`` in a patched copy. ngspice
-stops at every corner with "could not find a valid modelname", because the
-continuous nfet_01v8 model has no bin under 0.42 um. A crash is no catch.
-Attempt 2 is the planted fault, and the ``faults`` check of the signoff run
-gives the same error.
+stopped at every corner with "could not find a valid modelname", because the
+continuous nfet_01v8 model has no bin under 0.42 um. A crash is no catch. The
+patches were removed with the redraw, because they drew on the all-minimum
+leaf, and they stand in the project's history at commit 427122e.
 
-Attempts 3 and 4 replace the pull-downs in the schematic by the kit's
+Attempts 3 and 4 replaced the pull-downs in the schematic by the kit's
 ``sky130_fd_pr__special_nfet_01v8`` at 0.36 um, the only nfet that the kit
 models at that width, and were run with ``--schematic``. That device belongs to
 the SRAM core rules, which the cell does not use, so it cannot be drawn here.
-With both pull-downs narrowed the lowest read SNM is 191.0 mV at ff_hot, and at
-ff_cold the read butterfly has five crossings. With XPD0 alone narrowed the cell
-is no longer symmetric, the butterfly crosses three times at every corner, and
-the lowest read SNM is 164.6 mV at ff_hot. Both stay above the specification's
+With both pull-downs narrowed the lowest read SNM was 191.0 mV at ff_hot, and
+at ff_cold the read butterfly had five crossings. With XPD0 alone narrowed the
+lowest read SNM was 164.6 mV at ff_hot. Both stayed above the specification's
 150 mV.
-
-The narrowest pull-down that the continuous models hold as nfet_01v8 is the
-drawn 0.42 um, so no further attempt is left that changes the cell. In this
-kit under logic rules you cannot have both the smallest cell that meets the
-table and a narrowed pull-down that fails read SNM. The sizing study
-(``make size``) reports the smallest cell in which both faults fail, Cell T,
-at 0.595/0.42/0.56 um (pull-down, pull-up, access) and 7.8838 um2. On its
-schematic the pull-down fault, XPD0 narrowed to 0.42 um, reads 142.7 mV at
-ff_hot, and its worst hold SNM is 651.5 mV at ss_hot against 660.6 mV for
-the all-minimum cell. On the cell to draw, 0.49/0.42/0.42 um, the same fault
-reads 213.7 mV at ff_hot and is no catch.
 
 Broken cell in the array
 ------------------------
 
 ``tests/faults/broken_cell.patch`` changes ``layout/array.tcl`` and nothing
 else. After the leaves are placed, the patched script paints a 0.17 um wide
-strap of local interconnect over the leaf of row 5, column 2, from the VSS pad
-of the pull-down's source contact up to the Q pad, across the pull-down gate.
+strap of local interconnect over the leaf of row 5, column 2, from the local
+interconnect of the pull-down's source contact up to the Q row, across the
+pull-down gate.
 That cell's Q node is then tied to VSS, and the other 63 cells are as drawn.
 The fault's ``build = "make layout"`` rebuilds the array from the patched
 script in the copy. In a patched scratch copy, ``signoff run ... --only

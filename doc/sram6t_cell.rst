@@ -2,12 +2,14 @@
 =====================
 
 ``sram6t_cell`` is a six-transistor SRAM bit cell on the SKY130 1.8 V devices,
-drawn under ordinary logic rules. Every device is at the logic-rule minimum of
-0.42 um wide and 0.15 um long. These are the widths that the sizing tool
-(``make size``) chooses as Cell A, the smallest cell that meets every row of
-the specification at every corner. The sizing study names a larger cell to
-draw, Cell M at 0.49/0.42/0.42 um (pull-down, pull-up, access), for its read
-SNM over mismatch. The leaf described here is Cell A until that redraw.
+drawn under ordinary logic rules. The pull-downs are 0.49 um wide and the
+pull-ups and access devices 0.42 um, the logic-rule minimum, and every device
+is 0.15 um long. These are the widths of Cell M, which the sizing tool
+(``make size``) names as the cell to draw, because it is the smallest cell
+inside 8 um2 that keeps 100 mV of read SNM over mismatch at every corner on
+the schematic. The smallest cell that meets the table, Cell A with every
+device at 0.42 um, was the drawn leaf until this redraw, and its figures are
+kept below where they show what the redraw changed.
 
 Ports and devices
 -----------------
@@ -51,7 +53,7 @@ Ports and devices
      - pull-down, Q side
      - nfet_01v8
      - Q, QB, VSS
-     - 0.42 / 0.15
+     - 0.49 / 0.15
    * - XAX0
      - access, Q side
      - nfet_01v8
@@ -66,7 +68,7 @@ Ports and devices
      - pull-down, QB side
      - nfet_01v8
      - QB, Q, VSS
-     - 0.42 / 0.15
+     - 0.49 / 0.15
    * - XAX1
      - access, QB side
      - nfet_01v8
@@ -91,9 +93,8 @@ at every corner in 1 mV steps.
 
 In the run of the default grid (``make size`` on a fresh clone, 8 jobs, see
 the table of stages below), 65 candidates meet every row at every corner. The
-all-minimum cell is the smallest of them, so it
-is Cell A and it is the drawn cell. Its schematic figures at the worst corners
-are given below.
+all-minimum cell is the smallest of them, so it is Cell A. Its schematic
+figures at the worst corners are given below.
 
 .. list-table::
    :header-rows: 1
@@ -129,11 +130,14 @@ read curve's gain at its trip point is weaker than -1. The other two were
 screened out at ff_hot with 140.5 mV and 147.5 mV of read SNM.
 
 The area model adds up the rules that set each dimension of the drawn leaf
-(see the design review, R8). It gives 7.2791 um2 at the drawn widths, the
-figure of the signoff run, and it gave exactly the bounding boxes of two
-scratch leaves stretched from this one (7.7439 um2 with both n strips at
-0.56 um, and 7.767225 um2 with only the pull-downs at 0.56 um, where the n strip
-steps between the gates and the cell grows 5 nm taller).
+(see the design review, R8). It gives 7.5341 um2 at the drawn widths, which
+is the figure of the signoff run (7.534125 um2), and 7.2791 um2 at the
+all-minimum widths, the figure of the all-minimum leaf. It also gave exactly
+the bounding boxes of two scratch leaves stretched from the all-minimum one
+(7.7439 um2 with both n strips at 0.56 um, and 7.767225 um2 with only the
+pull-downs at 0.56 um, where the n strip steps between the gates and the cell
+grows 5 nm taller), and of the study leaf with two contacts on each pull-down
+source (7.7339 um2, see Extraction loss).
 
 Cells of the study
 ~~~~~~~~~~~~~~~~~~
@@ -184,9 +188,9 @@ The mismatch walk sampled the 12 candidates that meet the table up to
 7.5341 um2 at ff_hot, their worst read corner. The all-minimum cell gives
 71.5 mV, 0.455/0.42/0.42 um gives 89.9 mV and none of the others reaches
 100 mV until 0.49/0.42/0.42 um, which gives 105.9 mV. Sampled at every corner,
-Cell M's predicted read SNM on the schematic is as follows. Extraction costs up
-to 22 mV of read SNM on the drawn leaf, so the redrawn leaf must be measured
-after extraction before these figures stand for it.
+Cell M's read SNM on the schematic is as follows. The drawn leaf loses up to
+17.5 mV of read SNM to extraction (ff_cold), and its figures after extraction
+are given under Mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +247,8 @@ most, at ff_hot and at ss_cold (one-off comparison).
 No candidate that meets the table has a read figure at sf_cold_1v62: every
 one crosses five times there. The read butterfly at sf_cold_1v98 has three
 crossings from a 0.56 um pull-down (0.56/0.42/0.42 um, 7.7672 um2, 299.2 mV).
-So there is no Cell X, and both the cell to draw and the drawn leaf miss read
-SNM at sf and -40 C at both supplies. Each of these stands in
+So there is no Cell X, and the drawn leaf misses read SNM at sf and -40 C at
+both supplies, on the schematic and after extraction (see Corner crossings). Each of these stands in
 ``signoff/pending`` as ``crossings:CROSSING:ROW``. The cell to draw meets every
 other row at every crossing.
 
@@ -327,9 +331,10 @@ reads 142.7 mV at ff_hot. On the cell to draw it reads 213.7 mV at ff_hot
 
 The cell to draw is chosen by rule: the smallest candidate that meets the
 conditions of Cell M and Cell X, where none does the smallest that meets Cell
-M's, and where none does Cell A. With no Cell X inside 8 um2, it is Cell M.
-This leaf has not been redrawn yet, and the redraw stands in
-``signoff/pending`` as ``unbuilt:cell_redraw``.
+M's, and where none does Cell A. With no Cell X inside 8 um2, it is Cell M,
+and the leaf is drawn at its widths. The report of ``make size`` names the
+drawn leaf as Cell M and sets its schematic figures beside the extracted ones
+of the last signoff run.
 
 The study's time on 8 jobs, as the report of ``make size`` on a clean clone of
 456e050 gives it (an earlier run in the working checkout took 277.6 s):
@@ -377,9 +382,21 @@ one pull-up and ends at its storage-node contact. Each inverter gate is one
 straight poly line across its n and p strip, and both cross-couplings are made
 in local interconnect through poly contacts in the gap between the p strips.
 
+Each n strip is 0.49 um wide under its pull-down and 0.42 um wide under its
+access device, with a step in the diffusion edge on the side away from the
+n-well between the two gates. The wide part reaches 0.25 um past the pull-down
+gate (poly.7) and ends 0.075 um from the access gate poly (poly.4), so the gap
+between the gates is 0.325 um, 5 nm more than in the all-minimum leaf.
+
+Every source and storage contact lies at the rule's 0.055 um from its gate
+(licon.11), so the diffusion between a contact and its channel is as short as
+the rules allow. Both pull-down sources reach the VSS rails through an mcon on
+the source contact and metal1, and no path to a supply runs in local
+interconnect. The path resistances are given under Extraction loss.
+
 The leaf is drawn to be tiled by mirroring: columns alternate between the leaf
 and its mirror image in x, and rows between the leaf and its mirror image in y.
-The pitch is 3.99 um in x and 1.02 um in y, so the array spends 4.0698 um2 on
+The pitch is 4.13 um in x and 1.025 um in y, so the array spends 4.2333 um2 on
 each bit. Shapes that neighbours share straddle the pitch lines, and each leaf
 holds them whole, so the lone leaf is larger than its pitch.
 
@@ -454,37 +471,39 @@ netlist.
    * - Measure
      - Value
    * - lone leaf, every layer (``sram6t_cell.area_um2``)
-     - 4.385 um by 1.66 um, 7.2791 um2
+     - 4.525 um by 1.665 um, 7.5341 um2
    * - pitch
-     - 3.99 um by 1.02 um
+     - 4.13 um by 1.025 um
    * - area per bit in a tile
-     - 4.0698 um2
+     - 4.2333 um2
    * - 8x8 array, every layer (``sram6t_array.area_um2``)
-     - 285.56 um2, 4.462 um2 a bit with its edges
+     - 296.79 um2, 4.637 um2 a bit with its edges
 
 The lone leaf is measured as ``signoff`` measures it, on the GDS that Magic
 writes, where the implants grow back. Its box is set by the n-well round the
 VDD diffusion on the horizontal pitch lines (0.305 um past each line), the
 p implant round the corner tap, and the nitride cut round the word-line poly
-contacts. The leaf drawn before it was tiled measured 6.8961 um2 and did not
-tile. The lone leaf is 5.6% larger, and the array needs 41% less area a bit
-than that leaf's box.
+contacts. The figures come from the signoff run of the redrawn leaf. The
+all-minimum leaf measured 7.2791 um2 alone and 285.56 um2 as an 8x8 array, so
+Cell M costs 3.5% in the lone leaf and 3.9% in the array.
 
 Tiles
 -----
 
 ``layout/array.tcl`` tiles the leaf into the 8x8 array ``sram6t_array``,
 which ``doc/sram6t_array.rst`` describes with its pattern test. The script
-takes the pitch from the leaf's FIXED_BBOX property (0 0 798 204 in Magic's
+takes the pitch from the leaf's FIXED_BBOX property (0 0 826 205 in Magic's
 internal units of 5 nm) and each port's label from the leaf, so the property
-must follow any redraw of the leaf. The same script builds a tile of any size
+must follow any redraw of the leaf. The redraw to Cell M changed the property
+and needed no change to the script. The same script builds a tile of any size
 (``array.tcl ROWS COLUMNS``), which the ``tile`` suite uses.
 
 Results
 -------
 
 The figures come from ``make signoff`` (``signoff run signoff/sram6t.toml``) on
-the extracted netlist, as written to ``build/signoff/sram6t/spec/values.csv``.
+the extracted netlist of the redrawn leaf, as written to
+``build/signoff/sram6t/spec/values.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -500,69 +519,284 @@ the extracted netlist, as written to ``build/signoff/sram6t/spec/values.csv``.
      - tt
      - 1.80
      - 27
-     - 722.0
-     - 291.4
-     - 712.6
+     - 717.2
+     - 314.2
+     - 699.6
    * - tt_cold
      - tt
      - 1.80
      - -40
-     - 752.1
-     - 308.5
-     - 719.6
+     - 745.6
+     - 333.1
+     - 705.6
    * - tt_hot
      - tt
      - 1.80
      - 125
-     - 671.3
-     - 269.3
-     - 702.7
+     - 669.2
+     - 289.8
+     - 688.7
    * - ss_cold
      - ss
      - 1.62
      - -40
-     - 713.0
-     - 329.0
-     - 548.6
+     - 699.3
+     - 347.1
+     - 534.6
    * - ss_hot
      - ss
      - 1.62
      - 125
-     - 659.8
-     - 312.5
-     - 533.7
+     - 657.8
+     - 332.2
+     - 517.6
    * - ff_cold
      - ff
      - 1.98
      - -40
-     - 748.0
-     - 249.0
-     - 890.6
+     - 745.2
+     - 280.0
+     - 876.6
    * - ff_hot
      - ff
      - 1.98
      - 125
-     - 658.3
-     - 201.3
-     - 889.7
+     - 654.1
+     - 218.8
+     - 873.7
 
 The specification asks for at least 450 mV of hold SNM, 150 mV of read SNM and
-250 mV of write margin. The worst corners keep 208.3 mV of hold SNM (ff_hot),
-51.3 mV of read SNM (ff_hot) and 283.7 mV of write margin (ss_hot) in hand.
+250 mV of write margin. The worst corners keep 204.1 mV of hold SNM (ff_hot),
+68.8 mV of read SNM (ff_hot) and 267.6 mV of write margin (ss_hot) in hand.
+Against the all-minimum leaf, read SNM rose by 17.5 mV at ff_hot, and write
+margin fell by 16.0 mV at ss_hot, as the sizing study predicted for the wider
+pull-downs.
 
-On the schematic (``signoff sim signoff/sram6t.toml snm --schematic``) the
-worst read SNM is 221.2 mV at ff_hot and the worst hold SNM 660.6 mV at ss_hot,
-which are the figures of the plan's first sweep (221 mV and 660 mV). Extraction
-costs 19.9 mV of read SNM at ff_hot and moves the worst hold corner to ff_hot,
-where the extracted leaf gives 658.3 mV against 659.8 mV at ss_hot. With every
-extracted resistor set to 1 mOhm (a copy of the extracted netlist given to
-``signoff sim`` as ``extracted``), the leaf gives the schematic's 221.19 mV and
-665.44 mV at ff_hot again, so the loss comes from the wiring resistance.
+Extraction loss
+---------------
 
-The write schematic gives 529.6 mV at ss_hot and 544.6 mV at ss_cold
-(``signoff sim signoff/sram6t.toml write --schematic``). The plan's first sweep
-put the worst write corner at ss_cold with 545 mV, and the schematic agrees with
-that figure, but ss_hot is lower by 15 mV on both netlists.
+The loss is the schematic's figure minus the extracted one, each from
+``signoff sim signoff/sram6t.toml BENCH --samples 0``, with and without
+``--schematic``, on the redrawn leaf and on the all-minimum leaf (a scratch
+copy at the commit before the redraw). A negative loss is a gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold, Cell M (mV)
+     - Hold, Cell A (mV)
+     - Read, Cell M (mV)
+     - Read, Cell A (mV)
+     - Write, Cell M (mV)
+     - Write, Cell A (mV)
+   * - tt
+     - 1.7
+     - 1.8
+     - 9.7
+     - 11.8
+     - -7.0
+     - -7.0
+   * - tt_cold
+     - 0.7
+     - 0.9
+     - 9.9
+     - 12.1
+     - -6.0
+     - -7.0
+   * - tt_hot
+     - 3.1
+     - 3.3
+     - 9.6
+     - 11.6
+     - -9.0
+     - -9.0
+   * - ss_cold
+     - 0.1
+     - 0.1
+     - 4.4
+     - 5.2
+     - -4.0
+     - -4.0
+   * - ss_hot
+     - 1.0
+     - 0.8
+     - 4.5
+     - 5.1
+     - -5.0
+     - -4.0
+   * - ff_cold
+     - 2.8
+     - 3.4
+     - 17.5
+     - 21.6
+     - -9.0
+     - -10.0
+   * - ff_hot
+     - 6.3
+     - 7.2
+     - 16.1
+     - 19.9
+     - -18.0
+     - -20.0
+
+Cell M on the schematic gives 660.4 mV of hold SNM and 234.9 mV of read SNM at
+ff_hot and 512.6 mV of write margin at ss_hot. The read SNM loss at ff_hot fell
+from 19.9 mV to 16.1 mV, against about 15 mV for one contact a source and
+nothing else (14.7 mV in the plan's estimate). Extraction raises the write
+margin on both leaves, because the resistance in the pull-up sources weakens
+the pull-up that a write has to overcome.
+
+The two leaves differ in their devices as well as in their wiring, and a wider
+pull-down draws more current through the same resistance. To separate the two,
+Cell M's devices were set into the all-minimum leaf's extracted netlist (XPD0
+and XPD1 at 0.49 um, with their junction areas scaled) and simulated as an
+extracted netlist in a scratch configuration. In that wiring Cell M loses
+1.1 mV of hold SNM at ss_hot, 7.2 mV at ff_hot and 22.0 mV of read SNM at
+ff_hot, so the redrawn wiring loses less hold and read SNM at every corner than
+the old wiring would with the same devices, ss_hot included (657.77 mV against
+657.62 mV extracted). Its write margin comes out 0 to 3 mV lower than in the old
+wiring, because the pull-up source paths are shorter and the access paths
+longer, and it stays above the schematic's at every corner.
+
+Path resistance
+~~~~~~~~~~~~~~~
+
+``bin/ishlobe resistance`` solves the extracted mesh of each net for the
+two-point resistance from the port or storage label to each device terminal.
+The kit's extraction charges 185 Ohm for an n-diffusion contact and 585 Ohm
+for a p-diffusion contact, and each source and storage terminal has one. The
+remainder is diffusion between the contact and the channel, local
+interconnect, mcon, metal and vias. The figures come from
+``signoff extract signoff/sram6t.toml sram6t_cell`` on each leaf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Contact (Ohm)
+     - Cell A leaf (Ohm)
+     - Cell M leaf (Ohm)
+     - Cell M remainder (Ohm)
+   * - VSS to XPD0 source
+     - 185
+     - 299
+     - 234
+     - 49
+   * - VSS to XPD1 source
+     - 185
+     - 264
+     - 241
+     - 56
+   * - VDD to XPU0 source
+     - 585
+     - 693
+     - 665
+     - 80
+   * - VDD to XPU1 source
+     - 585
+     - 693
+     - 665
+     - 80
+   * - BL to XAX0 drain
+     - 185
+     - 256
+     - 256
+     - 71
+   * - BLB to XAX1 drain
+     - 185
+     - 256
+     - 256
+     - 71
+   * - Q to XPD0 drain
+     - 185
+     - 256
+     - 241
+     - 56
+   * - Q to XAX0 source
+     - 185
+     - 256
+     - 281
+     - 96
+   * - Q to XPU0 drain
+     - 585
+     - 699
+     - 690
+     - 105
+   * - QB to XPD1 drain
+     - 185
+     - 261
+     - 253
+     - 68
+   * - QB to XAX1 source
+     - 185
+     - 261
+     - 293
+     - 108
+   * - QB to XPU1 drain
+     - 585
+     - 694
+     - 678
+     - 93
+
+On the all-minimum leaf the XPD0 source ran 0.4 um in local interconnect to the
+tap contact and 0.115 um in diffusion to its gate. On the redrawn leaf it has an
+mcon on its contact, and each pull-down and pull-up gate lies 0.055 um from its
+source contact. What remains beside the contact is mostly the diffusion from
+the contact's centre to the channel, which the rules keep at 0.14 um. The
+storage contacts moved toward the pull-downs, so the access paths from Q and QB
+grew by 25 and 32 Ohm, which costs no read SNM and a few mV of the gain in
+write margin.
+
+``tclsh tools/series_check.tcl`` puts these resistances in series with the
+schematic (the storage nets reduced to their label and terminals) and runs the
+snm bench on it and on the extracted netlist at ff_hot. The two read SNMs
+agree within 1 mV on both leaves: 201.53 mV against 201.33 mV on the
+all-minimum leaf, and 218.79 mV against 218.78 mV on the redrawn leaf (the
+``mesh:leaf_series_check`` case of ``make test``).
+
+Second source contact
+~~~~~~~~~~~~~~~~~~~~~
+
+Two contacts side by side need a source end 0.61 um wide: two 0.17 um
+contacts, 0.19 um between their mcons (mcon.2) and 0.04 um of diffusion
+around them. The area model takes this as a term of its own. On the QB side
+the source end lies in the upper gate row, away from the word-line contact,
+and costs no width. On the Q side it widens the n strip by 0.12 um, so the
+model gives 7.7339 um2, inside 8 um2. Two contacts on each pull-up source would
+widen both p strips by 0.19 um (8.1668 um2 by the model, outside 8 um2), so
+they were not drawn.
+
+The study leaf ``layout/study/sram6t_cell_two_contacts.mag`` has two contacts
+and two mcons on each pull-down source. Copied over the leaf in a scratch copy
+of the project, it passed ``signoff``'s DRC and LVS as a leaf and as the 8x8
+array, and measured 7.7339 um2, the model's figure. After extraction it gives
+222.4 mV of read SNM at ff_hot, a loss of 12.5 mV against 16.1 mV for the
+drawn leaf, for 2.7% more area. Its hold SNM is within 0.2 mV of the drawn
+leaf's at every corner, and its write margin is 1 to 3 mV lower. The drawn
+leaf keeps one contact a source, because it must match the area model of the
+cell that the study chose (7.5341 um2) and it meets read_snm_mc without the
+second contact.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Area (um2)
+     - Read SNM at ff_hot (mV)
+     - Loss to extraction (mV)
+   * - schematic of Cell M
+     -
+     - 234.9
+     -
+   * - drawn, one contact a source
+     - 7.5341
+     - 218.8
+     - 16.1
+   * - study, two contacts a pull-down source
+     - 7.7339
+     - 222.4
+     - 12.5
 
 Static noise margin
 -------------------
@@ -589,10 +823,11 @@ hold curve can overshoot VDD by some tens of microvolts near Vin = 0, and the
 stable point of a bistable pair then lies just outside the swept square, where
 the two curves miss each other by under a microvolt. Without the clamp such a
 pair would be rejected with ``SNM_CROSSINGS``. The rotated-axes check clamps in
-the same way. On the drawn leaf the clamp changes nothing yet. The curves of a
-signoff run (seven corners, each nominal and with 40 samples) and of the
-400-sample run at ff_hot below overshoot VDD by at most 1.5 uV, and the SNM of
-each of their 1,376 butterflies is the same to 1 nV with and without the clamp.
+the same way. On the all-minimum leaf the clamp changed nothing. The curves of
+its signoff run (seven corners, each nominal and with 40 samples) and of its
+400-sample run at ff_hot overshot VDD by at most 1.5 uV, and the SNM of each
+of their 1,376 butterflies was the same to 1 nV with and without the clamp.
+That comparison was not repeated on the redrawn leaf.
 
 .. list-table::
    :header-rows: 1
@@ -616,30 +851,32 @@ The ``snm``, ``post``, ``crosscheck`` and ``faults`` suites of ``make test``
 test it. Two comparisons tie the figures to independent work. The rotated-axes
 method of Seevinck, List and Lohstroh (``tools/snm_rotated.py``) agrees with
 the extractor within 0.5 mV on analytic curves and on a butterfly that the test
-simulates at ff_hot (221.189 mV read and 665.438 mV hold on the schematic from
-both). On the hand pair with every output scaled to overshoot VDD by 30 uV,
+simulates at ff_hot on the drawn schematic (234.9 mV read and 660.4 mV hold on
+Cell M, and 221.189 mV and 665.438 mV on the all-minimum cell, from both). On the hand pair with every output scaled to overshoot VDD by 30 uV,
 both methods give 600.000 mV, and without the clamp both reject it with
 ``SNM_CROSSINGS 1``. Static noise sources in series with both gates
 (``tests/cases/snm_noise.sp``) flip a stored 1 at the lower lobe's side and a
-stored 0 at the upper lobe's, within 1 mV, on the drawn cell and on a cell with
-a wider Q-side access device, whose read lobes are 138.3 mV and 221.2 mV.
+stored 0 at the upper lobe's, within 1 mV, on the drawn cell and on an
+all-minimum cell with a wider Q-side access device, whose read lobes are
+138.3 mV and 221.2 mV.
 
 Mismatch
 --------
 
-The stretch rows read_snm_mc and hold_snm_mc run the snm bench on 40 mismatch
-samples at every corner, and every sample of every corner gives a butterfly
-with three crossings in hold and in read. ``signoff`` prints both rows. The
-read row is missed: its mean minus 3 sigma is 29.3 mV at ff_hot, under the
-stretch limit of 50 mV, and the row stands in ``signoff/pending``. Cell M of
-the sizing study (see Sizing) is the cell sized for this row. The hold row
-has no limit, and its least mean minus 3 sigma is 551.0 mV at ff_hot.
+The stretch rows read_snm_mc and hold_snm_mc run the snm bench on the
+extracted leaf with 40 mismatch samples (seeds 1 to 40) at every corner, and
+every sample of every corner gives a butterfly with three crossings in hold
+and in read. ``signoff`` prints both rows. The read row is met at every
+corner: its least mean minus 3 sigma is 70.8 mV at ff_hot, against the stretch
+limit of 50 mV. The hold row has no limit, and its least mean minus 3 sigma is
+567.6 mV at ff_hot. On the all-minimum leaf the read row gave 29.3 mV at
+ff_hot and was missed.
 
 The table gives the statistics of each corner from the ``post.log`` of each
-sample folder of the same signoff run, with the sample standard deviation, as
-``tclsh tools/mismatch_spread.tcl build/signoff/sram6t CORNER FIGURE`` prints
-them for the figures read_snm and hold_snm. They agree with the figures that
-``signoff`` prints.
+sample folder of the signoff run of the redrawn leaf, with the sample standard
+deviation, as ``tclsh tools/mismatch_spread.tcl build/signoff/sram6t CORNER
+FIGURE`` prints them for the figures read_snm and hold_snm. They agree with
+the figures that ``signoff`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -654,72 +891,71 @@ them for the figures read_snm and hold_snm. They agree with the figures that
      - Least read (mV)
    * - tt
      - 694.3
-     - 25.9
-     - 616.6
-     - 253.8
-     - 42.1
-     - 127.6
-     - 154.5
+     - 21.5
+     - 629.8
+     - 280.5
+     - 36.7
+     - 170.3
+     - 181.0
    * - tt_cold
-     - 724.4
-     - 27.3
-     - 642.4
-     - 272.0
-     - 40.6
-     - 150.2
-     - 176.1
+     - 722.5
+     - 23.1
+     - 653.2
+     - 300.3
+     - 36.0
+     - 192.3
+     - 204.1
    * - tt_hot
-     - 644.1
-     - 24.2
-     - 571.5
-     - 230.9
-     - 43.0
-     - 101.8
-     - 129.2
+     - 646.5
+     - 19.8
+     - 587.1
+     - 255.6
+     - 37.4
+     - 143.5
+     - 153.8
    * - ss_cold
-     - 687.8
-     - 23.8
-     - 616.5
-     - 296.3
-     - 36.9
-     - 185.6
-     - 208.7
+     - 677.7
+     - 23.0
+     - 608.7
+     - 316.4
+     - 34.9
+     - 211.5
+     - 224.8
    * - ss_hot
-     - 633.8
-     - 20.4
-     - 572.5
-     - 275.8
-     - 40.6
-     - 153.9
-     - 179.3
+     - 635.3
+     - 17.8
+     - 581.9
+     - 299.2
+     - 36.2
+     - 190.6
+     - 202.9
    * - ff_cold
-     - 718.9
-     - 29.8
-     - 629.6
-     - 210.8
-     - 43.2
-     - 81.3
-     - 110.4
+     - 721.6
+     - 24.1
+     - 649.3
+     - 246.2
+     - 36.4
+     - 137.1
+     - 144.4
    * - ff_hot
-     - 630.1
-     - 26.4
-     - 551.0
-     - 162.3
-     - 44.4
-     - 29.3
-     - 58.4
+     - 631.0
+     - 21.2
+     - 567.6
+     - 184.1
+     - 37.8
+     - 70.8
+     - 79.2
 
 The mean lies below the nominal figure at every corner because the SNM is the
 smaller of two lobes, and mismatch shrinks one lobe as it grows the other.
 
-The leaf drawn before it was tiled, with the same device sizes, gave 43.7 mV
-at ff_hot, a read sigma of 35 to 38 mV, and two samples at ff_cold whose read
-butterfly crossed five times. The devices take their draws in the order of
-the device lines of the extracted netlist. With those lines of this leaf
-reversed in a copy given to ``signoff sim`` as ``extracted``, the first five
-ff_hot samples read 121.9 to 153.4 mV instead of 74.7 to 215.0 mV. The redraw
-changed that order, so the two leaves saw different draws. Forty samples fix a
-sigma only to about 11%, and the two sets of figures differ by about that much.
+On the schematic the sizing study gave Cell M 105.9 mV at ff_hot over seeds 1
+to 200. The plan estimated 56.6 mV over seeds 1 to 40 and 85.5 mV over seeds 1
+to 200 for Cell M with one contact a source, and the extracted leaf gives
+70.8 mV over seeds 1 to 40 and 97.6 mV over seeds 1 to 400 (below). The
+devices take their draws in the order of the device lines of the netlist,
+which differs between the schematic and the extracted netlist, so single
+samples do not correspond between the two.
 
 Spread of the 40-sample figure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -733,118 +969,126 @@ by drawing ten times as many samples and splitting them into sets of 40:
    tclsh tools/mismatch_spread.tcl build/signoff/sram6t.sim.snm ff_hot
 
 The first command runs the snm bench on the extracted leaf at ff_hot with
-seeds 1 to 400 (33 s wall time on 8 cores). The second reads read_snm from
-each sample's ``post.log`` and prints the statistics of each disjoint set of
-40 seeds and of all 400, with the sample standard deviation. The sign-off
-draws seeds 1 to 40, which is set 1.
+seeds 1 to 400 (2 min 24 s wall time on 2 cores for the redrawn leaf). The
+second reads read_snm from each sample's ``post.log`` and prints the
+statistics of each disjoint set of 40 seeds and of all 400, with the sample
+standard deviation. The sign-off draws seeds 1 to 40, which is set 1. The
+all-minimum leaf's figures come from the same commands run before the redraw.
 
 .. list-table::
    :header-rows: 1
 
    * - Set
      - Seeds
-     - Mean (mV)
-     - Sigma (mV)
-     - Mean - 3 sigma (mV)
-     - Least (mV)
+     - Cell M mean (mV)
+     - Cell M sigma (mV)
+     - Cell M mean - 3 sigma (mV)
+     - Cell M least (mV)
+     - Cell A mean - 3 sigma (mV)
    * - 1
      - 1 to 40
-     - 162.3
-     - 44.4
+     - 184.1
+     - 37.8
+     - 70.8
+     - 79.2
      - 29.3
-     - 58.4
    * - 2
      - 41 to 80
-     - 171.3
-     - 32.6
+     - 197.8
+     - 28.3
+     - 112.9
+     - 115.7
      - 73.6
-     - 79.8
    * - 3
      - 81 to 120
-     - 165.5
-     - 47.4
+     - 185.8
+     - 29.3
+     - 97.9
+     - 118.0
      - 23.2
-     - 38.5
    * - 4
      - 121 to 160
-     - 163.7
-     - 38.5
+     - 183.8
+     - 34.6
+     - 80.1
+     - 104.3
      - 48.1
-     - 73.2
    * - 5
      - 161 to 200
-     - 170.7
-     - 31.8
+     - 197.4
+     - 25.6
+     - 120.7
+     - 147.4
      - 75.2
-     - 82.1
    * - 6
      - 201 to 240
-     - 156.8
-     - 43.0
+     - 183.6
+     - 37.9
+     - 69.9
+     - 104.0
      - 27.9
-     - 52.8
    * - 7
      - 241 to 280
-     - 162.2
-     - 32.3
+     - 189.6
+     - 29.6
+     - 100.8
+     - 115.2
      - 65.4
-     - 76.0
    * - 8
      - 281 to 320
-     - 169.2
-     - 28.3
+     - 193.4
+     - 26.7
+     - 113.3
+     - 131.1
      - 84.4
-     - 90.4
    * - 9
      - 321 to 360
-     - 156.7
-     - 32.0
+     - 190.1
+     - 28.0
+     - 106.1
+     - 104.8
      - 60.7
-     - 75.5
    * - 10
      - 361 to 400
-     - 172.5
-     - 31.8
+     - 197.5
+     - 26.5
+     - 118.1
+     - 132.7
      - 77.2
-     - 102.1
    * - all
      - 1 to 400
-     - 165.1
-     - 36.7
+     - 190.3
+     - 30.9
+     - 97.6
+     - 79.2
      - 54.9
-     - 38.5
 
-Over all 400 samples the figure is 54.9 mV, 4.9 mV above the stretch limit of
-50 mV, and ``signoff sim`` printed the same 54.91 mV for the read_snm_mc row
-of that run. The ten sets give 23.2 to 84.4 mV, and four of them miss 50 mV.
-The sign-off's set gives 29.3 mV, the lowest but one. The set means lie
-between 156.7 and 172.5 mV, while the set sigmas range from 28.3 to 47.4 mV
-against 36.7 mV over all 400, so most of the scatter comes from the sigma,
-which 40 samples fix only to about 11%. A cell whose 400-sample figure lies
-this close to the limit passes or misses the 40-sample row by the draw, and
-the read_snm_mc row of the sign-off says little more than that the cell lies
-near the limit.
+Every set of the redrawn leaf meets the stretch limit of 50 mV. The lowest,
+set 6, gives 69.9 mV, and the sign-off's set gives 70.8 mV, the lowest but one.
+On the all-minimum leaf four sets of ten missed 50 mV and the figure over all
+400 samples was 54.9 mV. The redrawn leaf gains 25.2 mV of mean (190.3 mV
+against 165.1 mV) and loses 5.8 mV of sigma (30.9 mV against 36.7 mV) over
+all 400, so its figure over all 400 lies 47.6 mV above the limit.
 
 Planted faults
 --------------
 
 ``doc/faults.rst`` gives the two planted faults of the read SNM row and their
-figures. With the Q-side access device at twice the pull-down width, the
-extracted leaf reads 51.4 mV at ff_hot, 89.3 mV at ff_cold and 139.7 mV at
-tt_hot, and the ``faults`` check of ``signoff`` catches it. A pull-down
-narrower than the drawn 0.42 um has no model in the kit's continuous models,
-which sign-off simulates, so with the drawn widths, which are the smallest
-cell, a narrowed pull-down cannot fail read SNM. On the schematic of the cell
-to draw (0.49/0.42/0.42 um) the pull-down narrowed to 0.42 um reads 213.7 mV at
-ff_hot and the access fault 34.4 mV. The smallest cell that catches both is
-Cell T (see Sizing).
+figures. With the Q-side access device at twice the pull-down width (0.98 um),
+the extracted leaf reads 25.9 mV at ff_hot, 72.8 mV at ff_cold, 125.4 mV at
+tt_hot and 146.2 mV at tt, and the ``faults`` check of ``signoff`` catches it.
+With the Q-side pull-down narrowed from 0.49 um to 0.42 um the fault is
+modelled, and the extracted leaf reads 199.1 mV at ff_hot (213.7 mV on the
+schematic), so it is no catch. The smallest cell that catches both is Cell T
+(see Sizing), which would have a lower read SNM than the drawn cell.
 
 Corner crossings
 ----------------
 
-``make crossings`` ran the write bench on the extracted netlist of the tiled
-leaf at the twelve combinations of the specification's ranges that its corners
-leave out (12 runs, 45 s wall on one core). Every one meets the row.
+``make crossings`` ran the write bench on the extracted netlist of the redrawn
+leaf at the twelve combinations of the specification's ranges that its
+corners leave out (``tclsh tools/crossings.tcl write``, 12 runs on one core
+each). Every one meets the row.
 
 .. list-table::
    :header-rows: 1
@@ -855,34 +1099,61 @@ leave out (12 runs, 45 s wall on one core). Every one meets the row.
      - 125 C (mV)
    * - ss
      - 1.98
-     - 786.6
-     - 754.7
+     - 763.6
+     - 728.7
    * - ff
      - 1.62
-     - 643.6
-     - 631.7
+     - 636.6
+     - 626.7
    * - sf
      - 1.62
-     - 755.6
-     - 742.6
+     - 743.6
+     - 731.6
    * - sf
      - 1.98
-     - 998.6
-     - 996.6
+     - 980.6
+     - 970.6
    * - fs
      - 1.62
-     - 453.6
-     - 446.7
+     - 443.6
+     - 435.7
    * - fs
      - 1.98
-     - 688.7
-     - 668.7
+     - 670.7
+     - 649.7
 
-The lowest crossing, fs at 1.62 V and 125 C, has 196.7 mV in hand.
+The lowest crossing, fs at 1.62 V and 125 C, has 185.7 mV in hand.
+
+The snm bench was run on the extracted redrawn leaf and on its schematic at
+the two crossings where the study found five crossings in the read butterfly,
+with ``signoff sim`` on a scratch configuration that adds the two crossings as
+corners (``--samples 0``). Both still cross five times, so read SNM has no
+figure there, and because the bench's post step fails on the read butterfly,
+hold SNM is not printed either. Each stands in ``signoff/pending`` as
+``crossings:CROSSING:read_snm``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Netlist
+     - Middle crossing of the read butterfly (V)
+   * - sf_cold_1v62
+     - extracted
+     - (0.7566, 0.7568)
+   * - sf_cold_1v62
+     - schematic
+     - (0.7561, 0.7561)
+   * - sf_cold_1v98
+     - extracted
+     - (0.9310, 0.9336)
+   * - sf_cold_1v98
+     - schematic
+     - (0.9292, 0.9292)
 
 Not measured yet
 ----------------
 
 The data retention voltage has no bench yet, and the SNM bench has not been
-run on the extracted leaf at the corner crossings. Each open item is a row of
-``signoff/pending``.
+run on the extracted leaf at the other ten corner crossings. Each open item is
+a row of ``signoff/pending``.

@@ -196,6 +196,18 @@ case size recipes_that_clash_fail {
     }
 }
 
+# Write each w= of a netlist line with three decimals
+proc size_tests::numeric_widths {line} {
+    set result ""
+    foreach word [split $line " "] {
+        if {[regexp {^w=([0-9.]+)$} $word -> width]} {
+            set word w=[format %.3f $width]
+        }
+        lappend result $word
+    }
+    return [join $result " "]
+}
+
 case size template_matches_schematic {
     set block [ishlobe::size::block sram6t]
     set drawn [ishlobe::size::drawn $block]
@@ -207,7 +219,8 @@ case size template_matches_schematic {
     set schematic [read_text [dict get $block schematic]]
     set wanted [lsearch -all -inline -regexp [split $template \n] {^[X.]}]
     set found [lsearch -all -inline -regexp [split $schematic \n] {^[X.]}]
-    set wanted [lmap line $wanted {regsub {w=0\.420} $line w=0.42}]
+    set wanted [lmap line $wanted {size_tests::numeric_widths $line}]
+    set found [lmap line $found {size_tests::numeric_widths $line}]
     if {$wanted ne $found} {
         error "template at the drawn widths differs from [dict get $block schematic]"
     }
@@ -327,15 +340,17 @@ case size quick_grid_same_cells_twice {
         error "the two runs' candidates.csv differ"
     }
 
-    # On the quick grid Cell M is 0.525/0.42/0.42 at ff_hot, 120.0 mV over seeds 1 to 200
+    # The quick grid holds the drawn widths, and on it Cell M is the drawn
+    # 0.49/0.42/0.42 at ff_hot, 105.9 mV over seeds 1 to 200
     set report [read_text build/tests/size/quick_first/report.md]
     foreach pattern {
         "*| A | none | 0.420/0.420/0.420 | 7.2791 |*"
-        "*| M | *| 0.525/0.420/0.420 | 7.6507 |*"
-        "*| 5 | 0.525/0.420/0.420 | 7.6507 | ff_hot | 216.2 | 32.1 | 120.0 | 86.5 |*"
+        "*| M | *| 0.490/0.420/0.420 | 7.5341 |*"
+        "*| 2 | 0.490/0.420/0.420 | 7.5341 | ff_hot | 207.8 | 33.9 | 105.9 | 69.0 |*"
         "*| sf_cold_1v62 | sf | 1.62 | -40 | * | SNM_CROSSINGS 5 (missed) | * |*"
         "*The faults on Cell A (0.420/0.420/0.420):*"
-        "*The cell to draw is candidate 5:*"
+        "*The cell to draw is candidate 2:*"
+        "*It is the cell to draw (Cell M).*"
     } {
         if {![string match $pattern $report]} {
             error "the quick report lacks [string trim $pattern *]"
@@ -689,14 +704,15 @@ proc size_tests::signoff_sample {folder corner seed figure} {
 
 case size sample_alone_and_among_others {
     ishlobe::size::begin [dict create quick 1 jobs 2 block sram6t out build/tests/size/samples]
-    set minimum {id 1 widths {wpd 0.420 wpu 0.420 wax 0.420} area 7.2791}
-    set other {id 2 widths {wpd 0.490 wpu 0.420 wax 0.455} area 7.5341}
+    set widths [ishlobe::size::drawn [ishlobe::size::block sram6t]]
+    set drawn [dict create id 1 widths $widths area [dict get [ishlobe::area::sram6t {*}[dict values $widths]] area]]
+    set other {id 2 widths {wpd 0.420 wpu 0.420 wax 0.455} area 7.4176}
 
     # Seed 1 alone, then seeds 1 and 2 after another candidate
-    ishlobe::size::samples [list [list $minimum ff_hot]] 1
+    ishlobe::size::samples [list [list $drawn ff_hot]] 1
     set alone [dict get $ishlobe::size::run mismatch 1 ff_hot 1]
     dict set ishlobe::size::run mismatch {}
-    ishlobe::size::samples [list [list $other ff_hot] [list $minimum ff_hot]] 2
+    ishlobe::size::samples [list [list $other ff_hot] [list $drawn ff_hot]] 2
     set among [dict get $ishlobe::size::run mismatch 1 ff_hot 1]
     set second [dict get $ishlobe::size::run mismatch 1 ff_hot 2]
     if {[lindex $alone 0] ne "value" || $alone ne $among} {

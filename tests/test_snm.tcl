@@ -534,15 +534,20 @@ case crosscheck simulated_butterfly {
 case crosscheck noise_sources_flip_at_lobes {
     set corner [ishlobe::sim::corner ff_hot]
     set shown {}
-    foreach {label cell access} {
-        drawn cells/sram6t_cell.spice 0.42
-        wide_q tests/cases/sram6t_cell_wide_q.spice 0.60
-    } {
+    set drawn [read_text cells/sram6t_cell.spice]
+    foreach device {XAX0 XPD0} {
+        if {![regexp -line "^$device .* w=(\\S+) " $drawn -> width($device)]} {
+            error "cells/sram6t_cell.spice has no width for $device"
+        }
+    }
+    foreach {label cell access pulldown} [list \
+        drawn cells/sram6t_cell.spice $width(XAX0) $width(XPD0) \
+        wide_q tests/cases/sram6t_cell_wide_q.spice 0.60 0.42] {
         ishlobe::sim::simulate snm/noise_$label/butterfly $corner [list $cell] benches/snm.sp
         set folder [ishlobe::sim::folder snm/noise_$label/butterfly]
         foreach {case wordline} {hold 0 read 1} {
             set lobes [ishlobe::snm::from_run $folder $case [dict get $corner vdd]]
-            dict set corner params [dict create wordline $wordline access_q $access]
+            dict set corner params [dict create wordline $wordline access_q $access pulldown $pulldown]
             set output [ishlobe::sim::simulate snm/noise_$label/$case $corner \
                 [list tests/cases/sram6t_cell_noise.spice] tests/cases/snm_noise.sp]
             dict unset corner params

@@ -1,5 +1,5 @@
 Static noise sources that flip the 6T cell, for tests
-.param vdd=1.8 wordline=1 access_q=0.42
+.param vdd=1.8 wordline=1 access_q=0.42 pulldown=0.42
 .csparam supply={vdd}
 
 VDD vdd 0 {vdd}
@@ -10,9 +10,9 @@ VBLB blb 0 {vdd}
 
 * xa holds a 1 on Q and flips under a rising noise source, xb holds a 0
 VNA vna 0 0
-xa bl blb wl vdd vss vna sram6t_cell_noise access_q={access_q}
+xa bl blb wl vdd vss vna sram6t_cell_noise access_q={access_q} pulldown={pulldown}
 VNB vnb 0 0
-xb bl blb wl vdd vss vnb sram6t_cell_noise access_q={access_q}
+xb bl blb wl vdd vss vnb sram6t_cell_noise access_q={access_q} pulldown={pulldown}
 .nodeset v(xa.q)={vdd} v(xa.qb)=0 v(xb.q)=0 v(xb.qb)={vdd}
 
 * Sweep each cell in a run of its own, so that one flip cannot drag the other.

@@ -1,6 +1,6 @@
 # ishlobe
 
-ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`. Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners. The second block is the 8x8 array `sram6t_array`, which `layout/array.tcl` tiles from the drawn leaf and which the write-and-read pattern test of `benches/pattern.sp` judges after extraction (`doc/sram6t_array.rst`).
+ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`, drawn at the widths of Cell M of the sizing study (0.49/0.42/0.42 um, pull-down, pull-up, access). Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners. The second block is the 8x8 array `sram6t_array`, which `layout/array.tcl` tiles from the drawn leaf and which the write-and-read pattern test of `benches/pattern.sp` judges after extraction (`doc/sram6t_array.rst`).
 
 Hold and read static noise margins are measured by the project's own extractor, a Tcl implementation of the Static Noise Margin Parametric Test note, which `bin/ishlobe snm-post` runs on the butterfly curves of `benches/snm.sp`. `tools/snm_rotated.py` computes the same margins by the rotated-axes method, as an independent check.
 
@@ -53,24 +53,24 @@ The grid, the decks and batches, the choice of each cell and the report are in `
 
 The command prints a progress line for each batch, sampled corner and fault case, the wall and CPU time of each stage, then each cell and the cell to draw. It exits non-zero when no candidate meets the table or a batch of the table stage fails. `report.md` gives each cell with its figures, the closest candidate and what it misses where a cell does not fit, the crossings that the cell to draw misses with the smallest candidate that mends each, both faults on Cell A and on the cell to draw at every corner, the drawn leaf's schematic figures beside the extracted ones of the last `make signoff`, and the time of each stage. `candidates.csv` holds every candidate's figures at every corner and crossing that it was simulated at.
 
-`make size` on a clean clone of commit 456e050 with 8 jobs took 5 min 45 s of wall time and 2403 s of CPU time: 116 s for the table, 152 s for the mismatch walk, 50 s for the crossings and 26 s for the faults. An earlier run of the same stages in the working checkout took 4 min 38 s and 2111 s of CPU time, so on this machine the time varied by a quarter between two runs, on either side of the plan's goal of 5 minutes. It reports Cell A at 0.42/0.42/0.42 um (pull-down, pull-up, access), Cell M at 0.49/0.42/0.42 um, no Cell X inside 8 um2 and Cell T at 0.595/0.42/0.56 um, and names Cell M as the cell to draw. The drawn leaf is still Cell A.
+`make size` on a clean clone of commit 456e050 with 8 jobs took 5 min 45 s of wall time and 2403 s of CPU time: 116 s for the table, 152 s for the mismatch walk, 50 s for the crossings and 26 s for the faults. An earlier run of the same stages in the working checkout took 4 min 38 s and 2111 s of CPU time, so on this machine the time varied by a quarter between two runs, on either side of the plan's goal of 5 minutes. It reports Cell A at 0.42/0.42/0.42 um (pull-down, pull-up, access), Cell M at 0.49/0.42/0.42 um, no Cell X inside 8 um2 and Cell T at 0.595/0.42/0.56 um, and names Cell M as the cell to draw. The drawn leaf is Cell M, and the report names it so.
 
 ## Path resistance of the extracted leaf
 
-`bin/ishlobe resistance` reads the R/C mesh that `signoff extract signoff/sram6t.toml sram6t_cell` writes to `build/extracted/sram6t_cell.spice` and prints the two-point resistance from every port and labelled node (Q, QB) to each device terminal on its net, solved over the whole mesh of the net. Each extracted device is paired with its schematic device by model, width, length and nets, so the rows carry the schematic names (for example `VSS XPD0.source 299`). Each row also splits the resistance into the diffusion or poly contact that the kit's Magic extraction charges (read from `sky130A.tech` under `$PDK_ROOT`) and the remainder in diffusion, local interconnect and metal. The split counts one contact cut a terminal, as drawn. `--netlist`, `--schematic` and `--tech` name other files. A missing or garbled netlist, a resistor of zero or less, a device that the extraction lacks and a terminal with no resistor path to its port each stop the command with a `MESH_` error.
+`bin/ishlobe resistance` reads the R/C mesh that `signoff extract signoff/sram6t.toml sram6t_cell` writes to `build/extracted/sram6t_cell.spice` and prints the two-point resistance from every port and labelled node (Q, QB) to each device terminal on its net, solved over the whole mesh of the net. Each extracted device is paired with its schematic device by model, width, length and nets, so the rows carry the schematic names (for example `VSS XPD0.source 234`). Each row also splits the resistance into the diffusion or poly contact that the kit's Magic extraction charges (read from `sky130A.tech` under `$PDK_ROOT`) and the remainder in diffusion, local interconnect and metal. The split counts one contact cut a terminal, as the drawn leaf has; on the study leaf with two contacts on each pull-down source it overstates the contact part of those two rows. `--netlist`, `--schematic` and `--tech` name other files. A missing or garbled netlist, a resistor of zero or less, a device that the extraction lacks and a terminal with no resistor path to its port each stop the command with a `MESH_` error.
 
 `tclsh tools/series_check.tcl` writes the schematic leaf with these resistances to `build/mesh/sram6t_cell_series.spice`, runs `benches/snm.sp` at ff_hot on it and on the extracted netlist, and fails when the two read SNMs differ by more than 1 mV. Each path of a port is placed as a resistor in series with its terminal. The storage nodes are not, because the mesh joins the access source and the pull-down drain directly (about 91 ohm) and not through the Q label, so a resistor from the label to each terminal puts the read SNM 7.4 mV above the extracted figure at ff_hot. Instead, the mesh of each labelled net is reduced to resistors between its label and its terminals, which keeps every two-point resistance among them. `--nets` and `--reduce` choose other nets (`none` for none), and `--corner` picks another corner.
 
-The all-minimum leaf at ff_hot gives these read SNMs.
+The drawn leaf and the all-minimum leaf drawn before it give these read SNMs at ff_hot.
 
-| Netlist | Read SNM (mV) |
-|---|---|
-| schematic | 221.19 |
-| extracted | 201.33 |
-| ports in series, Q and QB reduced (the default) | 201.53 |
-| VDD and VSS in series only | 200.74 |
+| Netlist | Cell M leaf (mV) | All-minimum leaf (mV) |
+|---|---|---|
+| schematic | 234.90 | 221.19 |
+| extracted | 218.78 | 201.33 |
+| ports in series, Q and QB reduced (the default) | 218.79 | 201.53 |
+| VDD and VSS in series only | | 200.74 |
 
-The default stays within 0.3 mV of the extracted figure at all seven corners. The supply paths alone miss it by 1.6 mV at tt and 3.4 mV at ff_cold.
+On the all-minimum leaf the default stayed within 0.3 mV of the extracted figure at all seven corners, and the supply paths alone missed it by 1.6 mV at tt and 3.4 mV at ff_cold. The path resistances of both leaves are tabled in `doc/sram6t_cell.rst` (Extraction loss).
 
 ## Layout of the repository
 
@@ -78,7 +78,7 @@ The default stays within 0.3 mV of the extracted figure at all seven corners. Th
 |---|---|
 | `bin/` | the `ishlobe` command |
 | `cells/` | the hand-written leaf schematic, and `array_netlist.tcl` with the array netlist that it typed out |
-| `layout/` | the hand-drawn Magic leaf, and `array.tcl`, which tiles it |
+| `layout/` | the hand-drawn Magic leaf, and `array.tcl`, which tiles it; `study/` holds a leaf with two contacts on each pull-down source, kept for its extraction loss and area |
 | `benches/` | ngspice testbenches that `signoff` runs at each corner, and `pattern_deck.tcl` with the pattern bench that it typed out |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `tcl/ishlobe/` | the project's Tcl package |
