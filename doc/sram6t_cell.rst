@@ -165,7 +165,7 @@ grid named above the table of stages.
      - 660.6 (ss_hot)
      - 221.2 (ff_hot)
      - 529.6 (ss_hot)
-   * - M, the cell to draw
+   * - M, the cell to draw and the drawn leaf
      - 0.49, 0.42, 0.42
      - 7.5341
      - 658.7 (ss_hot)
