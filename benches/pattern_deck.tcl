@@ -26,9 +26,21 @@ namespace eval deck {
     variable driver_width 2
 
     # column ramp: current, the window under the supply (V), and the run (ns)
+    #
+    # The slowest line leaves the window by 0.103 ns (8.17 fF at ss_hot), and
+    # every step after that costs as much as a step of the pattern run.
     variable ramp_current 20u
     variable ramp_window {0.05 0.25}
-    variable ramp_stop 0.6
+    variable ramp_stop 0.14
+
+    # longest step of the pattern run (ns)
+    #
+    # A bit line that a write pulled to 0 is precharged again in 0.5 ns, and a
+    # longer step leaves its level at the next strobe a few mV off: at ss_cold,
+    # 0.4 ns put the first read after a write 5.75 mV off a run in 10 ps steps,
+    # and 0.1 ns kept every strobe within 0.05 mV of the deck with pulse and
+    # PWL sources.
+    variable step_limit 0.1
 
     # cells of a column that the array does not hold
     variable column_cells 128
@@ -55,15 +67,47 @@ proc deck::parity {line} {
     return [expr {$column % 2 ? "odd" : "even"}]
 }
 
-# Give the PWL of one write-driver gate
+# Format a waveform from its value at 0 and its later corners as pwl() arguments
+#
+# pwl() carries the last segment's slope on past its last point, so the
+# waveform is held flat to the end of the run.
+proc deck::points {initial pairs} {
+    set fields [list 0 $initial]
+    set value $initial
+    foreach {time value} $pairs {
+        lappend fields [ns $time] $value
+    }
+    lappend fields [ns [ishlobe::pattern::stop]] $value
+    return [join $fields {, }]
+}
+
+# Give the source of one word line
+proc deck::wordline_source {row} {
+    variable rows
+    variable edge
+    variable wordline
+    set pairs {}
+    set index 0
+    foreach entry [ishlobe::pattern::slots] {
+        if {[lindex $entry 3] == $row} {
+            set rise [expr {[ishlobe::pattern::start $index] + [lindex $wordline 0]}]
+            set fall [expr {$rise + $edge + [lindex $wordline 1]}]
+            lappend pairs $rise 0 [expr {$rise + $edge}] {{vdd}} $fall {{vdd}} [expr {$fall + $edge}] 0
+        }
+        incr index
+    }
+    return "BWL$row wl$row 0 V=pwl(time, [points 0 $pairs])"
+}
+
+# Give the source of one write-driver gate
 #
 # The driver of BL pulls it low where the row's bit is 0, and the driver of
 # BLB where it is 1.
-proc deck::driver_pwl {line} {
+proc deck::driver_source {line} {
     variable drive
     variable edge
     regexp {^(blb?)([0-9]+)$} $line -> side column
-    set points [list 0 0]
+    set pairs {}
     set index 0
     foreach entry [ishlobe::pattern::slots] {
         lassign $entry kind pattern pass row
@@ -72,13 +116,28 @@ proc deck::driver_pwl {line} {
             if {($side eq "bl") == ($bit == 0)} {
                 set rise [expr {[ishlobe::pattern::start $index] + [lindex $drive 0]}]
                 set fall [expr {$rise + $edge + [lindex $drive 1]}]
-                lappend points [ns $rise] 0 [ns [expr {$rise + $edge}]] {{vdd}} \
-                    [ns $fall] {{vdd}} [ns [expr {$fall + $edge}]] 0
+                lappend pairs $rise 0 [expr {$rise + $edge}] {{vdd}} $fall {{vdd}} [expr {$fall + $edge}] 0
             }
         }
         incr index
     }
-    return "PWL([join $points])"
+    return "BWR_[string toupper $line] wr_$line 0 V=pwl(time, [points 0 $pairs])"
+}
+
+# Give the source whose corners force the time points of the word lines' rise
+#
+# A read's difference at the strobe follows the precharged level and the rise
+# of the word line, so those corners get a time point each. The precharge
+# clock is a pulse source and gets them by itself.
+proc deck::timing_source {} {
+    variable edge
+    variable wordline
+    set fields {0 0}
+    for {set index 0} {$index < [llength [ishlobe::pattern::slots]]} {incr index} {
+        set rise [expr {[ishlobe::pattern::start $index] + [lindex $wordline 0]}]
+        lappend fields [ns $rise] 0 [ns [expr {$rise + $edge}]] 1
+    }
+    return "VRISE rise 0 PWL([join $fields])"
 }
 
 # Type out the deck
@@ -94,6 +153,7 @@ proc deck::text {} {
     variable ramp_current
     variable ramp_window
     variable ramp_stop
+    variable step_limit
     variable column_cells
 
     set lines [list "Write and read patterns of the 8x8 array" \
@@ -119,11 +179,10 @@ proc deck::text {} {
         "xarray $ports vdd vss sram6t_array"
 
     # word lines
-    lappend lines "" "* word lines, one slot in eight each"
+    lappend lines "" "* word lines, one slot in eight each" \
+        "* Behavioural, because ngspice restarts the step at every corner of a pulse or PWL source."
     for {set row 0} {$row < $rows} {incr row} {
-        set delay [expr {[ishlobe::pattern::start $row] + [lindex $wordline 0]}]
-        lappend lines "VWL$row wl$row 0 PULSE(0 {vdd} [ns $delay] [ns $edge] [ns $edge]\
-            [ns [lindex $wordline 1]] [ns [expr {$rows * $slot}]])"
+        lappend lines [wordline_source $row]
     }
 
     # precharge
@@ -135,12 +194,15 @@ proc deck::text {} {
     }
 
     # write drivers
-    lappend lines "" "* write drivers"
+    lappend lines "" "* write drivers, behavioural as the word lines"
     foreach line [bitlines] {
-        set name [string toupper $line]
-        lappend lines "VWR_$name wr_$line 0 [driver_pwl $line]" \
-            "XWR_$name $line wr_$line vss vss sky130_fd_pr__nfet_01v8 w=$driver_width l=0.15"
+        lappend lines [driver_source $line] \
+            "XWR_[string toupper $line] $line wr_$line vss vss sky130_fd_pr__nfet_01v8 w=$driver_width l=0.15"
     }
+
+    # timing
+    lappend lines "" "* time points on the rise of every word line, on a node of its own" \
+        [timing_source]
 
     # column loads and ramp sinks
     lappend lines "" "* the other cells of each column, set from the ramp" 
@@ -171,16 +233,20 @@ proc deck::text {} {
         "save [lmap line [list {*}[bitlines] periphery] {string cat v( $line )}]" \
         "let near = supply - $near" \
         "let far = supply - $far"
+    # The sinks and loads are switched between runs by alter, which sets an
+    # element of the circuit as it stands. alterparam needs a reset, which
+    # expands the netlist again, about 4 s a run.
     foreach group {even odd} {
         set ramped [lsearch -all -inline -regexp [bitlines] [expr {$group eq "even" ? {[02468]$} : {[13579]$}}]]
         if {$group eq "even"} {
             lappend ramped periphery
             lappend lines "" "* ramp the bit lines of even columns down with a known current, word lines low"
         } else {
-            lappend lines "" "* then those of odd columns, so that no neighbour moves with a ramped line" \
-                "alterparam ramp_even = 0" \
-                "alterparam ramp_odd = $ramp_current" \
-                "reset"
+            lappend lines "" "* then those of odd columns, so that no neighbour moves with a ramped line"
+            foreach line [list {*}[bitlines] periphery] {
+                set current [expr {$line ne "periphery" && [parity $line] eq "odd" ? $ramp_current : 0}]
+                lappend lines "alter iramp_$line = $current"
+            }
         }
         lappend lines "tran 1p [ns $ramp_stop]"
         foreach line $ramped {
@@ -200,17 +266,20 @@ proc deck::text {} {
             lappend lines "let array_$line = line_$line - \$periphery" \
                 "let cload_$line = $scale * array_$line" \
                 "let farad_$line = 1e-15 * cload_$line" \
-                "alterparam load_$line = \$&farad_$line" \
+                "alter cload_$line = \$&farad_$line" \
                 "echo \"$line \$&line_$line \$&array_$line \$&cload_$line\" >> column.txt"
         }
     }
 
     # control: pattern run
     set times [lmap read [ishlobe::pattern::reads] {ns [lindex $read 3]}]
-    lappend lines "" "* write and read every pattern" \
-        "alterparam ramp_odd = 0" \
-        "reset" \
-        "tran 100p [ns [ishlobe::pattern::stop]]"
+    lappend lines "" "* write and read every pattern"
+    foreach line [bitlines] {
+        if {[parity $line] eq "odd"} {
+            lappend lines "alter iramp_$line = 0"
+        }
+    }
+    lappend lines "tran 100p [ns [ishlobe::pattern::stop]] 0 [ns $step_limit]"
     for {set column 0} {$column < $columns} {incr column} {
         lappend lines "let dv$column = 1000 * (v(bl$column) - v(blb$column))"
     }

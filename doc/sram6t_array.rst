@@ -60,11 +60,11 @@ Building
        layout/array.tcl 8 8 sram6t_array
 
 The script reads the pitch from the leaf's abutment box (the FIXED_BBOX
-property of ``layout/sram6t_cell.mag``, 3.99 um by 1.02 um) and the layer and
+property of ``layout/sram6t_cell.mag``, 4.13 um by 1.025 um) and the layer and
 rectangle of each port label from the leaf, so a redrawn leaf tiles without a
 change to the script. It stops with an error where the leaf has no FIXED_BBOX
 or lacks one of the ports BL, BLB, WL, VDD and VSS. The array's own abutment
-box is 31.92 um by 8.16 um (260.467 um2, 4.0698 um2 a bit).
+box is 33.04 um by 8.2 um (270.928 um2, 4.2333 um2 a bit).
 
 ``cells/array_netlist.tcl`` types out the matching netlist, one
 ``sram6t_cell`` instance a bit and no ``m=``:
@@ -79,7 +79,8 @@ differs from a fresh run. The same suite tiles a stretched leaf
 the leaf 0.05 um taller, 4.13 um by 1.07 um) in a scratch folder and checks
 that every leaf fills its slot of that pitch and that every port lies on the
 stretched leaf's own label. ``tests/cases/stretch_leaf.tcl`` made that leaf
-from the drawn one with Magic's ``stretch``.
+with Magic's ``stretch`` from the all-minimum leaf that was drawn before
+Cell M, whose pitch was 3.99 um by 1.02 um.
 
 Sign-off
 --------
@@ -125,9 +126,14 @@ devices:
      - sky130_fd_pr__nfet_01v8, w=2, l=0.15
      - from the bit line to VSS, gate from a source that encodes the data
 
-Word lines, the precharge clock and the write-driver gates come from voltage
-sources with 50 ps edges. ``signoff`` notes these 34 bench devices as kit
-devices in no layout.
+Word lines, the precharge clock and the write-driver gates have 50 ps edges.
+The precharge clock is a pulse source. The word lines and the write-driver
+gates are behavioural sources, ``V=pwl(time, ...)``, because ngspice sets a
+breakpoint at every corner of a pulse or PWL source and restarts the step at
+each one, small and at first order. A PWL source on a node of its own
+(``VRISE``) puts back a breakpoint at the start and the end of every word
+line's rise, which the read depends on. ``signoff`` notes the 34 bench devices
+as kit devices in no layout.
 
 **Column load.** A column of 128 cells is modelled by the 8 cells of the
 array and a capacitor on each bit line for the other 120. Before the pattern
@@ -140,7 +146,9 @@ so that the neighbouring line of a ramped line stands still, as it does in a
 read. A copy of one bit line's periphery is ramped alone, its figure is taken
 off each line, and the remainder (the 8-cell bit line) is scaled by 15 for the
 load capacitor. The bench writes all of these to ``column.txt`` in its run
-folder.
+folder. Each ramp runs for 0.14 ns in 1 ps steps; the slowest line leaves the
+window by 0.103 ns (8.17 fF at ss_hot). Between the runs the sinks and the load
+capacitors are set by ngspice's ``alter``, on the circuit as it stands.
 
 **Sequence.** Each of four patterns is written and then read back twice, in
 this order: all zeros, all ones, checkerboard (bit = (row + column) mod 2),
@@ -179,7 +187,10 @@ Results
 The figures come from ``signoff run signoff/sram6t.toml`` (the signoff run of
 this commit), as its post step printed them in
 ``build/signoff/sram6t/spec/pattern/CORNER/post.log``. pattern_errors is met
-at every corner.
+at every corner. The last column is read_dv from the deck as it was before
+the run-time change below (pulse and PWL sources, ramps to 0.6 ns, no step
+limit), run with ``signoff sim signoff/sram6t.toml pattern`` on the same
+leaf.
 
 .. list-table::
    :header-rows: 1
@@ -189,46 +200,57 @@ at every corner.
      - read_dv (mV)
      - Column of 128 cells (fF), mean and range
      - Periphery (fF)
+     - read_dv, earlier deck (mV)
    * - tt
      - 0
-     - 308.6
-     - 76.29 (74.03 to 78.40)
+     - 331.2
+     - 75.90 (74.29 to 77.34)
      - 3.03
+     - 331.2
    * - tt_cold
      - 0
-     - 343.3
-     - 76.10 (73.84 to 78.19)
+     - 369.4
+     - 75.70 (74.10 to 77.14)
      - 3.03
+     - 369.2
    * - tt_hot
      - 0
-     - 271.9
-     - 76.53 (74.21 to 78.67)
+     - 291.0
+     - 76.07 (74.47 to 77.51)
      - 3.03
+     - 290.4
    * - ss_cold
      - 0
-     - 194.7
-     - 78.72 (76.46 to 80.83)
+     - 213.3
+     - 78.34 (76.72 to 79.80)
      - 3.16
+     - 213.3
    * - ss_hot
      - 0
-     - 153.2
-     - 79.18 (76.92 to 81.28)
+     - 167.7
+     - 78.80 (77.19 to 80.25)
      - 3.16
+     - 167.7
    * - ff_cold
      - 0
-     - 537.8
-     - 73.49 (71.25 to 75.56)
+     - 572.7
+     - 73.08 (71.51 to 74.48)
      - 2.90
+     - 572.7
    * - ff_hot
      - 0
-     - 424.6
-     - 73.83 (71.60 to 75.89)
+     - 448.0
+     - 73.43 (71.86 to 74.82)
      - 2.88
+     - 447.7
 
-The least read_dv is 153.2 mV at ss_hot. BLB lines carry about 6% more than
-BL lines (78.4 against 74.0 fF at tt), and the lines of columns 0 and 7 at the
-edge of the array differ from the inner ones by under 0.5%. The 8-cell bit
-line is 4.63 fF for BL and 4.90 fF for BLB at tt, 0.58 to 0.61 fF a cell.
+The least read_dv is 167.7 mV at ss_hot, in the second read of the
+checkerboard at row 7, column 6. The two decks' read_dv differ by 0.52 mV at
+most (tt_hot), and their 512 strobes by 1.44 mV at most (tt_cold, one
+strobe). BLB lines carry about 3.8% more than BL lines (77.3 against 74.5 fF
+at tt), and the BL lines of columns 0 and 7 at the edge of the array carry
+0.3% less than the inner ones. The 8-cell bit line is 4.66 fF for BL and
+4.83 fF for BLB at tt, 0.58 to 0.60 fF a cell.
 
 Checks of the bench
 -------------------

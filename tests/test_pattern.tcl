@@ -126,6 +126,86 @@ case pattern deck_is_current {
     }
 }
 
+# Read the corners of a behavioural source of the committed deck as {time level},
+# with the supply as 1
+proc pattern_tests::corners {name} {
+    foreach line [split [read_text benches/pattern.sp] \n] {
+        if {[regexp "^$name \\S+ 0 V=pwl\\(time, (.*)\\)\$" $line -> fields]} {
+            set corners {}
+            foreach {time level} [split [string map {" " ""} $fields] ,] {
+                if {![regexp {^([0-9.]+)n?$} $time -> number]} {
+                    error "$name has a time '$time'"
+                }
+                set level [string map {"{vdd}" 1} $level]
+                if {$level ni {0 1}} {
+                    error "$name has a level '$level'"
+                }
+                lappend corners [list $number $level]
+            }
+            return $corners
+        }
+    }
+    error "benches/pattern.sp has no source $name"
+}
+
+# Give a source's level at a time in ns, from its corners
+proc pattern_tests::level {corners time} {
+    set previous [lindex $corners 0]
+    foreach corner [lrange $corners 1 end] {
+        lassign $previous t0 v0
+        lassign $corner t1 v1
+        if {$time <= $t1} {
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set previous $corner
+    }
+    return [lindex $previous 1]
+}
+
+# The word lines and write drivers are behavioural sources typed out from
+# their corners. At the middle of every slot's word-line pulse, only that
+# row's word line is high, and in a write slot only the driver of BL (for a
+# 0) or BLB (for a 1) of each column is on, at the middle of its pulse.
+case pattern sources_follow_the_sequence {
+    namespace upvar ::ishlobe::pattern wordline wordline drive drive edge edge rows rows columns columns
+    for {set row 0} {$row < $rows} {incr row} {
+        set lines(wl$row) [pattern_tests::corners BWL$row]
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        foreach side {bl blb} {
+            set lines($side$column) [pattern_tests::corners BWR_[string toupper $side$column]]
+        }
+    }
+    set index 0
+    foreach slot [ishlobe::pattern::slots] {
+        lassign $slot kind pattern pass row
+        set start [ishlobe::pattern::start $index]
+        set high [expr {$start + [lindex $wordline 0] + $edge + [lindex $wordline 1] / 2.0}]
+        set on [expr {$start + [lindex $drive 0] + $edge + [lindex $drive 1] / 2.0}]
+        for {set other 0} {$other < $rows} {incr other} {
+            set expected [expr {$other == $row}]
+            if {[pattern_tests::level $lines(wl$other) $high] != $expected} {
+                error "slot $index: word line $other is not [expr {$expected ? "high" : "low"}] at $high ns"
+            }
+        }
+        for {set column 0} {$column < $columns} {incr column} {
+            set bit [expr {$kind eq "write" ? [ishlobe::pattern::bit $pattern $row $column] : ""}]
+            foreach side {bl blb} {
+                set expected [expr {$bit ne "" && ($side eq "bl") == ($bit == 0)}]
+                if {[pattern_tests::level $lines($side$column) $on] != $expected} {
+                    error "slot $index: the driver of $side$column is not [expr {$expected ? "on" : "off"}] at $on ns"
+                }
+            }
+        }
+        incr index
+    }
+    # every source is held to the end of the run
+    set last [lindex $lines(wl0) end 0]
+    if {$last != [ishlobe::pattern::stop]} {
+        error "the word line of row 0 ends at $last ns, not at [ishlobe::pattern::stop] ns"
+    }
+}
+
 case pattern sequence_writes_then_reads_twice {
     set slots [ishlobe::pattern::slots]
     if {[llength $slots] != 96} {

@@ -305,7 +305,7 @@ case size sweep_agrees_with_signoff {
     set figures [lindex [ishlobe::size::batch $block $corner [list $wide $cell] 0.001 agree write_margin] 1]
     set shown {}
     foreach {bench names} {snm {hold_snm read_snm} write write_margin} {
-        lassign [run_command signoff sim signoff/sram6t.toml $bench --schematic --corner ff_hot] status output
+        lassign [run_command signoff sim signoff/sram6t.toml $bench --schematic --corner ff_hot --samples 0] status output
         set path build/signoff/sram6t.sim.$bench/spec/values.csv
         if {$status != 0 || ![file isfile $path]} {
             error "signoff sim $bench failed: [first_line $output]"
