@@ -295,9 +295,88 @@ for its verdict.
 Run time
 --------
 
-In the signoff run on 8 cores, one pattern run took 131 to 151 s at each
-corner on one core, most of it in the pattern's transient, and the spec stage
-with every bench took 155 s. The bench sets ngspice's KLU solver. On a 0.5 ns
-transient of the extracted array, the whole ngspice process took 2.58 s with
-KLU against 14.71 s with the default Sparse 1.3 solver (median of three runs
-each with ``farm-bench``, a ratio of 0.18).
+The bench sets ngspice's KLU solver. On a 0.5 ns transient of the extracted
+array of the all-minimum leaf, the whole ngspice process took 2.58 s with KLU against 14.71 s with the
+default Sparse 1.3 solver (median of three runs each with ``farm-bench``, a
+ratio of 0.18).
+
+The planted broken-cell fault runs the pattern bench at the seven corners one
+after another, so one pattern run sets the longest chain of CI (review R25).
+Where its time went was read from ngspice's ``rusage all`` after each
+transient, in a copy of the tt run folder, on one core (the two decks ran at
+once, on cores 0 and 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the run
+     - Earlier deck
+     - This deck
+   * - netlist read and expanded
+     - 8.4 s, and 2.9 s again at each of two ``reset``
+     - 8.1 s, once
+   * - column ramps (two runs)
+     - 0.6 ns each: 608 time points and 1,818 and 1,238 Newton iterations, 44.8 s
+     - 0.14 ns each: 148 time points and 439 and 318 iterations, 12.4 s
+   * - pattern run, time points (rejected)
+     - 4,891 (261)
+     - 3,890 (228)
+   * - pattern run, Newton iterations
+     - 16,146
+     - 13,156
+   * - pattern run, analysis
+     - 252.7 s: factor 195.1, device load 38.2, solve 7.3, truncation 4.7
+     - 188.6 s: factor 145.6, device load 29.9, solve 5.6, truncation 3.4
+   * - whole process
+     - 309.6 s
+     - 208.4 s
+
+The matrix has 3,927 equations (3,929 in this deck) and 33,529 entries,
+which LU factoring fills to 150,414, so each Newton iteration costs about
+14 ms, three quarters of it in the factoring. The time is therefore the count of iterations, about 3.4 a
+time point. Most time points follow breakpoints: ngspice sets one at every
+corner of a pulse or PWL source and restarts the step there at a tenth of the
+last one and at first order. The earlier deck's word lines, precharge clock
+and write-driver gates gave 8 breakpoints a read slot and 12 a write slot,
+and 48 time points a slot. The word lines and write drivers are now behavioural sources, which set
+none, and the deck keeps breakpoints only at the precharge clock's four corners and
+the start and end of each word line's rise, five a slot: 36 time points a read slot
+and 41 a write slot at tt. Each ramp stops soon after its slowest line has
+left the window, and ``alter`` switches the sinks and loads without
+expanding the netlist again.
+
+Other settings were run at ss_cold and tt_cold, the two corners where the
+decks' strobes differ most, and put back. Without a step limit, or with
+0.15 ns or more, steps of up to 0.4 ns in the precharge that follows a write
+left the first read after a write up to 6 mV off at ss_cold (a run in 10 ps
+steps at reltol 1e-5 gave -217.22 mV for that strobe, the earlier deck
+-217.88 mV and this deck without the limit -222.97 mV), so the step is held
+to 0.1 ns, the earlier deck's own limit; 0.12 ns saved 3% of the time points
+and moved read_dv by 0.68 mV at tt_cold. A behavioural precharge clock, with
+breakpoints kept at some of its corners or none, gave 6 to 54% fewer time
+points and moved single strobes by 0.4 to 32 mV, and dropping the breakpoints
+of the word line's rise moved them by 7 mV. Gear integration gave more time
+points. trtol 14 moved read_dv by 1.3 mV at ss_cold. chgtol 1e-13, abstol
+1e-10, vntol 1e-5 and device bypass each changed the Newton iterations by
+under 10%, in both directions, and chgtol 1e-15 gave more time points.
+
+Side by side with ``farm-bench`` on one core, in turn, three runs each of the
+tt run folder (whole ngspice process, median and spread):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Wall time (s)
+     - CPU time (s)
+   * - earlier deck
+     - 317.5 (302.0 to 381.6)
+     - 317.4 (301.9 to 381.0)
+   * - this deck
+     - 225.6 (198.0 to 234.1)
+     - 225.5 (198.0 to 233.9)
+   * - ratio, pair by pair
+     - 0.624 (0.614 to 0.747)
+     - 0.624 (0.614 to 0.747)
+
+The read_dv of the two decks at each corner is in the table under Results.
