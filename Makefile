@@ -26,7 +26,12 @@ signoff: setup layout
 test: setup layout
 	tclsh tests/run.tcl
 
-check: layout test signoff
+# The tests run after the sign-off and read its pattern run at ss_hot.
+check: layout
+	@status=0; \
+	signoff run $(SIGNOFF_CONFIG) || status=$$?; \
+	PATTERN_RUN=build/signoff/sram6t/spec/pattern/ss_hot tclsh tests/run.tcl || status=1; \
+	exit $$status
 
 # run outside CI before the corners count as closed
 crossings: setup

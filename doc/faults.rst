@@ -138,7 +138,7 @@ lowers the read SNM by 19.7 mV at ff_hot, which is not enough to fail the row
 at any corner. The figures are the read SNM from
 ``signoff sim signoff/sram6t.toml snm --samples 0`` in a patched copy, on the
 extracted netlist and with ``--schematic``. The ``faults`` check of the signoff
-run gave FAULTS_FIGURE mV at ff_hot.
+run in CI gave 199.1 mV at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +276,6 @@ the pattern row.
 The cell can still be read as a 0, so the zeros and inverse-checkerboard
 patterns pass over it. Writing a 1 fails, and in the all-ones and
 checkerboard patterns (bit (5 + 2) mod 2 = 1) both reads of that bit come back
-wrong. The ``faults`` check of the signoff run gave 4 errors at each of the
-seven corners, and the least difference of each run was at row 5, column 2
-(-510.8 mV at tt, -330.3 mV at ss_cold).
+wrong. The ``faults`` check of the signoff run in CI gave 4 errors at each of
+the seven corners, and the least difference of each run was at row 5,
+column 2 (-514.1 mV at tt, -273.7 mV at ss_hot, the smallest).

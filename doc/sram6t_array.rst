@@ -261,18 +261,21 @@ bench with ``signoff sim signoff/sram6t.toml pattern --corner ss_hot``.
 
 ``pattern:read_dv_against_read_current`` takes the read current of the
 extracted leaf with Q low and WL, BL and BLB at VDD from a DC run
-(``tests/cases/read_current.sp``, 51.50 uA), and divides the charge that it
+(``tests/cases/read_current.sp``, 56.78 uA), and divides the charge that it
 removes in the 0.25 ns strobe delay by the column's whole capacitance (the
-128-cell column and the periphery, 82.34 fF). That gives 156.4 mV against the
-bench's 153.2 mV, and the case requires 20%.
+128-cell column and the periphery, 81.96 fF). That gives 173.2 mV against the
+bench's 167.7 mV, and the case requires 20%.
 
 ``pattern:column_against_small_signal`` drives BL0 and BLB3 of the extracted
 array alone with a 100 MHz small-signal source at 150 mV under VDD, with every
 other line and word line held (``tests/cases/column_ac.sp``). Sixteen times
-that capacitance is 76.94 fF for BL0 and 82.45 fF for BLB3, against 76.92 fF
-and 81.27 fF from the ramp, and the case requires 20%. Ramping every line at
-once instead had read BLB3 4.8% low at tt, because the neighbouring BLB line
-of the next column moved with it.
+that capacitance is 77.20 fF for BL0 and 81.29 fF for BLB3, against 77.19 fF
+and 80.25 fF from the ramp, and the case requires 20%. Ramping every line at
+once instead had read BLB3 4.8% low at tt on the all-minimum leaf, because the
+neighbouring BLB line of the next column moved with it.
+
+The figures of both cases are those that ``make test`` printed in the CI run
+on a clean clone of this deck.
 
 The counting of the post step is tested on a copy of the bench's output at tt
 (``tests/cases/pattern_strobes.txt``). The copy reads clean, and one bit of
@@ -380,3 +383,17 @@ tt run folder (whole ngspice process, median and spread):
      - 0.624 (0.614 to 0.747)
 
 The read_dv of the two decks at each corner is in the table under Results.
+
+On 2 cores, the CI run of this deck on a clean clone took 66.1 minutes
+(92.3 CPU-minutes) against the plan's 57-minute budget and 60-minute limit.
+The set-up, array build and tests took 14.2 minutes (budget 6), DRC, LVS and
+extraction 0.3 (budget 1), the spec stage 17.8 (budget 22) and the faults
+34.1 (budget 18). A pattern run took about 4 minutes in the spec stage, two at
+once, and 4.6 to 5.2 minutes in the broken-cell chain, one after another, so
+the chain alone is over the faults budget on that machine. The tests were then
+cut by the two runs that repeated other work: the quick sizing study is run
+once and compared with a committed copy of its table
+(``tests/cases/quick_candidates.csv``) instead of twice, and ``make check``
+runs the sign-off first, so that the two checks of the pattern bench read its
+run at ss_hot instead of running the bench again. Those two runs took about
+4.6 minutes each in that CI run.

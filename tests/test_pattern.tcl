@@ -83,10 +83,20 @@ proc pattern_tests::refused {name pattern {changes {}} {edit {}}} {
 }
 
 # Run the bench at the hand-check corner once a test run, and keep its folder
+#
+# make check runs the tests after the sign-off and names the sign-off's own
+# run folder at that corner in PATTERN_RUN, to spare a second pattern run.
 proc pattern_tests::bench {} {
     variable corner
     variable bench_folder
     variable bench_done
+    if {[info exists ::env(PATTERN_RUN)] && $::env(PATTERN_RUN) ne ""} {
+        set run $::env(PATTERN_RUN)
+        if {[file tail $run] ne $corner || ![file isfile [file join $run post.log]]} {
+            error "PATTERN_RUN $run is no finished pattern run at $corner"
+        }
+        return $run
+    }
     set run [file join $bench_folder spec pattern $corner]
     if {![info exists bench_done]} {
         set bench_done 1

@@ -323,22 +323,47 @@ case size sweep_agrees_with_signoff {
     note [join $shown {, }]
 }
 
-case size quick_grid_same_cells_twice {
-    set chosen {}
-    foreach run {first second} {
-        lassign [size_tests::size --quick --out build/tests/size/quick_$run] status output
-        if {$status != 0} {
-            error "$run run exit $status: [first_line [lindex [split $output \n] end]]"
+# Compare a candidates.csv with the committed one: the same rows, words and
+# verdicts, and every figure within 0.01
+proc size_tests::same_candidates {path expected} {
+    set rows {}
+    foreach file [list $path $expected] {
+        set lines [lsearch -all -inline -not -glob [split [string trim [read_text $file]] \n] #*]
+        lappend rows [lmap line $lines {split $line ,}]
+    }
+    lassign $rows fresh committed
+    if {[llength $fresh] != [llength $committed]} {
+        error "[llength $fresh] lines in $path, [llength $committed] in $expected"
+    }
+    foreach line $fresh other $committed {
+        if {[llength $line] != [llength $other]} {
+            error "line '[lindex $line 0]' has [llength $line] fields, [llength $other] in $expected"
         }
-        lappend chosen [lsearch -all -inline -regexp [split $output \n] {^size: (Cell . is|the cell to draw is) }]
+        foreach field $line value $other {
+            if {[string is double -strict $field] && [string is double -strict $value]} {
+                if {abs($field - $value) > 0.01} {
+                    error "candidate [lindex $line 0] has $field where $expected has $value"
+                }
+            } elseif {$field ne $value} {
+                error "candidate [lindex $line 0] has '$field' where $expected has '$value'"
+            }
+        }
     }
-    if {[lindex $chosen 0] ne [lindex $chosen 1] || [llength [lindex $chosen 0]] != 5} {
-        error "the runs chose '[lindex $chosen 0]' and '[lindex $chosen 1]'"
+}
+
+# The quick grid's run, with fixed seeds, gives the committed candidates on
+# any machine. tests/cases/quick_candidates.csv is a copy of an earlier run's
+# table; a change to the sizing that moves it is committed with a new copy.
+case size quick_grid_as_committed {
+    lassign [size_tests::size --quick --out build/tests/size/quick_first] status output
+    if {$status != 0} {
+        error "exit $status: [first_line [lindex [split $output \n] end]]"
     }
-    set tables [lmap run {first second} {read_text build/tests/size/quick_$run/candidates.csv}]
-    if {[lindex $tables 0] ne [lindex $tables 1]} {
-        error "the two runs' candidates.csv differ"
+    set chosen [lsearch -all -inline -regexp [split $output \n] {^size: (Cell . is|the cell to draw is) }]
+    if {[llength $chosen] != 5} {
+        error "the run named [llength $chosen] cells, not 5"
     }
+    size_tests::same_candidates build/tests/size/quick_first/candidates.csv tests/cases/quick_candidates.csv
 
     # The quick grid holds the drawn widths, and on it Cell M is the drawn
     # 0.49/0.42/0.42 at ff_hot, 105.9 mV over seeds 1 to 200
@@ -356,7 +381,7 @@ case size quick_grid_same_cells_twice {
             error "the quick report lacks [string trim $pattern *]"
         }
     }
-    note [join [lmap line [lindex $chosen 0] {regsub {^size: } [regsub { \(.*} $line {}] {}}] {; }]
+    note [join [lmap line $chosen {regsub {^size: } [regsub { \(.*} $line {}] {}}] {; }]
 }
 
 case size unmeetable_table_reports_no_cell {

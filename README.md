@@ -10,10 +10,10 @@ You need the sky130A PDK in `$PDK_ROOT` and these tools on the path: `ngspice`, 
 
 ```
 make size       # runs the sizing study of the 6T cell over the default grid and writes build/sizing/report.md
-make check      # runs every test of the project, then the sign-off
+make check      # runs the sign-off, then every test of the project
 ```
 
-`make size` runs `bin/ishlobe size`, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone: DRC, LVS, extraction and the benches at every corner, for the cell and the array, and the planted faults. The pattern bench takes about 2.5 minutes of one core at each corner, and its planted fault runs it again at every corner, so `bash .ci/run` took 32.6 minutes on a clean clone on 2 cores (44.5 CPU-minutes).
+`make size` runs `bin/ishlobe size`, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone: DRC, LVS, extraction and the benches at every corner, for the cell and the array, and the planted faults. The tests run after the sign-off, so that the checks of the pattern bench read its run at ss_hot. The pattern bench takes about 4 minutes of one core at each corner on the machine of the last CI run, and its planted fault runs it again at every corner one after another, so that run took 66.1 minutes on a clean clone on 2 cores (92.3 CPU-minutes) before the tests were cut by two runs (see `doc/sram6t_array.rst`, Run time).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault that is not met or not built yet. CI runs `bash .ci/run`, which runs `make check` and prints that list.
 
