@@ -83,7 +83,6 @@ proc deck::points {initial pairs} {
 
 # Give the source of one word line
 proc deck::wordline_source {row} {
-    variable rows
     variable edge
     variable wordline
     set pairs {}

@@ -323,30 +323,19 @@ case size sweep_agrees_with_signoff {
     note [join $shown {, }]
 }
 
-# Compare a candidates.csv with the committed one: the same rows, words and
-# verdicts, and every figure within 0.01
+# Compare a candidates.csv with the committed one, line by line and exactly
 proc size_tests::same_candidates {path expected} {
-    set rows {}
+    set tables {}
     foreach file [list $path $expected] {
-        set lines [lsearch -all -inline -not -glob [split [string trim [read_text $file]] \n] #*]
-        lappend rows [lmap line $lines {split $line ,}]
+        lappend tables [lsearch -all -inline -not -glob [split [string trim [read_text $file]] \n] #*]
     }
-    lassign $rows fresh committed
+    lassign $tables fresh committed
     if {[llength $fresh] != [llength $committed]} {
         error "[llength $fresh] lines in $path, [llength $committed] in $expected"
     }
     foreach line $fresh other $committed {
-        if {[llength $line] != [llength $other]} {
-            error "line '[lindex $line 0]' has [llength $line] fields, [llength $other] in $expected"
-        }
-        foreach field $line value $other {
-            if {[string is double -strict $field] && [string is double -strict $value]} {
-                if {abs($field - $value) > 0.01} {
-                    error "candidate [lindex $line 0] has $field where $expected has $value"
-                }
-            } elseif {$field ne $value} {
-                error "candidate [lindex $line 0] has '$field' where $expected has '$value'"
-            }
+        if {$line ne $other} {
+            error "candidate [lindex [split $line ,] 0] differs from $expected"
         }
     }
 }
