@@ -66,14 +66,17 @@ proc ishlobe::snm::curve {name points} {
     return [list $inputs $outputs]
 }
 
-# Check the sweep span and the output levels at both ends of a curve
-proc ishlobe::snm::levels {name inputs outputs case vdd} {
+# Check the sweep span and, where asked, the output levels at both ends of a curve
+proc ishlobe::snm::levels {name inputs outputs case vdd ends} {
     variable near
     variable span
     set first [lindex $inputs 0]
     set last [lindex $inputs end]
     if {abs($first) > $span * $vdd || abs($last - $vdd) > $span * $vdd} {
         fail SNM_INPUT "curve $name sweeps Vin from $first V to $last V, not from 0 to $vdd V"
+    }
+    if {!$ends} {
+        return
     }
 
     # Start near VDD in every case
@@ -372,8 +375,10 @@ proc ishlobe::snm::lobe {which outer middle bitx bity bit_offsets barx bary bar_
 # SNM of a butterfly, in mV, as a dict of snm, upper, lower and crossings
 #
 # bit and bitbar are lists of {Vin Vout} pairs, Vin rising. The case is hold
-# or read, and vdd the supply in V.
-proc ishlobe::snm::extract {bit bitbar case vdd} {
+# or read, and vdd the supply in V. With ends 0 the end levels are not
+# checked, because near the retention voltage a pair that still holds has its
+# low end far above 0.
+proc ishlobe::snm::extract {bit bitbar case vdd {ends 1}} {
     if {$case ni {hold read}} {
         error "case '$case' is neither hold nor read"
     }
@@ -382,8 +387,11 @@ proc ishlobe::snm::extract {bit bitbar case vdd} {
     }
     lassign [curve bit $bit] bit_in bit_out
     lassign [curve bitbar $bitbar] bar_in bar_out
-    levels bit $bit_in $bit_out $case $vdd
-    levels bitbar $bar_in $bar_out $case $vdd
+    if {$ends ni {0 1}} {
+        error "end check '$ends' is neither 0 nor 1"
+    }
+    levels bit $bit_in $bit_out $case $vdd $ends
+    levels bitbar $bar_in $bar_out $case $vdd $ends
 
     # Clamp outputs to the rails after the level check. A hold curve can
     # overshoot VDD by tens of microvolts near Vin = 0, and the stable point
