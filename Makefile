@@ -2,6 +2,8 @@
 SIGNOFF_CONFIG := signoff/sram6t.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY := build/layout/sram6t_array.mag
+CROSSINGS := tclsh tools/crossings.tcl
+CROSSING_BENCHES := write snm
 
 .PHONY: all setup size layout signoff test check crossings clean
 
@@ -33,9 +35,14 @@ check: layout
 	PATTERN_RUN=build/signoff/sram6t/spec/pattern/ss_hot tclsh tests/run.tcl || status=1; \
 	exit $$status
 
-# run outside CI before the corners count as closed
+# Run outside CI before the corners count as closed. Both benches run even
+# when the first misses, and the target fails if either did.
 crossings: setup
-	tclsh tools/crossings.tcl write
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		$(CROSSINGS) $$bench || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require ishlobe::sim
+package require ishlobe::crossings
 
 set bench ""
 set list_only 0
@@ -56,24 +57,79 @@ set handle [open $scratch w]
 puts -nonewline $handle $text
 close $handle
 
+# read the rows that the crossings are judged by
+if {[catch {ishlobe::crossings::specs $limits} specs]} {
+    puts stderr "crossings: $specs"
+    exit 1
+}
+
 # run the bench at each crossing
 set failed 0
+set results {}
 foreach crossing $crossings {
-    set name [lindex $crossing 0]
-    if {[catch {exec signoff sim $scratch $bench --corner $name 2>@1} output]} {
-        puts "$name: run failed"
-        puts $output
+    lassign $crossing name process supply temperature
+    puts "$bench at $name ($process, $supply V, $temperature C)"
+    flush stdout
+    set status 0
+    try {
+        set output [exec signoff sim $scratch $bench --corner $name --samples 0 2>@1]
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } on error message {
+        puts "$name: signoff sim did not run: $message"
+        lappend results $name [dict create rows {} problems [list $message] misses 1]
         incr failed
         continue
     }
+
+    # print the bench's lines and judge its rows
     foreach line [split $output \n] {
-        if {[string match "$bench $name*" $line] || [string match "row *" $line]} {
+        if {[string match "$bench $name*" $line]} {
             puts $line
         }
-        if {[string match "row *" $line] && ![string match "row *, met*" $line]} {
-            incr failed
+    }
+    set result [ishlobe::crossings::judge $bench $name $supply $output $status $specs]
+    dict for {row entry} [dict get $result rows] {
+        puts [dict get $entry text]
+    }
+    foreach problem [dict get $result problems] {
+        puts "$name: $problem"
+        puts $output
+    }
+    lappend results $name $result
+    incr failed [dict get $result misses]
+    flush stdout
+}
+
+# tabulate every row at every crossing
+set columns {}
+dict for {name result} $results {
+    foreach row [dict keys [dict get $result rows]] {
+        if {$row ni $columns} {
+            lappend columns $row
         }
     }
 }
-puts "[llength $crossings] crossings run, $failed missed or failed"
+puts ""
+puts [string trimright [format "%-14s %-7s %-5s %-5s" crossing process vdd temp][join [lmap row $columns {format " %-24s" $row}] ""]]
+foreach crossing $crossings {
+    lassign $crossing name process supply temperature
+    set result [dict get $results $name]
+    set line [format "%-14s %-7s %-5s %-5s" $name $process $supply $temperature]
+    foreach row $columns {
+        if {[dict exists $result rows $row]} {
+            set entry [dict get $result rows $row]
+            set figure [dict get $entry figure]
+            set cell [string trim "$figure [dict get $entry verdict]"]
+        } else {
+            set cell "not run"
+        }
+        append line [format " %-24s" $cell]
+    }
+    if {[llength [dict get $result problems]]} {
+        append line " run failed"
+    }
+    puts [string trimright $line]
+}
+puts "[llength $crossings] crossings run with the $bench bench, $failed missed or failed"
 exit [expr {$failed > 0}]

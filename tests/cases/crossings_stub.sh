@@ -1,0 +1,6 @@
+#!/bin/sh
+# Crossings stand-in
+echo "crossings stub: $1"
+if [ "$1" = "$CROSSINGS_MISS" ]; then
+    exit 1
+fi

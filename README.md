@@ -92,7 +92,7 @@ On the all-minimum leaf the default stayed within 0.3 mV of the extracted figure
 
 ## Corner crossings
 
-The specification's corners leave out some combinations of its process, supply and temperature ranges (ss at the high supply, ff at the low supply, and the skewed sf and fs processes). `make crossings` runs the write bench at each of them on the extracted cell. It is run outside CI, before the corners count as closed, and its results are recorded in the datasheet.
+The specification's corners leave out some combinations of its process, supply and temperature ranges (ss at the high supply, ff at the low supply, and the skewed sf and fs processes). `make crossings` runs the write bench and then the snm bench at each of them on the extracted cell, and fails if either misses a row. Where the snm bench's post step fails, the tool reads the hold and read curves of the run folder one case at a time, so that you still get the hold SNM and the read SNM's error code apart. It is run outside CI, before the corners count as closed, and its results are recorded in the datasheet.
 
 ## Specification
 
