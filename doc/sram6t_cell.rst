@@ -1085,52 +1085,122 @@ schematic), so it is no catch. The smallest cell that catches both is Cell T
 Corner crossings
 ----------------
 
-``make crossings`` ran the write bench on the extracted netlist of the redrawn
-leaf at the twelve combinations of the specification's ranges that its
-corners leave out (``tclsh tools/crossings.tcl write``, 12 runs on one core
-each). Every one meets the row.
+``make crossings`` runs the write bench and then the snm bench on the
+extracted netlist of the drawn leaf at the twelve combinations of the
+specification's ranges that its corners leave out. For each bench,
+``tools/crossings.tcl`` adds the crossings as corners to a scratch copy of
+``signoff/sram6t.toml`` and runs ``signoff sim`` at each of them with
+``--samples 0``. Where the snm bench's post step fails, the tool reads the
+curves that the run left in its folder with ``ishlobe::snm::from_run``, one
+case at a time, so you still get the hold SNM and, apart from it, the read
+SNM or the extractor's error code. The target runs both benches even when the
+first misses, and fails if either missed a row.
+
+The figures below come from ``taskset -c 2,3 make crossings`` at commit
+083c4b7, which took 2 min 51 s on two cores and exited non-zero.
 
 .. list-table::
    :header-rows: 1
 
    * - Process
      - VDD (V)
-     - -40 C (mV)
-     - 125 C (mV)
+     - Temperature (C)
+     - Write margin (mV)
+     - Hold SNM (mV)
+     - Read SNM (mV)
    * - ss
      - 1.98
+     - -40
      - 763.6
+     - 818.7
+     - 379.3
+   * - ss
+     - 1.98
+     - 125
      - 728.7
+     - 740.1
+     - 334.6
    * - ff
      - 1.62
+     - -40
      - 636.6
+     - 672.3
+     - 285.9
+   * - ff
+     - 1.62
+     - 125
      - 626.7
+     - 589.3
+     - 240.8
    * - sf
      - 1.62
+     - -40
      - 743.6
+     - 582.4
+     - ``SNM_CROSSINGS 5``
+   * - sf
+     - 1.62
+     - 125
      - 731.6
+     - 590.3
+     - 205.4
    * - sf
      - 1.98
+     - -40
      - 980.6
+     - 702.5
+     - ``SNM_CROSSINGS 5``
+   * - sf
+     - 1.98
+     - 125
      - 970.6
+     - 660.9
+     - 193.9
    * - fs
      - 1.62
+     - -40
      - 443.6
+     - 700.9
+     - 398.3
+   * - fs
+     - 1.62
+     - 125
      - 435.7
+     - 618.5
+     - 362.2
    * - fs
      - 1.98
+     - -40
      - 670.7
+     - 821.9
+     - 411.9
+   * - fs
+     - 1.98
+     - 125
      - 649.7
+     - 720.3
+     - 359.1
 
-The lowest crossing, fs at 1.62 V and 125 C, has 185.7 mV in hand.
+Every crossing meets the write margin and hold SNM rows. The read SNM row is
+missed at sf and -40 C at both supplies, where the read butterfly crosses five
+times and has no figure. The two misses stand in ``signoff/pending`` as
+``crossings:sf_cold_1v62:read_snm`` and ``crossings:sf_cold_1v98:read_snm``.
+Of the rows that are met, the least margin in hand is 185.7 mV of write margin
+at fs, 1.62 V and 125 C, 132.4 mV of hold SNM at sf, 1.62 V and -40 C, and
+43.9 mV of read SNM at sf, 1.98 V and 125 C. The hold SNM at the two sf cold
+crossings is read from the curves, because the post step stops at the read
+butterfly before it prints either figure.
 
-The snm bench was run on the extracted redrawn leaf and on its schematic at
-the two crossings where the study found five crossings in the read butterfly,
-with ``signoff sim`` on a scratch configuration that adds the two crossings as
-corners (``--samples 0``). Both still cross five times, so read SNM has no
-figure there, and because the bench's post step fails on the read butterfly,
-hold SNM is not printed either. Each stands in ``signoff/pending`` as
-``crossings:CROSSING:read_snm``.
+With a slow, cold nfet the access device turns on hard where the pull-down
+takes over. The read curve's gain at its trip point then falls under 1 in
+magnitude, and the middle crossing of the butterfly becomes a third stable
+state. The schematic crosses five times as well (``signoff sim`` with
+``--schematic`` and ``--samples 0`` on the same scratch configuration), so the
+extraction does not cause it. The sizing study found five crossings at
+sf_cold_1v62 on every candidate that meets the table, so no cell inside 8 um2
+mends both crossings (see Sizing). The extracted middle crossings below come
+from the ``make crossings`` run above, and the schematic ones from those
+``signoff sim`` runs at the same commit.
 
 .. list-table::
    :header-rows: 1
