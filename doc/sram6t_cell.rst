@@ -860,6 +860,53 @@ stored 0 at the upper lobe's, within 1 mV, on the drawn cell and on an
 all-minimum cell with a wider Q-side access device, whose read lobes are
 138.3 mV and 221.2 mV.
 
+Read butterfly at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: sram6t_butterfly_ff_hot.png
+   :alt: Read butterfly of the extracted leaf at ff_hot, with the largest square in each lobe
+
+The figure shows the two read curves of the extracted leaf at ff_hot, QB with
+Q forced and Q with QB forced, and the largest square inscribed in each lobe.
+The dots are the ends of each lobe's longest 45 degree diagonal. The lower
+lobe, 218.8 mV, is the read SNM of the Results table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lobe
+     - Square side (mV)
+     - Extractor (mV)
+     - Lower left corner (V)
+     - Upper right corner (V)
+   * - upper
+     - 219.203
+     - 219.203
+     - (0.5146, 1.5550)
+     - (0.7339, 1.7742)
+   * - lower
+     - 218.781
+     - 218.781
+     - (1.5550, 0.5152)
+     - (1.7738, 0.7340)
+
+The figure and the table come from one run of the following command, which
+you can repeat to draw the figure again.
+
+.. code-block:: console
+
+   python3 tools/butterfly_plot.py
+
+It runs ``signoff sim signoff/sram6t.toml snm --corner ff_hot --samples 0``
+and reads ``read_q.dat`` and ``read_qb.dat`` from
+``build/signoff/sram6t.sim.snm/spec/snm/ff_hot``. It stops with an error when
+a curve file is missing or garbled, and when a square's side differs by more
+than 0.5 mV from the lobe that ``bin/ishlobe snm-post`` prints for the same
+curves. Both squares agreed to the 0.001 mV that ``snm-post`` prints. The
+script needs matplotlib, which ``make`` does not install, so install it with
+``python3 -m pip install matplotlib`` first. ``--dir FOLDER`` draws from the
+curves of an earlier run instead of simulating.
+
 Mismatch
 --------
 
