@@ -221,7 +221,11 @@ built. The figures of the signoff run come from
      - Write the state whose lobe closes first through the bit lines, ramp
        over at least 1 us, hold until the nodes settle and judge the state at
        the end of the hold.
-     - Not built yet (``unbuilt:drv_bench``).
+     - ``retention:transient_agrees`` runs the drv bench on sample 1 at tt,
+       writes Q = 1, the state of the smaller lobe, through the bit lines,
+       ramps the supply and bit lines down over 2 us and holds 2 ms. The
+       state is kept at 330 mV, one step above the bench's DRV of 325 mV,
+       and lost at 320 mV.
    * - R14
      - Making the leaf tile moves the word-line contact and the shared
        diffusion, so fault patches and an area test made on the present leaf
