@@ -27,6 +27,19 @@ namespace eval retention_tests {
     # Levels in mV around the DRV
     variable above 5
     variable below {5 10 15 20}
+
+    # Search that changes once: coarse to 200 mV, fine from 245 mV to 225 mV
+    variable once {
+        {800 1} {750 1} {700 1} {650 1} {600 1} {550 1} {500 1} {450 1} {400 1}
+        {350 1} {300 1} {250 1} {200 0} {245 1} {240 1} {235 1} {230 1} {225 0}
+    }
+
+    # Lone coarse failure at 400 mV above supplies that hold again
+    variable lone {
+        {800 1} {750 1} {700 1} {650 1} {600 1} {550 1} {500 1} {450 1} {400 0}
+        {445 1} {440 1} {435 1} {430 1} {425 1} {420 1} {415 1} {410 1} {405 1}
+        {350 1} {300 1}
+    }
 }
 
 # Extract the drawn leaf and return its netlist
@@ -196,4 +209,236 @@ case retention failed_run_fails {
     set cells [list tests/cases/mesh_inverter.spice]
     expect_error {retention_tests::bench_drv retention/failed_run/bench $corner 1 $cells} ngspice:*
     expect_error {retention_tests::retention_run retention/failed_run/tran $corner 1 $cells 300 1} ngspice:*
+}
+
+# Shuffle a list by a fixed rule
+proc retention_tests::interleave {items} {
+    set even {}
+    set odd {}
+    set index 0
+    foreach item $items {
+        if {$index % 2} {
+            lappend odd $item
+        } else {
+            lappend even $item
+        }
+        incr index
+    }
+    return [concat [lreverse $odd] $even]
+}
+
+# Write a curve as ngspice's wrdata does
+proc retention_tests::write_curve {path points} {
+    set channel [open $path w]
+    puts $channel " v-sweep v(xdut.q) v(xdut.qb)"
+    foreach point $points {
+        puts $channel [format " %.9e %.9e %.9e" [lindex $point 0] {*}$point]
+    }
+    close $channel
+}
+
+# Sample an inverter given by corners in shares of the supply
+proc retention_tests::inverter {corners supply {count 360}} {
+    set points {}
+    set segment 0
+    for {set index 0} {$index <= $count} {incr index} {
+        set share [expr {double($index) / $count}]
+        while {[lindex $corners $segment+1 0] < $share - 1e-12} {
+            incr segment
+        }
+        lassign [lindex $corners $segment] x0 y0
+        lassign [lindex $corners $segment+1] x1 y1
+        lappend points [list [expr {$share * $supply}] [expr {($y0 + ($y1 - $y0) * ($share - $x0) / ($x1 - $x0)) * $supply}]]
+    }
+    return $points
+}
+
+# Write a run folder: each supply in mV holds or not, as a symmetric pair
+proc retention_tests::run_folder {name supplies} {
+    set folder [ishlobe::sim::folder retention/$name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {supply holds} $supplies {
+        set volts [expr {$supply / 1000.0}]
+        if {$holds} {
+            set corners {{0 1} {0.4 1} {0.6 0} {1 0}}
+        } else {
+            set corners {{0 1} {0.2 1} {1 0.45}}
+        }
+        set curve [inverter $corners $volts]
+        write_curve [file join $folder hold_q_$supply.dat] $curve
+        write_curve [file join $folder hold_qb_$supply.dat] $curve
+    }
+    return $folder
+}
+
+# Run drv-post on a folder
+proc retention_tests::post {folder} {
+    return [run_command tclsh bin/ishlobe drv-post --dir $folder]
+}
+
+# search verdicts
+
+case retention changes_once_both_orders {
+    foreach order [list $retention_tests::once [lreverse $retention_tests::once] \
+            [retention_tests::interleave $retention_tests::once]] {
+        set drv [ishlobe::drv::retention $order]
+        if {$drv != 230} {
+            error "DRV $drv mV from [lindex $order 0] first, expected 230 mV"
+        }
+    }
+    note "230 mV in three orders"
+}
+
+case retention pass_below_failure_both_orders {
+    foreach order [list $retention_tests::lone [lreverse $retention_tests::lone]] {
+        set drv [ishlobe::drv::retention $order]
+        if {$drv != 405} {
+            error "DRV $drv mV, expected 405 mV above the failure at 400 mV"
+        }
+    }
+
+    # a full 5 mV walk with a lone failure above the last one
+    set walk {}
+    for {set supply 800} {$supply >= 200} {incr supply -5} {
+        lappend walk [list $supply [expr {$supply != 420 && $supply > 215}]]
+    }
+    foreach order [list $walk [lreverse $walk]] {
+        set drv [ishlobe::drv::retention $order]
+        if {$drv != 425} {
+            error "DRV $drv mV from the 5 mV walk, expected 425 mV above the lone failure at 420 mV"
+        }
+    }
+    note "405 mV and 425 mV"
+}
+
+case retention never_fails {
+    set holding {}
+    for {set supply 800} {$supply >= 100} {incr supply -50} {
+        lappend holding [list $supply 1]
+    }
+    expect_error {ishlobe::drv::retention $holding} "*still holds at 100 mV*"
+    expect_error {ishlobe::drv::retention [lrange $holding 0 5]} "*stopped at 550 mV, where the pair still holds*"
+}
+
+case retention lost_at_top_fails {
+    expect_error {ishlobe::drv::retention {{800 0} {750 0}}} "*does not hold at 800 mV*"
+    expect_error {ishlobe::drv::retention {{750 1} {700 0}}} "no verdict at 800 mV*"
+}
+
+case retention step_above_failure_missing {
+    expect_error {ishlobe::drv::retention {{800 1} {750 1} {700 0}}} \
+        "no verdict at 705 mV, one step above the highest failure at 700 mV"
+}
+
+case retention bad_verdicts_fail {
+    expect_error {ishlobe::drv::retention {}} "no supply was judged"
+    expect_error {ishlobe::drv::retention {{800 1} {500 1} {500 0}}} "500 mV is judged both holding and lost"
+    expect_error {ishlobe::drv::retention {{800 1} {abc 0}}} "*not a supply in mV*"
+    expect_error {ishlobe::drv::retention {{800 1} {500 2}}} "*not a supply in mV*"
+    expect_error {ishlobe::drv::retention {{800 1 0}}} "*not a supply and a 0 or 1"
+}
+
+# post step
+
+case retention post_prints_drv {
+    set folder [retention_tests::run_folder good {800 1 750 1 700 1 650 0 695 1 690 0}]
+    lassign [retention_tests::post $folder] status output
+    if {$status != 0 || ![string match "*drv = 695" $output]} {
+        error "drv-post gave status $status: [first_line $output]"
+    }
+    if {![regexp {690 mV: lost, SNM_CROSSINGS 1} $output]} {
+        error "no verdict line for 690 mV: $output"
+    }
+    note [lindex [split $output \n] end]
+}
+
+case retention post_missing_curve_fails {
+    set folder [retention_tests::run_folder missing {800 1 750 1 700 0 745 1 740 0}]
+    file delete [file join $folder hold_qb_745.dat]
+    lassign [retention_tests::post $folder] status output
+    if {$status == 0 || ![string match "*no curve file *hold_qb_745.dat*" $output]} {
+        error "status $status: [first_line $output]"
+    }
+}
+
+case retention post_garbled_curve_fails {
+    set folder [retention_tests::run_folder garbled {800 1 750 1 700 0 745 1 740 0}]
+    set channel [open [file join $folder hold_q_740.dat] a]
+    puts $channel " 7.4e-01 7.4e-01 abc"
+    close $channel
+    lassign [retention_tests::post $folder] status output
+    if {$status == 0 || ![string match "*hold_q_740.dat is*not three numbers*" $output]} {
+        error "status $status: [first_line $output]"
+    }
+
+    set folder [retention_tests::run_folder misnamed {800 1 750 0 795 1 790 0}]
+    close [open [file join $folder hold_q_7v5.dat] w]
+    lassign [retention_tests::post $folder] status output
+    if {$status == 0 || ![string match "*hold_q_7v5.dat does not name its supply*" $output]} {
+        error "status $status: [first_line $output]"
+    }
+}
+
+case retention post_empty_or_no_folder_fails {
+    set folder [retention_tests::run_folder empty {}]
+    lassign [retention_tests::post $folder] status output
+    if {$status == 0 || ![string match "*no hold curves in*" $output]} {
+        error "status $status: [first_line $output]"
+    }
+    lassign [retention_tests::post [file join $folder nothing]] status output
+    if {$status == 0 || ![string match "*no run folder*" $output]} {
+        error "status $status: [first_line $output]"
+    }
+    lassign [run_command env -u SIGNOFF_DIR tclsh bin/ishlobe drv-post] status output
+    if {$status != 2} {
+        error "drv-post without a folder gave status $status"
+    }
+}
+
+# a pair that still holds with its low end far from 0 (review R12)
+
+case retention high_low_end_holds {
+    set folder [retention_tests::run_folder high_low_end {}]
+    set curve [retention_tests::inverter {{0 1} {0.4 1} {0.6 0.3} {1 0.3}} 0.3]
+    retention_tests::write_curve [file join $folder hold_q_300.dat] $curve
+    retention_tests::write_curve [file join $folder hold_qb_300.dat] $curve
+    expect_error {ishlobe::snm::extract $curve $curve hold 0.3} "SNM_RANGE*"
+    set verdict [ishlobe::drv::judge $folder 300]
+    if {![dict get $verdict holds]} {
+        error "the pair at 300 mV counts as lost: [dict get $verdict detail]"
+    }
+    note [dict get $verdict detail]
+}
+
+case retention simulated_low_supply_holds {
+    set corner [ishlobe::sim::corner ff_hot]
+    set netlist build/extracted/sram6t_cell.spice
+    if {![file isfile $netlist]} {
+        exec signoff extract signoff/sram6t.toml sram6t_cell 2>@1
+    }
+    ishlobe::sim::simulate retention/ff_hot $corner [list $netlist] benches/drv.sp
+    set folder [ishlobe::sim::folder retention/ff_hot]
+    set result [ishlobe::drv::from_run $folder]
+
+    # find a holding supply whose low end fails the end-level check
+    set found ""
+    foreach verdict [dict get $result verdicts] {
+        set supply [dict get $verdict supply]
+        if {$supply == 800 || ![dict get $verdict holds]} {
+            continue
+        }
+        set bit [ishlobe::snm::load [file join $folder hold_q_$supply.dat]]
+        set bar [ishlobe::snm::load [file join $folder hold_qb_$supply.dat]]
+        if {[catch {ishlobe::snm::extract $bit $bar hold [expr {$supply / 1000.0}]} message]
+                && [string match SNM_RANGE* $message]} {
+            set found $supply
+            set low [expr {1000.0 * max([lindex $bit end 1], [lindex $bar end 1])}]
+            break
+        }
+    }
+    if {$found eq ""} {
+        error "no holding supply has its low end over a tenth of the supply, DRV [dict get $result drv] mV"
+    }
+    note [format "holds at %d mV with its low end at %.1f mV, DRV %d mV" $found $low [dict get $result drv]]
 }
