@@ -3,7 +3,9 @@ SIGNOFF_CONFIG := signoff/sram6t.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY := build/layout/sram6t_array.mag
 CROSSINGS := tclsh tools/crossings.tcl
-CROSSING_BENCHES := write snm
+CROSSING_BENCHES := write snm drv
+# the retention row is a worst of mismatch samples, so it takes its 40 there too
+CROSSING_SAMPLES_drv := 40
 
 .PHONY: all setup size layout signoff test check crossings clean
 
@@ -35,12 +37,13 @@ check: layout
 	PATTERN_RUN=build/signoff/sram6t/spec/pattern/ss_hot tclsh tests/run.tcl || status=1; \
 	exit $$status
 
-# Run outside CI before the corners count as closed. Both benches run even
-# when the first misses, and the target fails if either did.
+# Run outside CI before the corners count as closed. Every bench runs even
+# when one misses, and the target fails if any did.
 crossings: setup
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
-		$(CROSSINGS) $$bench || status=1; \
+		case $$bench in drv) samples=$(CROSSING_SAMPLES_drv) ;; *) samples=0 ;; esac; \
+		$(CROSSINGS) $$bench --samples $$samples || status=1; \
 	done; \
 	exit $$status
 

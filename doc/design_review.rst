@@ -113,9 +113,14 @@ built. The figures of the signoff run come from
        down to 20 mV with its step and end levels scaled to the supply, DRV is
        one step above the highest failing supply, and a sample that still
        holds at the floor is an error.
-     - Not built yet (``unbuilt:drv_bench``). Planned are the drv bench and
-       the retention tests (pass and fail lists in both orders, and a pass
-       below a failure).
+     - The stretch row drv takes 40 samples at every corner in the signoff
+       run, and its worst runs from 285 mV (ff_cold) to 445 mV (ss_cold and
+       ff_hot). The search floor is 100 mV, as the plan now sets it, and a
+       sample that still holds there is an error
+       (``retention:never_fails``). ``retention:pass_below_failure_both_orders``
+       keeps the DRV above a lone failure with holding supplies below it, in
+       both orders, and ``retention:changes_once_both_orders`` gives 230 mV
+       from one list in three orders.
    * - R6
      - The sizing tool reads every binding row, including ``pattern_errors``,
        which no sizing recipe measures, so either every candidate fails or the
@@ -213,7 +218,12 @@ built. The figures of the signoff run come from
      - high
      - The DRV post step checks end levels at 800 mV only, and below it a
        supply holds when the pair has three crossings and a lobe above zero.
-     - Not built yet (``unbuilt:drv_bench``).
+     - ``retention:simulated_low_supply_holds`` runs the drv bench on the
+       extracted leaf at ff_hot, where the nominal pair holds at 300 mV, its
+       DRV, with a lobe of 0.419 mV and its low end at 180.4 mV. The end check
+       rejects that pair with ``SNM_RANGE`` and ``drv-post`` counts it as
+       holding. ``retention:high_low_end_holds`` does the same on a hand pair
+       whose low end is at 30% of the supply.
    * - R13
      - A transient retention check with a 10 ns ramp and a fixed hold measures
        the ramp and the hold time, not retention.
@@ -225,7 +235,8 @@ built. The figures of the signoff run come from
        writes Q = 1, the state of the smaller lobe, through the bit lines,
        ramps the supply and bit lines down over 2 us and holds 2 ms. The
        state is kept at 330 mV, one step above the bench's DRV of 325 mV,
-       and lost at 320 mV.
+       and lost at 320 mV, and Q - QB moves by under 1 mV over the last
+       0.5 ms of each hold.
    * - R14
      - Making the leaf tile moves the word-line contact and the shared
        diffusion, so fault patches and an area test made on the present leaf
@@ -421,6 +432,18 @@ built. The figures of the signoff run come from
        with two contacts on each pull-down source loses 12.5 mV at
        7.7339 um2, which the area model's source-contact term gives
        (``size:area_model_matches_two_contact_leaf``).
+   * - R28
+     - A coarse DRV search that climbs back up in 5 mV steps from the last
+       supply that held passes only holding supplies, so it reports a DRV up
+       to 45 mV low, or climbs back to 800 mV.
+     - low
+     - Step down by 50 mV to the first loss, then step down by 5 mV from the
+       last supply that held until the pair is lost.
+     - ``benches/drv.sp`` searches this way, and its fine walk stops at its
+       second loss in a row. ``retention:changes_once_both_orders`` and
+       ``retention:pass_below_failure_both_orders`` hold a list that changes
+       once and one with a lone failure above holding supplies, and a full
+       5 mV walk with a lone failure at 420 mV gives 425 mV.
    * - R29
      - Widening both n strips for Cell M also widens the access devices,
        giving 0.49/0.42/0.49 um, which misses the Cell M condition.

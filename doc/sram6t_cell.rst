@@ -1129,19 +1129,143 @@ modelled, and the extracted leaf reads 199.1 mV at ff_hot (213.7 mV on the
 schematic), so it is no catch. The smallest cell that catches both is Cell T
 (see Sizing), which would have a lower read SNM than the drawn cell.
 
+Data retention
+--------------
+
+The retention bench (``benches/drv.sp``) runs the hold butterfly of the
+extracted leaf at supplies from 800 mV down, with the word line low and both
+bit lines on the supply. It steps down by 50 mV until the pair loses its
+state, then goes back to the last supply that held and steps down by 5 mV
+until it loses it again. Each supply's sweep has 125 steps from 0 to one step
+past the supply, so the step scales with the supply (6.4 mV at 800 mV and
+1.6 mV at 200 mV). Both curves of a supply come from one DC sweep, whose
+outer sweep sets the supply: the bench forces Q and then QB through 1 mOhm
+behavioural sources that are switched off, with no conductance, while the
+other node is forced. ``bin/ishlobe drv-post`` judges every written pair with
+the project's extractor and prints ``drv``, one 5 mV step above the highest
+supply that lost the state.
+
+At 800 mV the extractor checks the end levels as for hold SNM, and a pair
+that misses them or does not hold there is an error. Below 800 mV a pair
+holds when its curves cross exactly three times and both lobes are open. The
+end levels are not checked there, because near the retention voltage the low
+end of a pair that still holds rises far from 0. At ff_hot the nominal leaf
+holds at 300 mV, its DRV, with a lobe of 0.419 mV while the low end of its
+curves sits at 180.4 mV (``retention:simulated_low_supply_holds``). A sample
+that still holds at 100 mV is an error and gives no figure.
+
+The bench turns both curves by 45 degrees in its control script and counts
+the unstable crossings to steer the search, but only ``drv-post`` decides.
+Where a lobe of a fraction of a millivolt is lost in the bench and held in
+``drv-post``, the fine walk has already gone one step lower, because it stops
+at its second loss in a row. ``drv-post`` fails if the supply one step above
+its highest loss was not simulated.
+
+The table gives the DRV of the nominal leaf and the statistics of seeds 1 to
+40 at each corner, from ``signoff sim signoff/sram6t.toml drv --corner
+CORNER`` at commit fab8456, with and without ``--samples 0``. The worst
+sample is the figure of the stretch row drv, which allows 500 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal (mV)
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean + 3 sigma (mV)
+     - Least (mV)
+     - Worst (mV)
+   * - tt
+     - 205
+     - 244.5
+     - 40.7
+     - 366.7
+     - 170
+     - 350
+   * - tt_cold
+     - 245
+     - 287.2
+     - 30.9
+     - 380.0
+     - 230
+     - 360
+   * - tt_hot
+     - 280
+     - 315.8
+     - 39.8
+     - 435.1
+     - 240
+     - 420
+   * - ss_cold
+     - 395
+     - 385.2
+     - 33.9
+     - 487.0
+     - 330
+     - 445
+   * - ss_hot
+     - 275
+     - 309.0
+     - 40.4
+     - 430.2
+     - 235
+     - 415
+   * - ff_cold
+     - 140
+     - 210.6
+     - 36.8
+     - 321.1
+     - 140
+     - 285
+   * - ff_hot
+     - 300
+     - 338.4
+     - 38.9
+     - 455.0
+     - 265
+     - 445
+
+The row is met at every corner, with 55 mV in hand at ss_cold and ff_hot.
+Mismatch raises the DRV, because one inverter of the pair loses its gain
+first, so the mean lies above the nominal figure at every corner but
+ss_cold. There the nominal leaf holds at 395 mV with lobes of 21.2 mV, and
+at 390 mV each lobe opens a third stable point, so its curves cross seven
+times. Twelve of the 40 samples, the worst among them, cross five times in
+the same way at the supply under their DRV. The extractor counts any count
+other than three as a lost state, so at ss_cold the DRV is the supply at
+which the pair stops crossing three times, which lies above the supply at
+which a stored bit is lost. On sample 13, the worst at 445 mV, a transient
+of the kind below with a 50 ms hold (cold leakage settles slower) kept
+Q = 0 at 440 mV and 435 mV, where the curves cross five times, and lost it
+at 430 mV. That probe was run once by hand and is not a test. At the other
+corners every lost supply crosses once.
+
+A transient check ties the bench to the stored bit
+(``retention:transient_agrees``). On sample 1 at tt the bench gives 325 mV,
+with lobes of 52.497 mV and 0.426 mV at 325 mV, so the state with Q high is
+the one that goes. The test writes Q = 1 through the bit lines at 1.8 V,
+ramps the supply and bit lines down over 2 us with the word line low, holds
+for 2 ms and compares Q and QB at the end of the hold. The state is kept at
+330 mV (Q 329.7 mV, QB 149.3 mV) and lost at 320 mV (Q 5.5 mV, QB 320.0 mV),
+and Q - QB moves by under 1 mV over the last 0.5 ms of each hold. The flip
+at 320 mV takes about 0.44 ms after the ramp, so a short hold would read a
+cell that is still on its way as kept.
+
 Corner crossings
 ----------------
 
-``make crossings`` runs the write bench and then the snm bench on the
-extracted netlist of the drawn leaf at the twelve combinations of the
-specification's ranges that its corners leave out. For each bench,
+``make crossings`` runs the write bench, the snm bench and the retention
+bench on the extracted netlist of the drawn leaf at the twelve combinations
+of the specification's ranges that its corners leave out. For each bench,
 ``tools/crossings.tcl`` adds the crossings as corners to a scratch copy of
 ``signoff/sram6t.toml`` and runs ``signoff sim`` at each of them with
 ``--samples 0``. Where the snm bench's post step fails, the tool reads the
 curves that the run left in its folder with ``ishlobe::snm::from_run``, one
 case at a time, so you still get the hold SNM and, apart from it, the read
-SNM or the extractor's error code. The target runs both benches even when the
-first misses, and fails if either missed a row.
+SNM or the extractor's error code. The target runs every bench even when one
+misses, and fails if any missed a row. The retention bench is described under
+Retention at the crossings below.
 
 The figures below come from ``taskset -c 2,3 make crossings`` at commit
 083c4b7, which took 2 min 51 s on two cores and exited non-zero.
@@ -1268,9 +1392,98 @@ from the ``make crossings`` run above, and the schematic ones from those
      - schematic
      - (0.9292, 0.9292)
 
+Retention at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` also runs the retention bench at every crossing, with
+seeds 1 to 40 (``tools/crossings.tcl drv --samples 40``), because the row is
+a worst over mismatch. The bench sets its own supply, so the two supplies of
+a crossing give the same figures, and the ss and ff crossings repeat the
+corners of the same process and temperature. The figures come from that run
+at commit fab8456, and the nominal DRV from ``signoff sim`` with
+``--samples 0`` on the crossings configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Temperature (C)
+     - Nominal (mV)
+     - Least (mV)
+     - Worst (mV)
+     - Sigma (mV)
+     - Row
+   * - ss
+     - -40
+     - 395
+     - 330
+     - 445
+     - 33.9
+     - met
+   * - ss
+     - 125
+     - 275
+     - 235
+     - 415
+     - 40.4
+     - met
+   * - ff
+     - -40
+     - 140
+     - 140
+     - 285
+     - 36.8
+     - met
+   * - ff
+     - 125
+     - 300
+     - 265
+     - 445
+     - 38.9
+     - met
+   * - sf
+     - -40
+     - 415
+     - 320
+     - 460
+     - 34.8
+     - met
+   * - sf
+     - 125
+     - under 100
+     - under 100
+     - 235
+     -
+     - no figure
+   * - fs
+     - -40
+     - 240
+     - 170
+     - 490
+     - 74.7
+     - met
+   * - fs
+     - 125
+     - 475
+     - 435
+     - 615
+     - 39.3
+     - missed
+
+At fs and 125 C the row is missed, with 21 of the 40 samples over 500 mV.
+The nominal schematic there gives 475 mV, 480 mV with pull-ups of 0.56 um or
+0.84 um and 420 mV with pull-downs of 0.84 um, so the pull-down strength sets
+it and not the pull-up. The sizing tool takes no retention row, and no cell
+that keeps 500 mV over mismatch at this crossing has been sized. At sf and
+125 C the nominal leaf and 6 of the 40 samples still hold at 100 mV, which
+the bench reports as an error rather than a DRV, so the row has no figure.
+The other 34 samples give 105 mV to 235 mV. Both crossings stand in
+``signoff/pending`` at each supply as ``crossings:CROSSING:drv``.
+
 Not measured yet
 ----------------
 
-The data retention voltage has no bench yet, and the SNM bench has not been
-run on the extracted leaf at the other ten corner crossings. Each open item is
-a row of ``signoff/pending``.
+Every row of the 6T table is measured on the extracted leaf at every corner.
+The read SNM row at the two sf cold crossings and the retention row at the
+fs and sf hot crossings are open, as given above, and each is a row of
+``signoff/pending``.

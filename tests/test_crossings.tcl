@@ -83,13 +83,13 @@ proc crossing_tests::expect_misses {result count} {
 
 # make target
 
-case crossings make_runs_both_benches {
+case crossings make_runs_every_bench {
     set problems {}
-    foreach miss {write snm none} {
+    foreach miss {write snm drv none} {
         lassign [run_command env CROSSINGS_MISS=$miss make -s -o setup crossings \
             "CROSSINGS=sh $crossing_tests::stub"] status output
-        set ran [regexp -all -inline -line {^crossings stub: \S+$} $output]
-        if {$ran ne {{crossings stub: write} {crossings stub: snm}}} {
+        set ran [regexp -all -inline -line {^crossings stub: .+$} $output]
+        if {$ran ne {{crossings stub: write --samples 0} {crossings stub: snm --samples 0} {crossings stub: drv --samples 40}}} {
             lappend problems "with $miss missing, ran '[join $ran {, }]'"
         }
         if {($miss eq "none") != ($status == 0)} {

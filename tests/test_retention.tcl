@@ -421,24 +421,16 @@ case retention simulated_low_supply_holds {
     set folder [ishlobe::sim::folder retention/ff_hot]
     set result [ishlobe::drv::from_run $folder]
 
-    # find a holding supply whose low end fails the end-level check
-    set found ""
-    foreach verdict [dict get $result verdicts] {
-        set supply [dict get $verdict supply]
-        if {$supply == 800 || ![dict get $verdict holds]} {
-            continue
-        }
-        set bit [ishlobe::snm::load [file join $folder hold_q_$supply.dat]]
-        set bar [ishlobe::snm::load [file join $folder hold_qb_$supply.dat]]
-        if {[catch {ishlobe::snm::extract $bit $bar hold [expr {$supply / 1000.0}]} message]
-                && [string match SNM_RANGE* $message]} {
-            set found $supply
-            set low [expr {1000.0 * max([lindex $bit end 1], [lindex $bar end 1])}]
-            break
-        }
+    # check the lowest holding supply against the end-level check
+    set supply [dict get $result drv]
+    set bit [ishlobe::snm::load [file join $folder hold_q_$supply.dat]]
+    set bar [ishlobe::snm::load [file join $folder hold_qb_$supply.dat]]
+    expect_error {ishlobe::snm::extract $bit $bar hold [expr {$supply / 1000.0}]} "SNM_RANGE*"
+    set lobes [ishlobe::snm::extract $bit $bar hold [expr {$supply / 1000.0}] 0]
+    if {[llength [dict get $lobes crossings]] != 3 || [dict get $lobes snm] <= 0} {
+        error "at $supply mV the pair does not hold: $lobes"
     }
-    if {$found eq ""} {
-        error "no holding supply has its low end over a tenth of the supply, DRV [dict get $result drv] mV"
-    }
-    note [format "holds at %d mV with its low end at %.1f mV, DRV %d mV" $found $low [dict get $result drv]]
+    set low [expr {1000.0 * max([lindex $bit end 1], [lindex $bar end 1])}]
+    note [format "holds at %d mV, the DRV, with its low end at %.1f mV and a lobe of %.3f mV" \
+        $supply $low [dict get $lobes snm]]
 }

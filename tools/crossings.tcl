@@ -6,17 +6,19 @@ package require ishlobe::crossings
 
 set bench ""
 set list_only 0
+set samples 0
 set config signoff/sram6t.toml
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     switch -- $word {
         --list { set list_only 1 }
         --config { set config [lindex $argv [incr index]] }
+        --samples { set samples [lindex $argv [incr index]] }
         default { set bench $word }
     }
 }
-if {$bench eq "" || $config eq ""} {
-    puts stderr "usage: tclsh tools/crossings.tcl BENCH \[--list\] \[--config CONFIG\]"
+if {$bench eq "" || $config eq "" || ![string is integer -strict $samples] || $samples < 0} {
+    puts stderr "usage: tclsh tools/crossings.tcl BENCH \[--list\] \[--config CONFIG\] \[--samples N\]"
     exit 2
 }
 set limits [file rootname $config].limits.toml
@@ -72,7 +74,7 @@ foreach crossing $crossings {
     flush stdout
     set status 0
     try {
-        set output [exec signoff sim $scratch $bench --corner $name --samples 0 2>@1]
+        set output [exec signoff sim $scratch $bench --corner $name --samples $samples 2>@1]
     } trap CHILDSTATUS {output options} {
         set status [lindex [dict get $options -errorcode] 2]
     } on error message {

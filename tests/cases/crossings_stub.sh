@@ -1,6 +1,6 @@
 #!/bin/sh
 # Crossings stand-in
-echo "crossings stub: $1"
+echo "crossings stub: $*"
 if [ "$1" = "$CROSSINGS_MISS" ]; then
     exit 1
 fi

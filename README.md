@@ -2,7 +2,7 @@
 
 ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`, drawn at the widths of Cell M of the sizing study (0.49/0.42/0.42 um, pull-down, pull-up, access). Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners. The second block is the 8x8 array `sram6t_array`, which `layout/array.tcl` tiles from the drawn leaf and which the write-and-read pattern test of `benches/pattern.sp` judges after extraction (`doc/sram6t_array.rst`).
 
-Hold and read static noise margins are measured by the project's own extractor, a Tcl implementation of the Static Noise Margin Parametric Test note, which `bin/ishlobe snm-post` runs on the butterfly curves of `benches/snm.sp`. `tools/snm_rotated.py` computes the same margins by the rotated-axes method, as an independent check.
+Hold and read static noise margins are measured by the project's own extractor, a Tcl implementation of the Static Noise Margin Parametric Test note, which `bin/ishlobe snm-post` runs on the butterfly curves of `benches/snm.sp`. `tools/snm_rotated.py` computes the same margins by the rotated-axes method, as an independent check. The data retention voltage comes from `benches/drv.sp`, which runs the hold butterfly at supplies from 800 mV down, 50 mV steps to the first loss and then 5 mV steps, and `bin/ishlobe drv-post`, which judges every supply's curves with the same extractor and prints the DRV one step above the highest supply that lost the state (`doc/sram6t_cell.rst`, Data retention).
 
 ## Set-up on a fresh machine
 
@@ -88,11 +88,11 @@ On the all-minimum leaf the default stayed within 0.3 mV of the extracted figure
 
 ## Tests
 
-`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, its mismatch samples against `signoff sim`, and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`), `crossings` and `mesh` (the path resistances on hand-written networks, and the series check on the extracted leaf). A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, its mismatch samples against `signoff sim`, and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`), `retention` (the DRV search on pass and fail lists, `bin/ishlobe drv-post`, a simulated low-supply pair and a transient retention check), `crossings` and `mesh` (the path resistances on hand-written networks, and the series check on the extracted leaf). A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
 
 ## Corner crossings
 
-The specification's corners leave out some combinations of its process, supply and temperature ranges (ss at the high supply, ff at the low supply, and the skewed sf and fs processes). `make crossings` runs the write bench and then the snm bench at each of them on the extracted cell, and fails if either misses a row. Where the snm bench's post step fails, the tool reads the hold and read curves of the run folder one case at a time, so that you still get the hold SNM and the read SNM's error code apart. It is run outside CI, before the corners count as closed, and its results are recorded in the datasheet.
+The specification's corners leave out some combinations of its process, supply and temperature ranges (ss at the high supply, ff at the low supply, and the skewed sf and fs processes). `make crossings` runs the write bench, the snm bench and the retention bench (with its 40 mismatch samples) at each of them on the extracted cell, and fails if any misses a row. Where the snm bench's post step fails, the tool reads the hold and read curves of the run folder one case at a time, so that you still get the hold SNM and the read SNM's error code apart. It is run outside CI, before the corners count as closed, and its results are recorded in the datasheet.
 
 ## Specification
 
