@@ -30,12 +30,10 @@ signoff: setup layout
 test: setup layout
 	tclsh tests/run.tcl
 
-# The tests run after the sign-off and read its pattern run at ss_hot.
+# The tests start once the sign-off's spec check is done, beside its faults
+# check, and read its pattern run at ss_hot.
 check: layout
-	@status=0; \
-	signoff run $(SIGNOFF_CONFIG) || status=$$?; \
-	PATTERN_RUN=build/signoff/sram6t/spec/pattern/ss_hot tclsh tests/run.tcl || status=1; \
-	exit $$status
+	@bash tools/check.sh $(SIGNOFF_CONFIG)
 
 # Run outside CI before the corners count as closed. Every bench runs even
 # when one misses, and the target fails if any did.
