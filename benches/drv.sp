@@ -1,6 +1,7 @@
 Data retention of the 6T cell: hold butterflies from 800 mV down
 .param vdd=1.8
 .param steps=125
+.csparam steps={steps}
 
 * supply and word line; the bit lines sit on the supply
 VDD vdd 0 {vdd}
@@ -21,7 +22,6 @@ BQB 0 xdut.qb I = (v(k) < 1 + 1.5/steps ? 0 : 1e3) * ((v(k) - 1 - 2/steps)*v(vdd
 .control
 set wr_singlescale
 set wr_vecnames
-let steps = 125
 let points = steps + 2
 let kstep = 1/steps
 let kstop = 2 + 3.5/steps

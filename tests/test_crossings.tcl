@@ -210,3 +210,12 @@ case crossings garbled_figure_fails {
     expect_error {ishlobe::crossings::verdict 45O [dict get $specs hold_snm]} "figure '45O' is not a number"
     expect_error {ishlobe::crossings::specs tests/cases/garbled.limits.toml} "cannot read tests/cases/garbled.limits.toml*"
 }
+
+case crossings bad_sample_count_fails {
+    foreach count {x -1 {}} {
+        lassign [run_command tclsh tools/crossings.tcl drv --samples $count] status output
+        if {$status != 2 || ![string match "usage:*" $output]} {
+            error "--samples '$count' gave status $status: [first_line $output]"
+        }
+    }
+}
