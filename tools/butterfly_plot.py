@@ -11,7 +11,7 @@ import tomllib
 
 import numpy
 
-from snm_rotated import ROOT_HALF, load_curve, read_table, rotate
+from snm_rotated import ROOT_HALF, crossings, load_curve, read_table, rotate
 
 try:
     import matplotlib
@@ -25,7 +25,6 @@ except ImportError:
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/sram6t.toml"
 TOLERANCE_MV = 0.5
-ZERO_VOLTS = 1e-9
 
 
 class Failure(Exception):
@@ -103,29 +102,6 @@ def read_curves(folder, supply):
     return curves
 
 
-def crossings(gap):
-    # split the gap into runs of one sign
-    sign = numpy.sign(gap)
-    sign[numpy.abs(gap) < ZERO_VOLTS] = 0
-    nonzero = numpy.flatnonzero(sign)
-    if len(nonzero) == 0:
-        raise Failure("the read curves coincide")
-    change = numpy.flatnonzero(sign[nonzero[1:]] != sign[nonzero[:-1]])
-    before = list(nonzero[change])
-    after = list(nonzero[change + 1])
-
-    # A zero run at an end of the shared range is a crossing at a rail corner.
-    if nonzero[0] > 0:
-        before.insert(0, -1)
-        after.insert(0, nonzero[0])
-    if nonzero[-1] < len(gap) - 1:
-        before.append(nonzero[-1])
-        after.append(len(gap))
-    if len(after) != 3:
-        raise Failure(f"the read curves cross {len(after)} times, not three times")
-    return before, after
-
-
 def inscribed(curves, supply):
     # place both curves in the Q-QB plane, clamped to the rails
     q_in, q_out = curves["read_q"]
@@ -145,7 +121,10 @@ def inscribed(curves, supply):
     along_q = numpy.interp(u, *forced_q)
     along_qb = numpy.interp(u, *forced_qb)
     gap = along_q - along_qb
-    before, after = crossings(gap)
+    try:
+        before, after = crossings(gap)
+    except ValueError as error:
+        raise Failure(f"the read curves give {error}") from None
 
     # The lower lobe lies at negative u, where the read_qb curve is the outer one.
     squares = {}

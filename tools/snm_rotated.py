@@ -75,6 +75,17 @@ def snm(bit_in, bit_out, bar_in, bar_out, vdd):
     u = numpy.unique(u[(u >= low) & (u <= high)])
     gap = numpy.interp(u, bit_u, bit_w) - numpy.interp(u, bar_u, bar_w)
 
+    before, after = crossings(gap)
+
+    # measure each lobe between its crossings
+    lower = numpy.max(numpy.abs(gap[after[0]:before[1] + 1]))
+    upper = numpy.max(numpy.abs(gap[after[1]:before[2] + 1]))
+    upper = float(upper * ROOT_HALF * 1000)
+    lower = float(lower * ROOT_HALF * 1000)
+    return {"upper": upper, "lower": lower, "snm": min(upper, lower)}
+
+
+def crossings(gap):
     # find sign changes and end touches
     sign = numpy.sign(gap)
     sign[numpy.abs(gap) < ZERO_VOLTS] = 0
@@ -95,13 +106,7 @@ def snm(bit_in, bit_out, bar_in, bar_out, vdd):
         after = numpy.concatenate((after, [len(gap)]))
     if len(after) != 3:
         raise ValueError(f"SNM_CROSSINGS {len(after)}")
-
-    # measure each lobe between its crossings
-    lower = numpy.max(numpy.abs(gap[after[0]:before[1] + 1]))
-    upper = numpy.max(numpy.abs(gap[after[1]:before[2] + 1]))
-    upper = float(upper * ROOT_HALF * 1000)
-    lower = float(lower * ROOT_HALF * 1000)
-    return {"upper": upper, "lower": lower, "snm": min(upper, lower)}
+    return before, after
 
 
 def read_table(path):
