@@ -155,7 +155,10 @@ this order: all zeros, all ones, checkerboard (bit = (row + column) mod 2),
 inverse checkerboard. A pattern is written row by row (rows 0 to 7), and then
 rows 0 to 7 are read, and read again, so that a read that upsets a cell after
 its strobe, or a write that disturbs a row written before, is seen on a later
-read. That is 96 slots: 32 writes and 64 reads.
+read. That is 96 slots: 32 writes and 64 reads. As a memory tester does, the
+run stops after the first pattern that reads a bit wrong, so the error count
+of a failing array covers the reads up to the end of that pattern. A correct
+array runs all four patterns.
 
 **Timing.** The first slot starts after 1 ns in which the bit lines are
 measured. Every slot is 1.5 ns long and starts with a 0.5 ns precharge of both
@@ -175,7 +178,7 @@ where BL is above BLB at the strobe. It prints:
    * - Figure
      - Meaning
    * - ``errors``
-     - bits read back wrong over all 512 bit reads (a difference of exactly 0 counts as wrong)
+     - bits read back wrong over all 512 bit reads, or up to the stop (a difference of exactly 0 counts as wrong)
    * - ``read_dv``
      - least bit-line difference at any strobe, in the direction of the stored bit, in mV (negative where a bit reads wrong)
    * - ``column_ff``

@@ -353,6 +353,85 @@ case pattern bad_strobe_files_fail {
     }
 }
 
+# Ones, pass 2, row 5, column 2 read wrong, and the run stopped after ones
+case pattern stopped_run_counts_to_its_stop {
+    set read [pattern_tests::read_index ones 2 5]
+    set value [pattern_tests::field $read 2]
+    set folder [pattern_tests::folder stopped [list [list $read 2 [expr {-$value}]]] {
+        set lines [list {*}[lrange $lines 0 31] "stopped after ones"]
+    }]
+    lassign [run_command tclsh bin/ishlobe pattern-post --dir $folder] status output
+    if {$status != 0} {
+        error "pattern-post exited with $status for a stopped run: [first_line $output]"
+    }
+    if {![string match "*run stopped after pattern 2 of 4 (ones)*first 32 of the 64 reads*" $output]} {
+        error "pattern-post did not say that the run stopped after ones"
+    }
+    set figures [ishlobe::sim::figures $output]
+    if {[dict get $figures errors] != 1} {
+        error "[dict get $figures errors] errors for one wrong bit before the stop"
+    }
+    expect_near read_dv [dict get $figures read_dv] [expr {-abs($value)}] 0.001
+}
+
+case pattern stopped_files_fail {
+    set read [pattern_tests::read_index ones 2 5]
+    set flip [list [list $read 2 [expr {-[pattern_tests::field $read 2]}]]]
+
+    # a short file needs the stop line, and the stop a wrong bit
+    pattern_tests::refused unmarked "*holds 32 of the 64 reads" $flip {set lines [lrange $lines 0 31]}
+    pattern_tests::refused clean_stop "*stopped after ones, but no bit read wrong" {} {
+        set lines [list {*}[lrange $lines 0 31] "stopped after ones"]
+    }
+
+    # the reads end with the pattern that the stop line names
+    pattern_tests::refused stop_one_short "*holds 31 reads, not 32" $flip {
+        set lines [list {*}[lrange $lines 0 30] "stopped after ones"]
+    }
+    pattern_tests::refused stop_one_over "*holds 33 reads, not 32" $flip {
+        set lines [list {*}[lrange $lines 0 32] "stopped after ones"]
+    }
+    pattern_tests::refused stop_after_last "*stopped after inverse, the last pattern" $flip {
+        lappend lines "stopped after inverse"
+    }
+
+    # a garbled or misplaced stop line
+    pattern_tests::refused stop_garbled "*is not \"stopped after\" and a pattern: stopped after stripes" $flip {
+        set lines [list {*}[lrange $lines 0 31] "stopped after stripes"]
+    }
+    pattern_tests::refused stop_inside "*line 33 * has 3 fields, not 9" $flip {
+        set lines [list {*}[lrange $lines 0 31] "stopped after ones" {*}[lrange $lines 32 end]]
+    }
+
+    # the count takes whole patterns only
+    set values [ishlobe::pattern::strobes $pattern_tests::strobes]
+    expect_error {ishlobe::pattern::count [lrange $values 0 19]} "20 reads given, which do not end a pattern*"
+    expect_error {ishlobe::pattern::count {}} "0 reads given*"
+}
+
+# Each stop but the last pattern's falls after the pattern's last strobe and
+# before the next word line rises, on a corner of the precharge clock.
+case pattern stops_fall_between_patterns {
+    namespace upvar ::ishlobe::pattern patterns patterns precharge precharge slot slot wordline wordline
+    set times [lmap {- time} [regexp -all -inline -line {^\s*stop when time > ([0-9.]+)n$} \
+        [read_text benches/pattern.sp]] {set time}]
+    if {[llength $times] != [llength $patterns] - 1} {
+        error "benches/pattern.sp has [llength $times] stops, not [expr {[llength $patterns] - 1}]"
+    }
+    set slots [ishlobe::pattern::slots]
+    foreach pattern [lrange $patterns 0 end-1] next [lrange $patterns 1 end] time $times {
+        set last [lindex [lsearch -all -inline -index 0 [ishlobe::pattern::reads] $pattern] end 3]
+        set rise [expr {[ishlobe::pattern::start [lsearch -index 1 $slots $next]] + [lindex $wordline 0]}]
+        if {$time <= $last || $time >= $rise} {
+            error "the stop after $pattern at $time ns is not between its last strobe at $last ns and $rise ns"
+        }
+        set cycles [expr {($time - [ishlobe::pattern::start 0] - [lindex $precharge 0]) / $slot}]
+        if {abs($cycles - round($cycles)) > 1e-9} {
+            error "the stop after $pattern at $time ns is not on a corner of the precharge clock"
+        }
+    }
+}
+
 case pattern bad_column_files_fail {
     set good [read_text $pattern_tests::column]
     set folder [file normalize build/tests/pattern/column]

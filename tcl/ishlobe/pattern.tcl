@@ -111,13 +111,30 @@ proc ishlobe::pattern::lines {path what comments} {
 # Read the strobe file that the bench wrote
 #
 # Each line is a strobe time in s and the bit-line difference BL - BLB of
-# every column in mV, one line a read in the order of the sequence. Returns
-# one list of column values a read.
+# every column in mV, one line a read in the order of the sequence. The bench
+# stops after the first pattern that reads a bit wrong, and then the file
+# holds the reads up to the end of that pattern and a last line "stopped
+# after PATTERN". Returns one list of column values a read.
 proc ishlobe::pattern::strobes {path} {
     variable columns
+    variable patterns
     set reads [reads]
+    set entries [lines $path strobe 0]
+
+    # take off the stop line
+    set stopped ""
+    lassign [lindex $entries end] number words
+    if {[lindex $words 0] eq "stopped"} {
+        if {[llength $words] != 3 || [lindex $words 1] ne "after" || [lindex $words 2] ni $patterns} {
+            error "line $number of $path is not \"stopped after\" and a pattern: [join $words]"
+        }
+        set stopped [lindex $words 2]
+        set entries [lrange $entries 0 end-1]
+    }
+
+    # read the strobes in the order of the sequence
     set values {}
-    foreach entry [lines $path strobe 0] {
+    foreach entry $entries {
         lassign $entry number words
         if {[llength $words] != $columns + 1} {
             error "line $number of $path has [llength $words] fields, not [expr {$columns + 1}]"
@@ -137,27 +154,46 @@ proc ishlobe::pattern::strobes {path} {
         }
         lappend values [lrange $words 1 end]
     }
-    if {[llength $values] != [llength $reads]} {
-        error "$path holds [llength $values] of the [llength $reads] reads"
+    if {$stopped eq ""} {
+        if {[llength $values] != [llength $reads]} {
+            error "$path holds [llength $values] of the [llength $reads] reads"
+        }
+        return $values
+    }
+
+    # a stopped run holds its last pattern whole, and a bit read wrong
+    if {$stopped eq [lindex $patterns end]} {
+        error "$path says the run stopped after $stopped, the last pattern"
+    }
+    set due [expr {[lindex [lsearch -all -index 0 $reads $stopped] end] + 1}]
+    if {[llength $values] != $due} {
+        error "$path says the run stopped after $stopped, but holds [llength $values] reads, not $due"
+    }
+    if {[dict get [count $values] errors] == 0} {
+        error "$path says the run stopped after $stopped, but no bit read wrong"
     }
     return $values
 }
 
 # Count the bits read back wrong and find the least difference
 #
-# A bit reads 1 where BL is above BLB. The margin of a read is the difference
-# in the direction of the stored bit, so a wrong bit has a negative margin.
-# Returns a dict of errors, read_dv (mV) and worst {pattern pass row column}.
+# The values are the reads of one or more whole patterns from the start of
+# the sequence. A bit reads 1 where BL is above BLB. The margin of a read is
+# the difference in the direction of the stored bit, so a wrong bit has a
+# negative margin. Returns a dict of errors, read_dv (mV) and worst
+# {pattern pass row column}.
 proc ishlobe::pattern::count {values} {
     variable columns
     set reads [reads]
-    if {[llength $values] != [llength $reads]} {
-        error "[llength $values] reads given for the [llength $reads] of the sequence"
+    set total [llength $values]
+    if {$total == 0 || $total > [llength $reads]
+            || ($total < [llength $reads] && [lindex $reads $total-1 0] eq [lindex $reads $total 0])} {
+        error "$total reads given, which do not end a pattern of the [llength $reads] of the sequence"
     }
     set errors 0
     set least ""
     set worst {}
-    foreach read $reads measured $values {
+    foreach read [lrange $reads 0 $total-1] measured $values {
         lassign $read pattern pass row
         if {[llength $measured] != $columns} {
             error "read of $pattern pass $pass row $row has [llength $measured] columns"
