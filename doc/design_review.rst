@@ -198,8 +198,8 @@ built. The figures of the signoff run come from
        153.2 mV (ss_hot) to 537.8 mV (ff_cold), so no strobe sees full
        swing. Each pattern is read twice after all eight rows are written,
        and errors is 0 at every corner. The ``faults`` check catches the
-       broken_cell fault with 4 errors at every corner
-       (``doc/sram6t_array.rst``).
+       broken_cell fault at every corner, where the run stops after all ones
+       with 2 errors (``doc/faults.rst``).
    * - R11
      - A simulated butterfly committed as a test input is a committed waveform.
      - low

@@ -35,7 +35,7 @@ every corner on the extracted netlists.
    * - broken_cell
      - Q of the array's cell in row 5, column 2 tied to VSS
      - pattern_errors
-     - caught: 4 errors at every corner
+     - caught: 2 errors at every corner, the run stopped after all ones
      - none
 
 No fault makes the design weaker. They live only in the patches, the drawn
@@ -276,6 +276,10 @@ the pattern row.
 The cell can still be read as a 0, so the zeros and inverse-checkerboard
 patterns pass over it. Writing a 1 fails, and in the all-ones and
 checkerboard patterns (bit (5 + 2) mod 2 = 1) both reads of that bit come back
-wrong. The ``faults`` check of the signoff run in CI gave 4 errors at each of
-the seven corners, and the least difference of each run was at row 5,
-column 2 (-514.1 mV at tt, -273.7 mV at ss_hot, the smallest).
+wrong. The pattern run stops after the first pattern that reads a bit wrong,
+so it ends after all ones with 2 errors. ``signoff sim signoff/sram6t.toml
+pattern`` on a patched copy of commit 95879f7 gave 2 errors at each of the
+seven corners, with the least difference at row 5, column 2 (-513.1 mV at tt,
+-273.4 mV at ss_hot, the smallest). Before the run stopped early, the
+``faults`` check of the signoff run in CI gave 4 errors at each corner, the
+two wrong reads of the checkerboard included.

@@ -288,6 +288,16 @@ missing, short, long, out of order or not numeric, and a column file that
 lacks a line or holds a non-positive or garbled figure, each end the post step
 with an error and no figure.
 
+A run that stopped after a pattern is accepted only with the stop line at the
+end of ``strobes.txt``, exactly the reads up to the end of the named pattern,
+and at least one bit read wrong among them
+(``pattern:stopped_run_counts_to_its_stop``). A short file without the line, a
+stop line with no wrong bit, one read too many or too few, a stop after the
+last pattern and a garbled or misplaced stop line each end the post step with
+an error (``pattern:stopped_files_fail``). ``pattern:stops_fall_between_patterns``
+checks that every stop of the committed deck falls after its pattern's last
+strobe, before the next word line rises, on a corner of the precharge clock.
+
 Planted fault
 -------------
 
@@ -400,3 +410,21 @@ once and compared with a committed copy of its table
 runs the sign-off first, so that the two checks of the pattern bench read its
 run at ss_hot instead of running the bench again. Those two runs took about
 4.6 minutes each in that CI run.
+
+The pattern run now stops after the first pattern that reads a bit wrong.
+ngspice sets a breakpoint at a stop given before the run, so each stop lies
+on the first corner of the precharge clock in the next pattern, where the run
+has a time point already. On the correct array at tt and ss_hot the errors,
+read_dv and column figures are the same as before to the printed digit, with
+the same number of time points, and no strobe moved by more than 1e-8 mV. On
+the broken-cell array at tt the run stops after the all-ones pattern with 2
+errors (4 over the whole run), and its ngspice process took 127.8 s against
+253.4 s, a pair-by-pair ratio of 0.511 (``farm-bench``, three runs each on one
+core, median). The faults chain therefore takes about half its time.
+
+With the retention row added to the spec check, and the tests started beside
+the faults check (``tools/check.sh``), the CI run of commit 6a2611d, before
+the early stop, took 53.3 minutes on a clean clone on 2 cores (86.1
+CPU-minutes). The spec check took 22.6 minutes (budget 22), of which the
+retention row's 287 runs took about 5.5, and the faults check 30.7 minutes
+(budget 18). The tests ended inside the faults check.

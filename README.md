@@ -13,7 +13,7 @@ make size       # runs the sizing study of the 6T cell over the default grid and
 make check      # runs the sign-off, then every test of the project
 ```
 
-`make size` runs `bin/ishlobe size`, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone: DRC, LVS, extraction and the benches at every corner, for the cell and the array, and the planted faults. `tools/check.sh` starts the tests once the sign-off's spec check has printed its verdict, so that they run beside its faults check, which leaves a core idle, and the checks of the pattern bench read its run at ss_hot. Their output follows the sign-off's, and their log is `build/check/tests.log`. The pattern bench takes about 4 minutes of one core at each corner on the machine of the last CI run, and its planted fault runs it again at every corner one after another, so that run took 66.1 minutes on a clean clone on 2 cores (92.3 CPU-minutes) before the tests were cut by two runs (see `doc/sram6t_array.rst`, Run time).
+`make size` runs `bin/ishlobe size`, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone: DRC, LVS, extraction and the benches at every corner, for the cell and the array, and the planted faults. `tools/check.sh` starts the tests once the sign-off's spec check has printed its verdict, so that they run beside its faults check, which leaves a core idle, and the checks of the pattern bench read its run at ss_hot. Their output follows the sign-off's, and their log is `build/check/tests.log`. The pattern bench takes about 4 minutes of one core at each corner on the machine of the last CI run, and its planted fault runs it again at every corner one after another. That run stops after the first pattern that reads a bit wrong, which halves the chain. On 2 cores the CI run of commit 6a2611d, with the retention row and without the early stop, took 53.3 minutes on a clean clone (86.1 CPU-minutes, see `doc/sram6t_array.rst`, Run time).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault that is not met or not built yet. CI runs `bash .ci/run`, which runs `make check` and prints that list.
 
