@@ -100,8 +100,9 @@ proc ishlobe::crossings::judge {bench corner vdd output status specs} {
         lappend problems "signoff sim exited with status $status and judged no row"
     }
 
-    # Miss every row of the bench that signoff left out. Sampled rows are not
-    # run at the crossings.
+    # Miss every row of the bench that signoff left out. Sampled rows are
+    # skipped here, because only the retention bench runs its samples at the
+    # crossings, and signoff prints its row whenever the bench runs.
     dict for {name entry} $specs {
         if {[string match "$bench.*" [dict get $entry figure]] && ![dict exists $entry samples]
                 && ![dict exists $rows $name]} {
