@@ -413,11 +413,7 @@ case retention high_low_end_holds {
 
 case retention simulated_low_supply_holds {
     set corner [ishlobe::sim::corner ff_hot]
-    set netlist build/extracted/sram6t_cell.spice
-    if {![file isfile $netlist]} {
-        exec signoff extract signoff/sram6t.toml sram6t_cell 2>@1
-    }
-    ishlobe::sim::simulate retention/ff_hot $corner [list $netlist] benches/drv.sp
+    ishlobe::sim::simulate retention/ff_hot $corner [list [retention_tests::extract_leaf]] $retention_tests::bench
     set folder [ishlobe::sim::folder retention/ff_hot]
     set result [ishlobe::drv::from_run $folder]
 
