@@ -19,28 +19,5 @@ VBL_B bl_b 0 {vdd}
 VBLB_B blb_b 0 {vdd}
 xb bl_b blb_b wl_w vdd vss sram6t_cell
 
-.nodeset v(xa.q)={vdd} v(xa.qb)=0 v(xb.q)=0 v(xb.qb)={vdd}
-
-* Sweep each cell in a run of its own. In one shared sweep the flip of one
-* cell drags the other through a false crossing, which overstates an unequal cell.
-.control
-dc VBL_A $&supply 0 $&write_down
-let trip_q = -1
-meas dc trip_q find v(bl_a) when v(xa.q)=v(xa.qb)
-set found_q = $&trip_q
-
-dc VBLB_B $&supply 0 $&write_down
-let trip_qb = -1
-meas dc trip_qb find v(blb_b) when v(xb.q)=v(xb.qb)
-let trip_q = $found_q
-
-* print the smaller trip only when both cells flipped
-if trip_q >= 0 & trip_qb >= 0
-  let margin = 1000*trip_q
-  if trip_qb < trip_q
-    let margin = 1000*trip_qb
-  end
-  echo "write_margin = $&margin"
-end
-.endc
+.include write_trip.inc
 .end

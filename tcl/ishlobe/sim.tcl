@@ -188,6 +188,44 @@ proc ishlobe::sim::crossings {corners} {
     return $result
 }
 
+# Read a deck's lines with the project's own included files read in
+#
+# A relative .include names a file beside the file that includes it, as in
+# signoff, so that a recipe shared by the benches of both cells runs the same
+# in the tool and in the sign-off. An absolute path is left to ngspice.
+proc ishlobe::sim::lines {path {parents {}}} {
+    if {![file isfile $path]} {
+        if {[llength $parents]} {
+            error "no file $path, included by [lindex $parents end]"
+        }
+        error "no deck or netlist $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.inc(?:lude)?(\s.*)?$} $line -> name]} {
+            lappend result $line
+            continue
+        }
+        set name [string trim [string trim $name] {"'}]
+        if {$name eq "" || [regexp {\s} $name]} {
+            error "cannot read the included file of '[string trim $line]' in $path"
+        }
+        if {[file pathtype $name] ne "relative"} {
+            lappend result $line
+            continue
+        }
+        set other [file normalize [file join [file dirname $path] $name]]
+        if {$other in [list {*}$parents [file normalize $path]]} {
+            error "$path includes $name, which includes it again"
+        }
+        lappend result {*}[lines $other [list {*}$parents [file normalize $path]]]
+    }
+    return $result
+}
+
 # Assemble a deck from the header, cell netlists and a bench
 proc ishlobe::sim::deck {corner cells bench} {
     foreach path [list {*}$cells $bench] {
@@ -195,9 +233,7 @@ proc ishlobe::sim::deck {corner cells bench} {
             error "no deck or netlist $path"
         }
     }
-    set channel [open $bench]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines $bench]
 
     # Drop the title line and .end, as signoff does
     set title [lindex $lines 0]

@@ -22,9 +22,10 @@ proc ishlobe::size::recipe {path} {
     if {![file isfile $path]} {
         fail SIZE_RECIPE "no recipe deck $path"
     }
-    set channel [open $path]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
+    if {[catch {ishlobe::sim::lines $path} lines]} {
+        fail SIZE_RECIPE $lines
+    }
+    set lines [lrange $lines 1 end]
     set netlist {}
     set control {}
     set inside 0

@@ -1,0 +1,3 @@
+Deck with an include by whole path
+.include /nonexistent/models.spice
+.end

@@ -1,0 +1,1 @@
+VLEAF leaf 0 1

@@ -1,0 +1,3 @@
+Deck whose included files include each other
+.include loop_a.inc
+.end

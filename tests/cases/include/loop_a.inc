@@ -1,0 +1,2 @@
+VA a 0 1
+.include loop_b.inc

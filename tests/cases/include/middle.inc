@@ -1,0 +1,2 @@
+VMIDDLE middle 0 1
+.include "leaf.inc"

@@ -1,0 +1,3 @@
+Deck with an include that names no file
+.include
+.end
