@@ -1,5 +1,6 @@
 # ishlobe
-SIGNOFF_CONFIG := signoff/sram6t.toml
+# The 6T configuration comes first: its spec check decides when the rest start
+SIGNOFF_CONFIGS := signoff/sram6t.toml signoff/sram8t.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY := build/layout/sram6t_array.mag
 CROSSINGS := tclsh tools/crossings.tcl
@@ -25,15 +26,19 @@ $(ARRAY): layout/array.tcl layout/sram6t_cell.mag
 	@test -f $@ || { echo "layout: array.tcl wrote no $@" >&2; exit 1; }
 
 signoff: setup layout
-	signoff run $(SIGNOFF_CONFIG)
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 test: setup layout
 	tclsh tests/run.tcl
 
-# The tests start once the sign-off's spec check is done, beside its faults
-# check, and read its pattern run at ss_hot.
+# The tests and the 8T sign-off start once the 6T sign-off's spec check is
+# done, beside its faults check, and the tests read its pattern run at ss_hot.
 check: layout
-	@bash tools/check.sh $(SIGNOFF_CONFIG)
+	@bash tools/check.sh $(SIGNOFF_CONFIGS)
 
 # Run outside CI before the corners count as closed. Every bench runs even
 # when one misses, and the target fails if any did.

@@ -40,7 +40,7 @@ namespace eval fault_tests {}
 proc fault_tests::planted {name} {
     set folder [file normalize build/tests/faults/$name]
     file delete -force $folder
-    foreach path {layout/sram6t_cell.mag cells/sram6t_cell.spice layout/array.tcl} {
+    foreach path {layout/sram6t_cell.mag cells/sram6t_cell.spice cells/sram8t_cell.spice layout/array.tcl} {
         file mkdir [file join $folder [file dirname $path]]
         file copy $path [file join $folder $path]
     }
@@ -50,7 +50,7 @@ proc fault_tests::planted {name} {
     lassign [run_command git -C $folder apply $patch] status output
     unset ::env(GIT_CEILING_DIRECTORIES)
     if {$status != 0} {
-        error "tests/faults/$name.patch does not apply to the drawn leaf: [first_line $output]"
+        error "tests/faults/$name.patch does not apply to the drawn leaf or the cells: [first_line $output]"
     }
     return $folder
 }
