@@ -9,8 +9,9 @@ mode changes, or the budgets). Findings R12 to R17 came from a second round,
 in which one reviewer also read the landed leaf cell and the next work items.
 Findings R18 to R20 came from later reviews of the landed SNM work, R22
 from a review of the tile script against a redrawn leaf, R21 and R23 from
-reviews of the sizing study, and R25, R27 and R29 from the review of the
-plan's fourth change (the redraw to Cell M and the CI budget).
+reviews of the sizing study, R25, R27 and R29 from the review of the
+plan's fourth change (the redraw to Cell M and the CI budget), and R24, R26
+and R30 from reviews of the plan's 8T cell.
 Every finding came with its failing case. The fixes are now part of the plan.
 
 Findings
@@ -454,6 +455,39 @@ built. The figures of the signoff run come from
        ``layout:drawn_leaf_is_cell_m`` reads gates of 0.42 um and 0.49 um
        from the layout. The leaf measures 7.534125 um2, the area model's
        7.5341 um2 (``size:area_model_matches_signoff``).
+   * - R24
+     - A short from RBL to QB holds QB near VDD, so the read butterfly
+       leaves its end levels and the extractor gives no figure for any
+       drawn short: the fault could never be caught.
+     - high
+     - read_port_bypassed, local interconnect from RBL to RN across XRA,
+       held to read_leakage.
+     - Not built yet: the fault is a patch of the drawn 8T leaf and comes
+       with it (``unbuilt:sram8t_leaf``). Its schematic partner,
+       read_port_narrowed, is a ``[[fault]]`` of ``signoff/sram8t.toml``
+       and was caught on read_current (37.965 uA at ss_hot against 65 uA,
+       ``doc/faults.rst``).
+   * - R26
+     - The 8T read current limit was set for the 6T bit line's 80 fF with
+       no extraction loss, so a port sized to 55 uA swings 180 mV in
+       300 ps on the read bit line.
+     - medium
+     - read_current at least 65 uA, for about 97 fF; the schematic is sized
+       5% above the limit until the 8T leaf is drawn.
+     - ``signoff run signoff/sram8t.toml`` at commit c245e9e holds the row on
+       the schematic: 68.796 uA at ss_hot, mean minus 3 sigma of 40 samples,
+       above the 68.25 uA that the 5% asks (``doc/sram8t_cell.rst``). The
+       extracted row waits for the leaf (``sram8t:spec:read_current``).
+   * - R30
+     - A read strip beside the QB-side n strip sits under the Q gate poly,
+       which inverts the read.
+     - medium
+     - The read strip goes beside the Q-side n strip, under the QB gate poly.
+     - The schematic puts XRD's gate on QB
+       (``sram8t:schematic_is_the_sized_cell``), and
+       ``sram8t:flipped_state_reads_nothing`` holds that a cell storing
+       Q = 1 reads no current. The layout half waits for LVS of the 8T leaf
+       (``unbuilt:sram8t_leaf``).
 
 R2. Smallest cell against a testable pull-down
 ----------------------------------------------

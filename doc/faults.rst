@@ -2,8 +2,11 @@ Planted faults
 ==============
 
 Two faults are planted in the 6T leaf to show that the read SNM row catches a
-cell whose access device overpowers its pull-down, and one in the 8x8 array
-to show that the pattern test catches a broken cell. The leaf faults each
+cell whose access device overpowers its pull-down, one in the 8x8 array
+to show that the pattern test catches a broken cell, and one in the 8T cell's
+schematic to show that the read current row catches a narrow read port (see
+Read port narrowed, below; the 6T paragraphs that follow are about the 6T
+faults). The leaf faults each
 change one device of the Q side, as the specification names one device in
 each ("an access device widened past the pull-down", "a pull-down narrowed").
 Each is a patch under ``tests/faults/`` that changes the drawn layout and the
@@ -36,6 +39,12 @@ every corner on the extracted netlists.
      - Q of the array's cell in row 5, column 2 tied to VSS
      - pattern_errors
      - caught: 2 errors at every corner, the run stopped after all ones
+     - none
+   * - read_port_narrowed (8T)
+     - XRD and XRA at 0.42 um, under the read width of 0.595 um, on the
+       schematic
+     - read_current
+     - caught: 37.965 uA at ss_hot, mean minus 3 sigma of 40 samples
      - none
 
 No fault makes the design weaker. They live only in the patches, the drawn
@@ -283,3 +292,20 @@ seven corners, with the least difference at row 5, column 2 (-513.1 mV at tt,
 -273.4 mV at ss_hot, the smallest). Before the run stopped early, the
 ``faults`` check of the signoff run in CI gave 4 errors at each corner, the
 two wrong reads of the checkerboard included.
+
+Read port narrowed
+------------------
+
+``tests/faults/read_port_narrowed.patch`` netlists the 8T cell's read driver
+XRD and read access device XRA at 0.42 um, the logic-rule minimum, instead of
+the read width of 0.595 um. The 8T leaf is not drawn yet, so the patch changes
+``cells/sram8t_cell.spice`` only, and ``signoff/sram8t.toml`` lists it with
+``fails = "spec:read_current"``. The faults check simulates read_current alone
+at every corner over seeds 1 to 40 on the faulted schematic. In the run of
+commit c245e9e it was caught: 37.965 uA at ss_hot, mean minus 3 sigma, against
+the specification's 65 uA, and 48.835 uA at ss_cold; the pre-study of the read
+stack gave 39.6 uA at ss_hot over 200 samples. ``sram8t:read_port_narrowed_patch``
+applies the patch to a copy and holds that it changes the two read devices
+and nothing else. The fault's layout half, and read_port_bypassed (local
+interconnect from RBL to RN across XRA, held to read_leakage), come with the
+8T leaf (``unbuilt:sram8t_leaf``). See ``doc/sram8t_cell.rst``.

@@ -801,8 +801,9 @@ second contact.
 Static noise margin
 -------------------
 
-The snm bench (``benches/snm.sp``) forces Q through its flattened name
-(``xdut.q``) from 0 to VDD in 5 mV steps and reads QB, then forces QB and reads
+The snm bench (``benches/snm.sp``, whose sweeps are the butterfly recipe
+``benches/butterfly.inc`` that the 8T cell's snm bench shares) forces Q
+through its flattened name (``xdut.q``) from 0 to VDD in 5 mV steps and reads QB, then forces QB and reads
 Q, with the word line low (hold) and then high (read) and both bit lines at
 VDD. The forcing source drives the node through 1 mOhm, and the idle one is
 set to 1 TOhm, so one instance keeps its mismatch sample through all four

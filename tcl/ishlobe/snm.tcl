@@ -424,7 +424,7 @@ proc ishlobe::snm::extract {bit bitbar case vdd {ends 1}} {
         upper [expr {1000.0 * $upper}] lower [expr {1000.0 * $lower}] crossings $points]
 }
 
-# SNM of one case (hold or read) from the curves that benches/snm.sp wrote into a folder
+# SNM of one case (hold or read) from the curves that the butterfly recipe (benches/butterfly.inc) wrote into a folder
 proc ishlobe::snm::from_run {folder case vdd} {
     return [extract [load [file join $folder ${case}_q.dat]] [load [file join $folder ${case}_qb.dat]] $case $vdd]
 }

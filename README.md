@@ -1,8 +1,8 @@
 # ishlobe
 
-ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`, drawn at the widths of Cell M of the sizing study (0.49/0.42/0.42 um, pull-down, pull-up, access). Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners. The second block is the 8x8 array `sram6t_array`, which `layout/array.tcl` tiles from the drawn leaf and which the write-and-read pattern test of `benches/pattern.sp` judges after extraction (`doc/sram6t_array.rst`).
+ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`, drawn at the widths of Cell M of the sizing study (0.49/0.42/0.42 um, pull-down, pull-up, access). Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners. The second block is the 8x8 array `sram6t_array`, which `layout/array.tcl` tiles from the drawn leaf and which the write-and-read pattern test of `benches/pattern.sp` judges after extraction (`doc/sram6t_array.rst`). The third is the 8T bit cell `sram8t_cell`, the 6T core at 0.42 um with a read port of two 0.595 um nfets on a read bit line, which exists on its hand-written schematic (`cells/sram8t_cell.spice`) and is held there by `signoff/sram8t.toml` until its leaf is drawn (`doc/sram8t_cell.rst`).
 
-Hold and read static noise margins are measured by the project's own extractor, a Tcl implementation of the Static Noise Margin Parametric Test note, which `bin/ishlobe snm-post` runs on the butterfly curves of `benches/snm.sp`. `tools/snm_rotated.py` computes the same margins by the rotated-axes method, as an independent check. The data retention voltage comes from `benches/drv.sp`, which runs the hold butterfly at supplies from 800 mV down, 50 mV steps to the first loss and then 5 mV steps, and `bin/ishlobe drv-post`, which judges every supply's curves with the same extractor and prints the DRV one step above the highest supply that lost the state (`doc/sram6t_cell.rst`, Data retention).
+Hold and read static noise margins are measured by the project's own extractor, a Tcl implementation of the Static Noise Margin Parametric Test note, which `bin/ishlobe snm-post` runs on the butterfly curves of `benches/snm.sp` (and `benches/sram8t_snm.sp` for the 8T cell, which shares its recipe, `benches/butterfly.inc`). `tools/snm_rotated.py` computes the same margins by the rotated-axes method, as an independent check. The data retention voltage comes from `benches/drv.sp`, which runs the hold butterfly at supplies from 800 mV down, 50 mV steps to the first loss and then 5 mV steps, and `bin/ishlobe drv-post`, which judges every supply's curves with the same extractor and prints the DRV one step above the highest supply that lost the state (`doc/sram6t_cell.rst`, Data retention).
 
 ## Set-up on a fresh machine
 
@@ -10,10 +10,10 @@ You need the sky130A PDK in `$PDK_ROOT` and these tools on the path: `ngspice`, 
 
 ```
 make size       # runs the sizing study of the 6T cell over the default grid and writes build/sizing/report.md
-make check      # runs the sign-off, then every test of the project
+make check      # runs the sign-off of both cells, and every test of the project beside it
 ```
 
-`make size` runs `bin/ishlobe size`, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone: DRC, LVS, extraction and the benches at every corner, for the cell and the array, and the planted faults. `tools/check.sh` starts the tests once the sign-off's spec check has printed its verdict, so that they run beside its faults check, which leaves a core idle, and the checks of the pattern bench read its run at ss_hot. Their output follows the sign-off's, and their log is `build/check/tests.log`. The pattern bench takes about 4 minutes of one core at each corner on the machine of the last CI run, and its planted fault runs it again at every corner one after another. That run stops after the first pattern that reads a bit wrong, which halves the chain. On 2 cores the CI run of commit 6a2611d, with the retention row and without the early stop, took 53.3 minutes on a clean clone (86.1 CPU-minutes, see `doc/sram6t_array.rst`, Run time).
+`make size` runs `bin/ishlobe size`, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone, `signoff/sram6t.toml` and then `signoff/sram8t.toml`: DRC, LVS, extraction and the benches at every corner, for the 6T cell and the array, the 8T benches on its schematic, and the planted faults. `tools/check.sh` runs the 6T sign-off and starts the tests and the 8T sign-off once the 6T spec check has printed its verdict, so that they run beside its faults check, which leaves a core idle, and the checks of the pattern bench read its run at ss_hot. The 8T sign-off's output and then the tests' follow the 6T sign-off's, and their logs are in `build/check/`. The exit status is non-zero when either sign-off fails or a test fails. The pattern bench takes about 4 minutes of one core at each corner on the machine of the last CI run, and its planted fault runs it again at every corner one after another. That run stops after the first pattern that reads a bit wrong, which halves the chain. On 2 cores the CI run of commit 6a2611d, with the retention row and without the early stop, took 53.3 minutes on a clean clone (86.1 CPU-minutes, see `doc/sram6t_array.rst`, Run time).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault that is not met or not built yet. CI runs `bash .ci/run`, which runs `make check` and prints that list.
 
@@ -77,18 +77,18 @@ On the all-minimum leaf the default stayed within 0.3 mV of the extracted figure
 | Folder | Contents |
 |---|---|
 | `bin/` | the `ishlobe` command |
-| `cells/` | the hand-written leaf schematic, and `array_netlist.tcl` with the array netlist that it typed out |
+| `cells/` | the hand-written schematics of the 6T leaf and the 8T cell, and `array_netlist.tcl` with the array netlist that it typed out |
 | `layout/` | the hand-drawn Magic leaf, and `array.tcl`, which tiles it; `study/` holds a leaf with two contacts on each pull-down source, kept for its extraction loss and area |
-| `benches/` | ngspice testbenches that `signoff` runs at each corner, and `pattern_deck.tcl` with the pattern bench that it typed out |
-| `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
+| `benches/` | ngspice testbenches that `signoff` runs at each corner (`sram8t_*.sp` for the 8T cell), the recipes that the benches of both cells include (`butterfly.inc`, `write_trip.inc`), and `pattern_deck.tcl` with the pattern bench that it typed out |
+| `signoff/` | the sign-off configurations of both cells, the copies of the locked limits, the pending list |
 | `tcl/ishlobe/` | the project's Tcl package |
 | `tools/` | set-up and study scripts (`batch_bench.tcl` times a batched sizing deck against one process a candidate, `mismatch_spread.tcl` splits the samples of a `signoff sim` run into seed sets), and the rotated-axes SNM check |
 | `tests/` | the project's tests, with their inputs in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
-| `doc/` | datasheets of the cell and the array, planted faults and design review |
+| `doc/` | datasheets of the 6T cell, the array and the 8T cell, planted faults and design review |
 
 ## Tests
 
-`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, its mismatch samples against `signoff sim`, and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`), `retention` (the DRV search on pass and fail lists, `bin/ishlobe drv-post`, a simulated low-supply pair and a transient retention check), `crossings` and `mesh` (the path resistances on hand-written networks, and the series check on the extracted leaf). A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, its mismatch samples against `signoff sim`, and the area model), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`), `retention` (the DRV search on pass and fail lists, `bin/ishlobe drv-post`, a simulated low-supply pair and a transient retention check), `crossings`, `mesh` (the path resistances on hand-written networks, and the series check on the extracted leaf), `recipes` (included files in decks, and the recipes that both cells share) and `sram8t` (the 8T read bench's stored state, its read current against a transient and its leakage against a lone device, and the read-port fault's patch). A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
 
 ## Corner crossings
 
@@ -96,4 +96,4 @@ The specification's corners leave out some combinations of its process, supply a
 
 ## Specification
 
-The limits live in `signoff/sram6t.limits.toml`, an unchanged copy of the locked specification. Never edit it: `signoff` compares it with the locked file on every run.
+The limits live in `signoff/sram6t.limits.toml` and `signoff/sram8t.limits.toml`, unchanged copies of the locked specification. Never edit them: `signoff` compares each with its locked file on every run.
