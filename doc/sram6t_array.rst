@@ -428,3 +428,14 @@ the early stop, took 53.3 minutes on a clean clone on 2 cores (86.1
 CPU-minutes). The spec check took 22.6 minutes (budget 22), of which the
 retention row's 287 runs took about 5.5, and the faults check 30.7 minutes
 (budget 18). The tests ended inside the faults check.
+
+``make check`` now runs both configurations. The 8T sign-off starts with the
+tests once the 6T spec check has printed its verdict, niced, beside the 6T
+faults check. In the CI run of commit c245e9e on a clean clone on 2 cores the
+whole run took 42.9 minutes (2,576.8 s) and 85.0 CPU-minutes. The 6T spec
+check took 24.6 minutes (1,474 s, budget 22) and its faults check 18.3 minutes
+(1,100 s, budget 18). Inside that faults check the 8T spec check took 14.1
+minutes (845 s) and its faults check 3.2 (193 s), one after the other, and
+the tests (188 cases) ran beside them. The whole run was no longer than the
+last two CI runs without the 8T cell (42.6 minutes at b0b72a3 and 44.6 at
+00e3abf).

@@ -360,4 +360,8 @@ The same run on 2 idle cores of this machine (``taskset``, nothing else on
 them) took 4.9 minutes wall and 9.2 CPU-minutes: the spec check 237 s (the
 read bench's 280 runs and the snm bench's 287 lead it) and the faults
 check 56 s. ``make check`` starts it once the 6T sign-off's spec check has
-printed its verdict, beside the 6T faults check and the tests.
+printed its verdict, niced, beside the 6T faults check and the tests. In the
+CI run of commit c245e9e on 2 cores it took 14.1 minutes for the spec check
+(845 s) and 3.2 for the faults check (193 s), inside the 18.3 minutes of the
+6T faults check; the whole CI run took 42.9 minutes and 85.0 CPU-minutes
+(``doc/sram6t_array.rst``, Run time).
