@@ -15,8 +15,10 @@ VRWL rwl 0 0
 xdut bl blb wwl rbl rwl vdd vss sram8t_cell
 
 * Q holds 0. A nodeset only guides the first operating point, which then
-* settles in the state that the cell itself holds, on every piece of an
-* extracted net too; the levels are printed to show it.
+* settles in the state that the cell itself holds, and on an extracted net
+* the other pieces follow the labelled one through their resistors, as in the
+* write benches on the extracted 6T leaf (an .ic would fix one piece only).
+* The levels are printed to show the state.
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
 
 * One sweep of two points: the read word line low, then at the supply. The

@@ -131,8 +131,10 @@ holds that both cells' benches run the same control lines).
 
 The read bench sets its state with a nodeset on Q and QB. A nodeset only
 guides the first operating point, which then settles in the state that the
-cell itself holds, so it carries over to the pieces of an extracted net,
-where an ``.ic`` would reach one piece only. The second point of the sweep
+cell itself holds. On an extracted net the other pieces follow the labelled
+one through their resistors, as the nodesets of the write benches do on the
+extracted 6T leaf, where an ``.ic`` would fix one piece only. The 8T bench has
+not run on an extracted netlist yet, because the leaf is not drawn. The second point of the sweep
 starts from the first. The bench prints the stored levels of both points, and
 ``sram8t:read_bench_holds_q_low`` checks them: at tt Q sits at 0.00004 mV and
 QB at 1800 mV with RWL low and high.

@@ -190,9 +190,10 @@ proc ishlobe::sim::crossings {corners} {
 
 # Read a deck's lines with the project's own included files read in
 #
-# A relative .include names a file beside the file that includes it, as in
-# signoff, so that a recipe shared by the benches of both cells runs the same
-# in the tool and in the sign-off. An absolute path is left to ngspice.
+# A relative .include names a file beside the file that includes it, where
+# signoff looks first, so that a recipe shared by the benches of both cells
+# runs the same in the tool and in the sign-off. An absolute path is left to
+# ngspice.
 proc ishlobe::sim::lines {path {parents {}}} {
     if {![file isfile $path]} {
         if {[llength $parents]} {
