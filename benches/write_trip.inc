@@ -2,8 +2,9 @@
 *
 * The deck that includes it instantiates two copies of the cell with the word
 * line high: xa, which holds a 1 on Q and is written through BL from VBL_A,
-* and xb, which holds a 1 on QB and is written through BLB from VBLB_B. It
-* defines the sweep step write_down and the supply in the parameter supply.
+* and xb, which holds a 1 on QB and is written through BLB from VBLB_B. That
+* deck also defines the supply in the parameter supply and the sweep step in
+* write_down.
 
 .nodeset v(xa.q)={vdd} v(xa.qb)=0 v(xb.q)=0 v(xb.qb)={vdd}
 

@@ -84,20 +84,27 @@ proc fault_tests::device_widths {path} {
     return $widths
 }
 
-# Check that a planted leaf fault changes one device, in layout and schematic alike
-proc fault_tests::one_device {name device width nmos} {
-    set folder [planted $name]
-    set drawn [device_widths cells/sram6t_cell.spice]
-    set faulted [device_widths $folder/cells/sram6t_cell.spice]
+# Check that a planted fault sets the named devices of a schematic to a
+# width, as {device width ...}, and leaves every other device as drawn
+proc fault_tests::schematic_widths {folder path changed} {
+    set drawn [device_widths $path]
+    set faulted [device_widths $folder/$path]
     dict for {other value} $drawn {
         set expected $value
-        if {$other eq $device} {
-            set expected $width
+        if {[dict exists $changed $other]} {
+            set expected [dict get $changed $other]
         }
         if {[dict get $faulted $other] ne $expected} {
             error "$other is at [dict get $faulted $other] um in the faulted schematic, expected $expected um"
         }
     }
+    return $drawn
+}
+
+# Check that a planted leaf fault changes one device, in layout and schematic alike
+proc fault_tests::one_device {name device width nmos} {
+    set folder [planted $name]
+    set drawn [schematic_widths $folder cells/sram6t_cell.spice [list $device $width]]
     set gates [gate_widths $folder/layout/sram6t_cell.mag]
     if {[dict get $gates nmos] ne $nmos} {
         error "faulted layout has nmos gates [dict get $gates nmos] um, expected $nmos"

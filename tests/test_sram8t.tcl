@@ -157,17 +157,7 @@ case sram8t schematic_is_the_sized_cell {
 
 case sram8t read_port_narrowed_patch {
     set folder [fault_tests::planted read_port_narrowed]
-    set drawn [fault_tests::device_widths cells/sram8t_cell.spice]
-    set faulted [fault_tests::device_widths $folder/cells/sram8t_cell.spice]
-    dict for {device width} $drawn {
-        set expected $width
-        if {$device in {XRD XRA}} {
-            set expected 0.420
-        }
-        if {[dict get $faulted $device] ne $expected} {
-            error "$device is at [dict get $faulted $device] um in the faulted schematic, expected $expected um"
-        }
-    }
+    fault_tests::schematic_widths $folder cells/sram8t_cell.spice {XRD 0.420 XRA 0.420}
     foreach path {layout/sram6t_cell.mag cells/sram6t_cell.spice layout/array.tcl} {
         if {[read_text $folder/$path] ne [read_text $path]} {
             error "the read-port patch changes $path"
