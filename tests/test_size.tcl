@@ -208,21 +208,24 @@ proc size_tests::numeric_widths {line} {
     return [join $result " "]
 }
 
+# The template draws its devices in the schematic's order, so a seed draws the same mismatch in both
 case size template_matches_schematic {
-    set block [ishlobe::size::block sram6t]
-    set drawn [ishlobe::size::drawn $block]
-    set map {}
-    dict for {name value} $drawn {
-        lappend map "{$name}" $value
-    }
-    set template [string map $map [dict get $block template]]
-    set schematic [read_text [dict get $block schematic]]
-    set wanted [lsearch -all -inline -regexp [split $template \n] {^[X.]}]
-    set found [lsearch -all -inline -regexp [split $schematic \n] {^[X.]}]
-    set wanted [lmap line $wanted {size_tests::numeric_widths $line}]
-    set found [lmap line $found {size_tests::numeric_widths $line}]
-    if {$wanted ne $found} {
-        error "template at the drawn widths differs from [dict get $block schematic]"
+    foreach name {sram6t sram8t} {
+        set block [ishlobe::size::block $name]
+        set drawn [ishlobe::size::drawn $block]
+        set map {}
+        dict for {parameter value} $drawn {
+            lappend map "{$parameter}" $value
+        }
+        set template [string map $map [dict get $block template]]
+        set schematic [read_text [dict get $block schematic]]
+        set wanted [lsearch -all -inline -regexp [split $template \n] {^[X.]}]
+        set found [lsearch -all -inline -regexp [split $schematic \n] {^[X.]}]
+        set wanted [lmap line $wanted {size_tests::numeric_widths $line}]
+        set found [lmap line $found {size_tests::numeric_widths $line}]
+        if {$wanted ne $found} {
+            error "the $name template at the drawn widths differs from [dict get $block schematic]"
+        }
     }
 }
 
@@ -393,14 +396,14 @@ case size failed_run_fails {
     }
 }
 
-# Give a candidate read SNM samples at a corner, one seed each from 1
-proc size_tests::sampled {candidate corner values} {
+# Give a candidate samples of a row at a corner, one seed each from 1
+proc size_tests::sampled {candidate corner values {row read_snm}} {
     set seed 0
     foreach value $values {
         if {[string is double -strict $value]} {
-            dict set candidate mismatch $corner [incr seed] [list value $value]
+            dict set candidate mismatch $row $corner [incr seed] [list value $value]
         } else {
-            dict set candidate mismatch $corner [incr seed] [list error $value]
+            dict set candidate mismatch $row $corner [incr seed] [list error $value]
         }
     }
     return $candidate
@@ -450,6 +453,7 @@ proc size_tests::expect_choice {candidates condition expected {corners ""}} {
 
 namespace eval size_tests {
     variable condition {row read_snm min 100 samples 5}
+    variable conditions [list $condition]
     variable crossings {sf_cold_1v62 fs_hot_1v98}
     variable faults {
         {access_widened XAX0 {2 * $wpd} read_snm}
@@ -461,7 +465,7 @@ case size mean_minus_3_sigma_by_hand {
     # mean 120, sample sigma sqrt(1000 / 4) = 15.8114, mean - 3 sigma = 72.5658
     foreach values {{100 110 120 130 140} {140 130 120 110 100}} {
         set candidate [size_tests::sampled [size_tests::candidate 1 7.3 {ff_hot 300}] ff_hot $values]
-        set spread [ishlobe::size::spread [dict get $candidate mismatch ff_hot] 5]
+        set spread [ishlobe::size::spread [dict get $candidate mismatch read_snm ff_hot] 5]
         expect_near mean [dict get $spread mean] 120.0 1e-9
         expect_near sigma [dict get $spread sigma] 15.8113883 1e-6
         expect_near "mean - 3 sigma" [dict get $spread low] 72.5658351 1e-6
@@ -472,7 +476,7 @@ case size mean_minus_3_sigma_by_hand {
 case size cell_m_smallest_robust_both_orders {
     set rows $size_tests::rows
     set corners $size_tests::corners
-    set condition $size_tests::condition
+    set conditions $size_tests::conditions
 
     # Just under 100 mV (99.99), just over (100.01), and well over on a larger cell
     set under [size_tests::sampled [size_tests::sampled [size_tests::candidate 1 7.3 {tt 300 ff_hot 200}] \
@@ -482,24 +486,25 @@ case size cell_m_smallest_robust_both_orders {
     set wide [size_tests::sampled [size_tests::sampled [size_tests::candidate 3 7.9 {tt 300 ff_hot 250}] \
         ff_hot {200 210 220 230 240}] tt {300 300 300 300 300.1}]
     foreach name {under over} {
-        note "$name [format %.4f [dict get [ishlobe::size::spread [dict get [set $name] mismatch ff_hot] 5] low]] mV"
+        note "$name [format %.4f [dict get [ishlobe::size::spread [dict get [set $name] mismatch read_snm ff_hot] 5] low]] mV"
     }
-    size_tests::expect_choice [list $under $over $wide] [list ishlobe::size::robust $condition $corners all] 2
+    size_tests::expect_choice [list $under $over $wide] [list ishlobe::size::robust $conditions $corners all] 2
 
     # Scope all needs every corner, scope sampled only those sampled
     set lone [size_tests::sampled [size_tests::candidate 4 7.4 {tt 300 ff_hot 220}] ff_hot {200 210 220 230 240}]
-    size_tests::expect_choice [list $lone $over] [list ishlobe::size::robust $condition $corners all] 2
-    size_tests::expect_choice [list $lone $over] [list ishlobe::size::robust $condition $corners sampled] 4
+    size_tests::expect_choice [list $lone $over] [list ishlobe::size::robust $conditions $corners all] 2
+    size_tests::expect_choice [list $lone $over] [list ishlobe::size::robust $conditions $corners sampled] 4
 }
 
 case size sample_error_is_a_miss {
     set rows $size_tests::rows
     set corners {ff_hot}
     set condition $size_tests::condition
+    set conditions $size_tests::conditions
     set failing [size_tests::sampled [size_tests::candidate 1 7.3 {ff_hot 300}] ff_hot {300 300 {SNM_CROSSINGS 5} 300 300.1}]
     set short [size_tests::sampled [size_tests::candidate 2 7.4 {ff_hot 300}] ff_hot {300 300 300 300.1}]
     set whole [size_tests::sampled [size_tests::candidate 3 7.5 {ff_hot 300}] ff_hot {150 160 170 180 190}]
-    size_tests::expect_choice [list $failing $short $whole] [list ishlobe::size::robust $condition $corners all] 3 $corners
+    size_tests::expect_choice [list $failing $short $whole] [list ishlobe::size::robust $conditions $corners all] 3 $corners
     set verdict [ishlobe::size::mismatch_verdict $failing $condition $corners all]
     if {[dict get $verdict missed] ne {ff_hot {SNM_CROSSINGS 5 at seed 3}}} {
         error "missed [dict get $verdict missed]"
@@ -583,7 +588,7 @@ case size cell_to_draw_by_the_rule {
         [list $a $x] 1 "*so Cell A is drawn" \
         {} "" "no candidate meets every row"] {
         foreach order [list $table [lreverse $table]] {
-            lassign [ishlobe::size::to_draw $rows $corners $crossings $order $condition all] chosen why
+            lassign [ishlobe::size::to_draw $rows $corners $crossings $order $size_tests::conditions all] chosen why
             set drew [expr {$chosen eq "" ? "" : [dict get $chosen id]}]
             if {$drew ne $expected} {
                 error "drew '$drew', expected '$expected'"
@@ -609,65 +614,97 @@ case size fault_cases_as_planted {
     }
 
     # The faulted netlist changes one device
-    set text [ishlobe::size::literal $block {wpd 0.490 wpu 0.420 wax 0.455} {XPD0 0.420}]
+    set text [ishlobe::size::literal $block {wpd 0.490 wpu 0.420 wax 0.455} {{XPD0 0.420}}]
     foreach {device width} {XPD0 0.420 XPD1 0.490 XAX0 0.455 XPU0 0.420} {
         if {![regexp -line "^$device \[^\n\]* w=$width l=0.15$" $text]} {
             error "$device is not at $width um in the faulted netlist"
         }
     }
-    expect_error {ishlobe::size::literal $block {wpd 0.490 wpu 0.420 wax 0.455} {XNONE 0.42}} \
+    expect_error {ishlobe::size::literal $block {wpd 0.490 wpu 0.420 wax 0.455} {{XNONE 0.42}}} \
         "SIZE_BLOCK: the template has no device XNONE*"
     expect_error {ishlobe::size::literal $block {wpd 0.490 wpu 0.420}} "SIZE_BLOCK: the template keeps {wax}*"
+}
+
+# Load made-up candidates into a study of a block, as the stages store them
+#
+# Each candidate gives figures, mismatch samples and fault cases of its own
+# widths, which are stored under each group's widths as a study stores them.
+proc size_tests::load {block table candidates options} {
+    set run [dict create block $block table $table \
+        settings [dict merge [dict get $table corners] [dict get $options crossings]] \
+        crossings [dict keys [dict get $options crossings]] \
+        found {} steps {} draws {} faults {} planted {} walked {} dropped {} screens {} times {} cells {} \
+        simulated 0 batches 0 samples 0 cases 0 jobs 1 seconds 0.0 cpu "" most_area [dict get $options area] \
+        combinations [llength $candidates] drawn [dict get $options drawn] \
+        options [dict create quick 0 jobs 1 out [dict get $options out]] limits [dict get $block limits]]
+    set rows [dict get $table rows]
+    set bare {}
+    foreach candidate $candidates {
+        if {[dict exists $candidate figures]} {
+            dict for {corner figures} [dict get $candidate figures] {
+                dict for {figure pair} $figures {
+                    set bench ""
+                    dict for {name row} $rows {
+                        if {[ishlobe::size::measure $row] eq $figure} {
+                            set bench [lindex [split [dict get $row figure] .] 0]
+                        }
+                    }
+                    set key [ishlobe::size::projection $candidate [ishlobe::size::group_of_bench $block $bench]]
+                    dict set run found $key $corner $figure $pair
+                }
+            }
+        }
+        if {[dict exists $candidate mismatch]} {
+            dict for {name corners} [dict get $candidate mismatch] {
+                set row [dict get $rows $name]
+                set key [ishlobe::size::projection $candidate \
+                    [ishlobe::size::group_of_bench $block [lindex [split [dict get $row figure] .] 0]]]
+                dict set run draws [ishlobe::size::measure $row] $key $corners
+                dict set run walked [dict get $candidate id] $name [lindex [dict keys $corners] 0]
+            }
+        }
+        if {[dict exists $candidate faults]} {
+            dict set run planted [dict get $candidate id] 1
+            foreach fault [dict get $block faults] {
+                set name [lindex $fault 0]
+                if {[dict exists $candidate faults $name]} {
+                    dict set run faults [ishlobe::size::fault_key $block $rows $fault $candidate] $name \
+                        [dict get $candidate faults $name]
+                }
+            }
+        }
+        lappend bare [dict remove $candidate figures mismatch faults]
+    }
+    dict set run candidates $bare
+    set ::ishlobe::size::run $run
 }
 
 # Set up a study from made-up candidates, choose its cells and write its report
 proc size_tests::study {candidates folder} {
     set block [ishlobe::size::block sram6t]
-    dict set block mismatch $size_tests::condition
+    dict set block mismatch $size_tests::conditions
     set corners [dict create \
         tt {name tt process tt vdd 1.8 temp 27} \
         ff_hot {name ff_hot process ff vdd 1.98 temp 125}]
     set crossings [dict create \
         sf_cold_1v62 {name sf_cold_1v62 process sf vdd 1.62 temp -40} \
         fs_hot_1v98 {name fs_hot_1v98 process fs vdd 1.98 temp 125}]
-    set run [dict create block $block table [dict create corners $corners rows $size_tests::rows others {}] \
-        settings [dict merge $corners $crossings] crossings [dict keys $crossings] \
-        found {} steps {} mismatch {} faults {} walked {} dropped {} screens {} times {} cells {} \
-        simulated 0 batches 0 samples 0 cases 0 jobs 1 seconds 0.0 cpu "" most_area 8.0 combinations 2 \
-        drawn {wpd 0.420 wpu 0.420 wax 0.420} options [dict create quick 0 jobs 1 out $folder] \
-        limits signoff/sram6t.limits.toml]
-    foreach candidate $candidates {
-        set id [dict get $candidate id]
-        foreach {key store} {figures found mismatch mismatch faults faults} {
-            if {[dict exists $candidate $key]} {
-                dict set run $store $id [dict get $candidate $key]
-            }
-        }
-        if {[dict exists $candidate mismatch]} {
-            dict set run walked $id [lindex [dict keys [dict get $candidate mismatch]] 0]
-        }
-        dict set run steps $id {}
-        dict unset candidate figures
-        dict unset candidate mismatch
-        dict unset candidate faults
-        lappend bare $candidate
-    }
-    dict set run candidates $bare
-    set ::ishlobe::size::run $run
+    size_tests::load $block [dict create corners $corners rows $size_tests::rows others {}] $candidates \
+        [dict create crossings $crossings area 8.0 drawn {wpd 0.420 wpu 0.420 wax 0.420} out $folder]
 
     # Choose the cells as the study does
     set rows $size_tests::rows
     set names [dict keys $corners]
     set all [ishlobe::size::gathered]
-    set condition $size_tests::condition
+    set conditions $size_tests::conditions
     dict set ::ishlobe::size::run cells A [ishlobe::size::choose $rows $names $all]
     dict set ::ishlobe::size::run cells M [ishlobe::size::smallest $rows $names $all \
-        [list ishlobe::size::robust $condition $names all]]
+        [list ishlobe::size::robust $conditions $names all]]
     dict set ::ishlobe::size::run cells X [ishlobe::size::smallest $rows $names $all \
         [list ishlobe::size::crossed $rows [dict keys $crossings]]]
     dict set ::ishlobe::size::run cells T [ishlobe::size::smallest $rows $names $all \
         [list ishlobe::size::testable $rows $size_tests::faults]]
-    lassign [ishlobe::size::to_draw $rows $names [dict keys $crossings] $all $condition all] draw rule
+    lassign [ishlobe::size::to_draw $rows $names [dict keys $crossings] $all $conditions all] draw rule
     dict set ::ishlobe::size::run cells draw $draw
     dict set ::ishlobe::size::run rule $rule
     ishlobe::size::report $folder
@@ -723,12 +760,13 @@ case size sample_alone_and_among_others {
     set other {id 2 widths {wpd 0.420 wpu 0.420 wax 0.455} area 7.4176}
 
     # Seed 1 alone, then seeds 1 and 2 after another candidate
-    ishlobe::size::samples [list [list $drawn ff_hot]] 1
-    set alone [dict get $ishlobe::size::run mismatch 1 ff_hot 1]
-    dict set ishlobe::size::run mismatch {}
-    ishlobe::size::samples [list [list $other ff_hot] [list $drawn ff_hot]] 2
-    set among [dict get $ishlobe::size::run mismatch 1 ff_hot 1]
-    set second [dict get $ishlobe::size::run mismatch 1 ff_hot 2]
+    set key [ishlobe::size::projection $drawn {wpd wpu wax}]
+    ishlobe::size::samples mismatch [list [list $drawn snm ff_hot 1 read_snm]] lenient
+    set alone [dict get $ishlobe::size::run draws read_snm $key ff_hot 1]
+    dict set ishlobe::size::run draws {}
+    ishlobe::size::samples mismatch [list [list $other snm ff_hot 2 read_snm] [list $drawn snm ff_hot 2 read_snm]] lenient
+    set among [dict get $ishlobe::size::run draws read_snm $key ff_hot 1]
+    set second [dict get $ishlobe::size::run draws read_snm $key ff_hot 2]
     if {[lindex $alone 0] ne "value" || $alone ne $among} {
         error "seed 1 alone gives $alone, among others $among"
     }
@@ -749,9 +787,10 @@ case size sample_alone_and_among_others {
 case size two_seeds_draw_apart {
     ishlobe::size::begin [dict create quick 1 jobs 2 block sram6t out build/tests/size/seeds]
     set minimum {id 1 widths {wpd 0.420 wpu 0.420 wax 0.420} area 7.2791}
-    ishlobe::size::samples [list [list $minimum ff_hot]] 2
-    lassign [dict get $ishlobe::size::run mismatch 1 ff_hot 1] - first
-    lassign [dict get $ishlobe::size::run mismatch 1 ff_hot 2] - second
+    set key [dict get $minimum widths]
+    ishlobe::size::samples mismatch [list [list $minimum snm ff_hot 2 read_snm]] lenient
+    lassign [dict get $ishlobe::size::run draws read_snm $key ff_hot 1] - first
+    lassign [dict get $ishlobe::size::run draws read_snm $key ff_hot 2] - second
     if {abs($first - $second) < 1.0} {
         error "seeds 1 and 2 give [format %.3f $first] and [format %.3f $second] mV"
     }
@@ -762,7 +801,7 @@ case size failed_fault_deck_costs_its_case_only {
     ishlobe::size::begin [dict create quick 1 jobs 2 block tests/cases/failing_fault_block.tcl out build/tests/size/failing_fault]
     set minimum {id 1 widths {wpd 0.420 wpu 0.420 wax 0.420} area 7.2791}
     ishlobe::size::plant [list $minimum] {ff_hot}
-    set faults [dict get $ishlobe::size::run faults 1]
+    set faults [dict get $ishlobe::size::run faults [dict get $minimum widths]]
     lassign [dict get $faults pulldown_unmodelled ff_hot] kind message
     if {$kind ne "error" || ![string match "*could not find a valid modelname*" $message]} {
         error "the unmodelled pull-down gave $kind '$message'"

@@ -140,9 +140,9 @@ proc ishlobe::size::deck {block corner candidates step {header ""}} {
 
 # Write a block's template with a candidate's widths in place of the parameters
 #
-# An optional {device width} pair sets one device on its own, as a planted
-# fault does.
-proc ishlobe::size::literal {block widths {device {}}} {
+# An optional list of {device width} pairs sets devices on their own, as a
+# planted fault does.
+proc ishlobe::size::literal {block widths {overrides {}}} {
     set map {}
     dict for {parameter width} $widths {
         lappend map "{$parameter}" $width
@@ -151,8 +151,11 @@ proc ishlobe::size::literal {block widths {device {}}} {
     if {[regexp {\{\w+\}} $text unknown]} {
         fail SIZE_BLOCK "the template keeps $unknown after the widths are set"
     }
-    if {[llength $device]} {
-        lassign $device name width
+    foreach override $overrides {
+        if {[llength $override] != 2} {
+            fail SIZE_BLOCK "override '$override' is not a device and a width"
+        }
+        lassign $override name width
         set pattern "^(\\s*$name\\s\[^\n\]*\\sw=)\\S+"
         if {![regsub -line -nocase $pattern $text "\\1$width" text]} {
             fail SIZE_BLOCK "the template has no device $name with a width"
@@ -167,11 +170,11 @@ proc ishlobe::size::literal {block widths {device {}}} {
 # width written out (205.7 against 225.3 mV of read SNM for the all-minimum
 # cell, seed 1, ff_hot), so a sample deck holds one candidate and draws as
 # the schematic does in signoff.
-proc ishlobe::size::single {block corner candidate step header {device {}}} {
+proc ishlobe::size::single {block corner candidate step header {overrides {}}} {
     set text "* [dict get $block name] sizing run of candidate [dict get $candidate id] at [dict get $corner name],\
         [dict get $corner vdd] V, [dict get $corner temp] C\n"
     append text $header
-    append text [literal $block [dict get $candidate widths] $device]\n
+    append text [literal $block [dict get $candidate widths] $overrides]\n
     lassign [merge [dict get $block recipes]] netlist controls
     append text [join $netlist \n]\n
     append text ".param vdd=[dict get $corner vdd]\n"

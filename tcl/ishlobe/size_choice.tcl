@@ -133,10 +133,11 @@ proc ishlobe::size::smallest {rows corners candidates condition} {
 
 # Sum up the mismatch samples of one corner
 #
-# Samples are a dict of seed to {value X} or {error CODE}. The result is
-# {value LOW} with the count, mean, sigma, mean minus 3 sigma and least, or
-# {error WHY} where a sample has an error code or a seed is missing, because
-# such a sample is a miss and never a skipped one.
+# Samples are a dict of seed to {value X} or {error CODE}, of which seeds 1 to
+# count are taken. The result is {value LOW} with the count, mean, sigma, mean
+# minus and plus 3 sigma, least and greatest, or {error WHY} where a sample has
+# an error code or a seed is missing, because such a sample is a miss and never
+# a skipped one.
 proc ishlobe::size::spread {samples count} {
     set values {}
     for {set seed 1} {$seed <= $count} {incr seed} {
@@ -149,9 +150,6 @@ proc ishlobe::size::spread {samples count} {
         }
         lappend values $figure
     }
-    if {[dict size $samples] != $count} {
-        return [dict create kind error figure "[dict size $samples] samples where $count were asked for"]
-    }
     if {[catch {ishlobe::spread::statistics $values} result]} {
         return [dict create kind error figure $result]
     }
@@ -160,16 +158,37 @@ proc ishlobe::size::spread {samples count} {
     return $result
 }
 
-# Judge a candidate's samples against the Cell M condition
+# Give a row's figure at one corner from its mismatch samples, as {value X} or {error WHY}
+#
+# A row with the 3sigma statistic takes mean minus 3 sigma against a lower
+# bound and mean plus 3 sigma against an upper one. A row without one must
+# hold for every sample, so it takes the least or the greatest.
+proc ishlobe::size::sampled_figure {row samples} {
+    set spread [spread $samples [dict get $row samples]]
+    if {[dict get $spread kind] eq "error"} {
+        return [list error [dict get $spread figure]]
+    }
+    set lower [dict exists $row min]
+    if {[dict get $row statistic] eq "3sigma"} {
+        return [list value [dict get $spread [expr {$lower ? "low" : "high"}]]]
+    }
+    return [list value [dict get $spread [expr {$lower ? "least" : "greatest"}]]]
+}
+
+# Judge a candidate's samples against one Cell M condition
 #
 # With scope all every corner must be sampled and pass; with scope sampled
-# every corner sampled must pass (the quick grid samples one). Returns met,
-# the worst corner with its spread, and the corners missed with their reasons.
+# every corner sampled must pass (the quick grid samples one). A corner counts
+# as sampled once it holds the condition's last seed, because a table row over
+# fewer seeds of the same recipe leaves the first ones at every corner. Returns
+# met, the worst corner with its spread, and the corners missed with their
+# reasons.
 proc ishlobe::size::mismatch_verdict {candidate condition corners scope} {
     set needed {}
-    set samples [expr {[dict exists $candidate mismatch] ? [dict get $candidate mismatch] : {}}]
+    set name [dict get $condition row]
+    set samples [expr {[dict exists $candidate mismatch $name] ? [dict get $candidate mismatch $name] : {}}]
     foreach corner $corners {
-        if {$scope eq "all" || [dict exists $samples $corner]} {
+        if {$scope eq "all" || [dict exists $samples $corner [dict get $condition samples]]} {
             lappend needed $corner
         }
     }
@@ -205,9 +224,14 @@ proc ishlobe::size::mismatch_verdict {candidate condition corners scope} {
     return $result
 }
 
-# Test the Cell M condition on one candidate
-proc ishlobe::size::robust {condition corners scope candidate} {
-    return [dict get [mismatch_verdict $candidate $condition $corners $scope] met]
+# Test every Cell M condition on one candidate
+proc ishlobe::size::robust {conditions corners scope candidate} {
+    foreach condition $conditions {
+        if {![dict get [mismatch_verdict $candidate $condition $corners $scope] met]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Test the Cell X condition: every row met at every crossing
@@ -218,8 +242,9 @@ proc ishlobe::size::crossed {rows crossings candidate} {
 # Judge one planted fault on a candidate
 #
 # Faults are a dict of corner to {value X}, {error CODE} or {none WHY}. The
-# fault is caught where a figure misses the row at one corner or more. An
-# error code or a case not simulated is no catch.
+# fault is caught where a figure misses the specification's bound at one
+# corner or more, as signoff judges it, and not only a sizing bar. An error
+# code or a case not simulated is no catch.
 proc ishlobe::size::catch_verdict {row entries} {
     set caught 0
     set least {}
@@ -230,7 +255,7 @@ proc ishlobe::size::catch_verdict {row entries} {
             lappend reasons "$corner: $figure"
             continue
         }
-        lassign [judge $row value $figure] met margin
+        lassign [judge [unbarred $row] value $figure] met margin
         if {!$met} {
             set caught 1
         }
@@ -260,8 +285,8 @@ proc ishlobe::size::testable {rows faults candidate} {
 # The smallest candidate that meets the rows and the Cell M and Cell X
 # conditions is drawn. Where none does, Cell X's condition is dropped, and
 # where none meets Cell M's either, Cell A is drawn.
-proc ishlobe::size::to_draw {rows corners crossings candidates condition scope} {
-    set robust [list ishlobe::size::robust $condition $corners $scope]
+proc ishlobe::size::to_draw {rows corners crossings candidates conditions scope} {
+    set robust [list ishlobe::size::robust $conditions $corners $scope]
     set crossed [list ishlobe::size::crossed $rows $crossings]
     set both [list apply {{robust crossed candidate} {
         expr {[{*}$robust $candidate] && [{*}$crossed $candidate]}
@@ -313,17 +338,22 @@ proc ishlobe::size::before {left right} {
     return 0
 }
 
-# Distance from Cell M: the lowest mean minus 3 sigma, negated, an error counting as none
-proc ishlobe::size::mismatch_distance {condition corners scope candidate} {
+# Distance from Cell M: the lowest mean minus 3 sigma over its bound, negated, an error counting as none
+proc ishlobe::size::mismatch_distance {conditions corners scope candidate} {
     if {![dict exists $candidate mismatch] || ![dict size [dict get $candidate mismatch]]} {
         return {}
     }
-    set verdict [mismatch_verdict $candidate $condition $corners $scope]
-    set worst [dict get $verdict worst]
-    if {$worst eq "" || [dict get [lindex $worst 1] kind] eq "error"} {
-        return [list Inf]
+    set distance -Inf
+    foreach condition $conditions {
+        set verdict [mismatch_verdict $candidate $condition $corners $scope]
+        set worst [dict get $verdict worst]
+        if {$worst eq "" || [dict get [lindex $worst 1] kind] eq "error"} {
+            return [list Inf]
+        }
+        set gap [expr {[dict get $condition min] - [dict get [lindex $worst 1] low]}]
+        set distance [expr {max($distance, $gap)}]
     }
-    return [list [expr {-[dict get [lindex $worst 1] low]}]]
+    return [list $distance]
 }
 
 # List the rows that a candidate misses at some corners
@@ -384,11 +414,11 @@ proc ishlobe::size::fault_distance {rows faults candidate} {
     return [list $missed $gap]
 }
 
-# Worst corners of the rows in mV on one candidate
+# Worst corners of the simulated rows on one candidate
 proc ishlobe::size::screens {rows corners candidate} {
     set result {}
     dict for {name entry} [dict get [summary $rows $corners $candidate] rows] {
-        if {[dict get $rows $name unit] eq "mV" && [dict get $entry corner] ni $result} {
+        if {[dict get $entry corner] ne "" && [dict get $entry corner] ni $result} {
             lappend result [dict get $entry corner]
         }
     }

@@ -8,7 +8,7 @@ namespace eval ishlobe::size {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Keys that a block description must set
-    variable keys {name cell schematic limits rows area post derived widths recipes step template mismatch faults}
+    variable keys {name cell schematic layout limits report rows area post derived widths recipes devices step template mismatch faults}
 }
 
 # Raise a sizing error whose message starts with its name
@@ -59,14 +59,103 @@ proc ishlobe::size::block {name} {
             fail SIZE_BLOCK "width '$entry' of $path is not {parameter name devices least most step quick}"
         }
     }
+
+    # Check that every device named lies in the template
+    set template [dict get $block template]
+    set named {}
+    foreach entry [dict get $block widths] {
+        foreach device [lindex $entry 2] {
+            lappend named $device "width [lindex $entry 0]"
+        }
+    }
+    foreach {bench path} [dict get $block recipes] {
+        if {![dict exists $block devices $bench] || ![llength [dict get $block devices $bench]]} {
+            fail SIZE_BLOCK "$path names no devices for recipe $bench"
+        }
+        foreach device [dict get $block devices $bench] {
+            lappend named $device "recipe $bench"
+        }
+        if {![llength [group $block $bench]]} {
+            fail SIZE_BLOCK "recipe $bench of $path names no device that a width sets"
+        }
+    }
+    foreach {device user} $named {
+        if {![regexp -line -nocase "^\\s*[regsub -all {\W} $device {\\&}]\\s" $template]} {
+            fail SIZE_BLOCK "$user of $path names $device, which the template lacks"
+        }
+    }
     return $block
+}
+
+# List the width parameters that set the devices of a recipe, in the block's order
+proc ishlobe::size::group {block bench} {
+    set devices [dict get $block devices $bench]
+    set result {}
+    foreach entry [dict get $block widths] {
+        lassign $entry parameter name members
+        foreach device $members {
+            if {$device in $devices} {
+                lappend result $parameter
+                break
+            }
+        }
+    }
+    return $result
+}
+
+# List the groups of a block, each as {parameters benches}, in recipe order
+#
+# Recipes over the same widths form one group, so they are simulated over the
+# same candidates.
+proc ishlobe::size::groups_of {block} {
+    set result [dict create]
+    foreach {bench path} [dict get $block recipes] {
+        dict lappend result [group $block $bench] $bench
+    }
+    return [lmap {parameters benches} $result {list $parameters $benches}]
+}
+
+# Give a candidate's widths over some parameters, which key a group's figures
+proc ishlobe::size::projection {candidate parameters} {
+    set widths [dict get $candidate widths]
+    return [concat {*}[lmap parameter $parameters {list $parameter [dict get $widths $parameter]}]]
+}
+
+# Make the candidate that a group simulates for a projection
+#
+# Widths outside the group sit at their least value, so that a recipe draws
+# the same deck for every candidate that shares the group's widths.
+proc ishlobe::size::representative {block projection id} {
+    set widths [dict create]
+    foreach entry [dict get $block widths] {
+        set parameter [lindex $entry 0]
+        if {[dict exists $projection $parameter]} {
+            dict set widths $parameter [dict get $projection $parameter]
+        } else {
+            dict set widths $parameter [format %.3f [lindex $entry 3]]
+        }
+    }
+    return [dict create id $id widths $widths]
+}
+
+# Find the group that holds a bench
+proc ishlobe::size::group_of_bench {block bench} {
+    foreach item [groups_of $block] {
+        if {$bench in [lindex $item 1]} {
+            return [lindex $item 0]
+        }
+    }
+    fail SIZE_BLOCK "no recipe $bench in [dict get $block name]"
 }
 
 # Read corners and rows from a limits file
 #
 # Rows are taken by name, because read_snm and read_snm_mc share one figure.
-# A row that the block does not judge is listed with the reason.
-proc ishlobe::size::table {path judged} {
+# A row that the block does not judge is listed with the reason. A row over
+# mismatch samples keeps its count and statistic. Bars tighten a row's bound
+# on the schematic, as {row {factor F reason WHY}}, and the row keeps the
+# specification's bound beside it.
+proc ishlobe::size::table {path judged {bars {}}} {
     if {[catch {ishlobe::sim::toml $path} table]} {
         fail SIZE_LIMITS $table
     }
@@ -108,11 +197,24 @@ proc ishlobe::size::table {path judged} {
                     fail SIZE_LIMITS "row $name of $path has $key '$value', not a number"
                 }
                 dict set row $key $value
+                dict set row spec $key $value
                 incr bounds
             }
         }
         if {$bounds != 1} {
             fail SIZE_LIMITS "row $name of $path needs exactly one of min and max"
+        }
+        if {[dict exists $entry samples]} {
+            set count [dict get $entry samples]
+            if {![string is integer -strict $count] || $count < 2} {
+                fail SIZE_LIMITS "row $name of $path has samples '$count', not a count of at least 2"
+            }
+            set statistic [expr {[dict exists $entry statistic] ? [dict get $entry statistic] : "every"}]
+            if {$statistic ni {3sigma every}} {
+                fail SIZE_LIMITS "row $name of $path takes the statistic $statistic, which the sizing does not"
+            }
+            dict set row samples $count
+            dict set row statistic $statistic
         }
         dict set rows $name $row
     }
@@ -121,7 +223,38 @@ proc ishlobe::size::table {path judged} {
             fail SIZE_LIMITS "$path has no row $name"
         }
     }
+
+    # Tighten the bars
+    dict for {name bar} $bars {
+        if {![dict exists $rows $name]} {
+            fail SIZE_BLOCK "the bar of $name names no judged row"
+        }
+        if {![dict exists $bar factor] || ![string is double -strict [dict get $bar factor]]
+                || [dict get $bar factor] < 1 || ![dict exists $bar reason]} {
+            fail SIZE_BLOCK "the bar of $name is not {factor F reason WHY} with F of at least 1"
+        }
+        set factor [dict get $bar factor]
+        if {[dict exists $rows $name min]} {
+            dict set rows $name min [expr {[dict get $rows $name min] * $factor}]
+        } else {
+            dict set rows $name max [expr {[dict get $rows $name max] / $factor}]
+        }
+        dict set rows $name bar $bar
+    }
     return [dict create corners $corners rows $rows others $others]
+}
+
+# Give a row with the specification's bound in place of a sizing bar
+proc ishlobe::size::unbarred {row} {
+    if {![dict exists $row spec]} {
+        return $row
+    }
+    return [dict merge [dict remove $row min max] [dict get $row spec]]
+}
+
+# Test whether a row's figure is a statistic over mismatch samples
+proc ishlobe::size::sampled_row {row} {
+    return [dict exists $row samples]
 }
 
 # List the values of one width

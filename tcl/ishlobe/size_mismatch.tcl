@@ -1,4 +1,4 @@
-# Mismatch walk for Cell M
+# Mismatch samples and the walk for Cell M
 
 package require Tcl 8.6
 package require ishlobe::sim
@@ -6,55 +6,144 @@ package require ishlobe::size::batch
 package require ishlobe::size::choice
 package provide ishlobe::size::mismatch 0.1
 
+# Keep only one recipe of a block
+proc ishlobe::size::bench_block {block bench} {
+    if {![dict exists $block recipes $bench]} {
+        fail SIZE_BLOCK "no recipe $bench in [dict get $block name]"
+    }
+    dict set block recipes [dict create $bench [dict get $block recipes $bench]]
+    return $block
+}
+
 # Keep only the recipe of the bench that gives a row's figure
 proc ishlobe::size::bench_of {block row} {
     set bench [lindex [split [dict get $row figure] .] 0]
     if {![dict exists $block recipes $bench]} {
         fail SIZE_BLOCK "no recipe of [dict get $block name] gives [dict get $row figure]"
     }
-    dict set block recipes [dict create $bench [dict get $block recipes $bench]]
-    return $block
+    return [bench_block $block $bench]
 }
 
-# Run seeds 1 to count of candidates, given as {candidate corner} pairs
-#
-# Each seed of each candidate is a deck of its own, because a deck that holds
-# .option seed=N draws the same numbers again on every reset.
-proc ishlobe::size::samples {pairs count} {
+# Name what a sample deck simulates: the whole candidate, or its group's widths
+proc ishlobe::size::subject {block candidate parameters} {
     variable run
-    set condition [dict get $run block mismatch]
-    set row [dict get $run table rows [dict get $condition row]]
-    set block [bench_of [dict get $run block] $row]
-    set step [dict get $run block step confirm]
-    set tasks {}
-    foreach pair $pairs {
-        lassign $pair candidate corner
-        set settings [dict get $run settings $corner]
-        for {set seed 1} {$seed <= $count} {incr seed} {
-            set header [ishlobe::sim::header $settings $seed 1]
-            lappend tasks [dict create corner $corner seed $seed candidates [list $candidate] wanted [list [measure $row]] \
-                name mismatch/$corner/c[dict get $candidate id]_s$seed \
-                deck [single $block $settings $candidate $step $header]]
+    if {[llength [groups_of $block]] == 1} {
+        foreach entry [dict get $run candidates] {
+            if {[dict get $entry id] == [dict get $candidate id]} {
+                return [describe $entry]
+            }
         }
     }
-    pool $tasks [dict get $run jobs] [list ishlobe::size::sampled $block [measure $row] $count]
+    return [join [lmap {parameter width} [projection $candidate $parameters] {format "%s %s" $parameter $width}] {, }]
 }
 
-# Store one finished sample, and print a line when a candidate's corner is complete
+# Write the decks of seeds 1 to count, given as {candidate bench corner count figures} requests
 #
-# A run that fails, or a butterfly with an error code, is recorded as an error
-# of that sample, so the candidate misses the condition.
-proc ishlobe::size::sampled {block figure count task} {
+# Each seed is a deck of its own with the widths written out, because a deck
+# that holds .option seed=N draws the same numbers again on every reset. A
+# seed whose figures are all known for the request's group widths is not run
+# again. With mode strict a failed run stops the study; with mode lenient it
+# is an error of that sample.
+proc ishlobe::size::draw_tasks {label requests mode} {
     variable run
-    set candidate [lindex [dict get $task candidates] 0]
-    set id [dict get $candidate id]
-    set corner [dict get $task corner]
-    set vdd [dict get $run settings $corner vdd]
-    set entry [outcome $block $task $figure $vdd]
-    if {[string match "run failed:*" [lindex $entry 1]]} {
-        puts "size: mismatch $corner candidate $id seed [dict get $task seed]: [lindex $entry 1]"
+    set block [dict get $run block]
+    set step [dict get $block step confirm]
+    set tasks {}
+    set seen [dict create]
+    foreach request $requests {
+        lassign $request candidate bench corner count figures
+        set shown [dict create]
+        foreach figure $figures {
+            dict for {name row} [dict get $run table rows] {
+                if {[measure $row] eq $figure} {
+                    set statistic [shown_as $row]
+                    if {![sampled_row $row] || [dict get $row samples] != $count} {
+                        lset statistic 0 [expr {[dict exists $row min] ? "low" : "high"}]
+                    }
+                    dict set shown $figure $statistic
+                }
+            }
+        }
+        if {![llength $figures]} {
+            fail SIZE_BLOCK "a request for samples of $bench names no figure"
+        }
+        set parameters [group_of_bench $block $bench]
+        set key [projection $candidate $parameters]
+        set candidate [representative $block $key [dict get $candidate id]]
+        set settings [dict get $run settings $corner]
+        set recipe [bench_block $block $bench]
+        set post [expr {[llength [lmap figure $figures {
+            if {$figure ni [dict get $block derived]} continue
+            set figure
+        }]] > 0}]
+        for {set seed 1} {$seed <= $count} {incr seed} {
+            if {[dict exists $seen [list $key $corner $seed]]} {
+                continue
+            }
+            set known 1
+            foreach figure $figures {
+                if {![dict exists $run draws $figure $key $corner $seed]} {
+                    set known 0
+                }
+            }
+            if {$known} {
+                continue
+            }
+            dict set seen [list $key $corner $seed] 1
+            set header [ishlobe::sim::header $settings $seed 1]
+            lappend tasks [dict create stage $label corner $corner seed $seed count $count key $key \
+                bench $bench mode $mode wanted $figures shown $shown post $post candidates [list $candidate] \
+                subject [subject $block $candidate $parameters] finish ishlobe::size::sampled \
+                name $label/$corner/c[dict get $candidate id]_${bench}_s$seed \
+                deck [single $recipe $settings $candidate $step $header]]
+        }
     }
-    dict set run mismatch $id $corner [dict get $task seed] $entry
+    return $tasks
+}
+
+# Run seeds of candidates, given as requests for draw_tasks
+proc ishlobe::size::samples {label requests mode} {
+    variable run
+    pool [draw_tasks $label $requests $mode] [dict get $run jobs] ishlobe::size::dispatch
+}
+
+# Store one finished sample, and print a line when a group's corner is complete
+proc ishlobe::size::sampled {task} {
+    variable run
+    set block [dict get $run block]
+    set recipe [bench_block $block [dict get $task bench]]
+    set corner [dict get $task corner]
+    set seed [dict get $task seed]
+    set key [dict get $task key]
+    set vdd [dict get $run settings $corner vdd]
+    set wanted [dict get $task wanted]
+
+    # Read the wanted figures, all of them or the study stops in strict mode
+    set entries [dict create]
+    if {[dict get $task mode] eq "strict"} {
+        set printed [lmap figure $wanted {
+            if {$figure in [dict get $block derived]} continue
+            set figure
+        }]
+        set figures [lindex [harvest $recipe $task $printed $vdd] 0]
+        foreach figure $wanted {
+            if {![dict exists $figures $figure]} {
+                fail SIZE_FIGURE "sample $seed of [dict get $task subject] at $corner gives no $figure"
+            }
+            dict set entries $figure [dict get $figures $figure]
+        }
+    } else {
+        foreach figure $wanted {
+            set entry [outcome $recipe $task $figure $vdd]
+            if {[string match "run failed:*" [lindex $entry 1]]} {
+                puts "size: [dict get $task stage] $corner [dict get $task subject] seed $seed: [lindex $entry 1]"
+            }
+            dict set entries $figure $entry
+        }
+    }
+    dict for {figure entry} $entries {
+        dict set run draws $figure $key $corner $seed $entry
+    }
     dict incr run samples
 
     # Drop the curves, which a walk of 200 seeds would pile up
@@ -62,45 +151,99 @@ proc ishlobe::size::sampled {block figure count task} {
         file delete $path
     }
 
-    if {[dict size [dict get $run mismatch $id $corner]] == $count} {
-        set spread [spread [dict get $run mismatch $id $corner] $count]
-        if {[dict get $spread kind] eq "error"} {
-            set shown [dict get $spread figure]
-        } else {
-            set shown [format "mean %.1f mV, sigma %.1f mV, mean minus 3 sigma %.1f mV" \
-                [dict get $spread mean] [dict get $spread sigma] [dict get $spread low]]
+    # Report the corner once every seed is in
+    set count [dict get $task count]
+    set words {}
+    foreach figure $wanted {
+        set samples [first_seeds [dict get $run draws $figure $key $corner] $count]
+        if {[dict size $samples] < $count} {
+            return
         }
-        puts "size: mismatch $corner [describe $candidate]: $shown over $count seeds"
-        flush stdout
+        lappend words [spread_words $figure [spread $samples $count] [dict get $task shown $figure]]
     }
+    puts "size: [dict get $task stage] $corner [dict get $task subject]: [join $words {; }] over $count seeds"
+    flush stdout
+}
+
+# Say what a spread of samples gives, with the statistic that its row takes
+#
+# The statistic is low, high, least or greatest, and the unit that of the row.
+proc ishlobe::size::spread_words {figure spread shown} {
+    variable run
+    lassign $shown statistic unit
+    if {[dict get $spread kind] eq "error"} {
+        return "$figure [dict get $spread figure]"
+    }
+    set places [digits $unit]
+    set words [dict get {low "mean minus 3 sigma" high "mean plus 3 sigma" least least greatest greatest} $statistic]
+    set text [format "mean %.${places}f %s, sigma %.${places}f %s, %s %.${places}f %s" \
+        [dict get $spread mean] $unit [dict get $spread sigma] $unit $words [dict get $spread $statistic] $unit]
+    if {[llength [dict get $run block mismatch]] > 1 || [llength [groups_of [dict get $run block]]] > 1} {
+        set text "$figure $text"
+    }
+    return $text
+}
+
+# Name the statistic and unit in which a row's samples are shown
+proc ishlobe::size::shown_as {row} {
+    set lower [dict exists $row min]
+    if {![sampled_row $row] || [dict get $row statistic] eq "3sigma"} {
+        set statistic [expr {$lower ? "low" : "high"}]
+    } else {
+        set statistic [expr {$lower ? "least" : "greatest"}]
+    }
+    return [list $statistic [dict get $row unit]]
+}
+
+# Ask for samples of the Cell M conditions of candidates at corners, given as {candidate corner} pairs
+proc ishlobe::size::condition_requests {pairs} {
+    variable run
+    set block [dict get $run block]
+    set rows [dict get $run table rows]
+    set requests {}
+    foreach condition [dict get $block mismatch] {
+        set row [dict get $rows [dict get $condition row]]
+        set bench [lindex [split [dict get $row figure] .] 0]
+        foreach pair $pairs {
+            lassign $pair candidate corner name
+            if {$name ne "" && $name ne [dict get $condition row]} {
+                continue
+            }
+            lappend requests [list $candidate $bench $corner [dict get $condition samples] [list [measure $row]]]
+        }
+    }
+    return $requests
 }
 
 # Walk the candidates that meet the table, smallest first, for Cell M
 #
-# Each group of equal area is sampled at each member's worst corner of the
-# row. Where one passes, it is sampled at every other corner too, and the walk
-# stops once a member passes everywhere. The quick grid stops at the first
-# pass at the worst corner.
+# Each group of equal area is sampled, for each condition, at each member's
+# worst corner of the condition's row. Where one passes, it is sampled at
+# every other corner too, and the walk stops once a member passes everywhere.
+# The quick grid stops at the first pass at the worst corners.
 proc ishlobe::size::walk_mismatch {scope} {
     variable run
-    set condition [dict get $run block mismatch]
+    set conditions [dict get $run block mismatch]
     set rows [dict get $run table rows]
     set corners [dict keys [dict get $run table corners]]
-    set count [dict get $condition samples]
     foreach group [groups [finalists]] {
         set pairs {}
         foreach candidate $group {
-            set corner [dict get [summary $rows $corners $candidate] rows [dict get $condition row] corner]
-            lappend pairs [list $candidate $corner]
-            dict set run walked [dict get $candidate id] $corner
+            set summary [summary $rows $corners $candidate]
+            foreach condition $conditions {
+                set name [dict get $condition row]
+                set corner [dict get $summary rows $name corner]
+                lappend pairs [list $candidate $corner $name]
+                dict set run walked [dict get $candidate id] $name $corner
+            }
         }
-        samples $pairs $count
+        samples mismatch [condition_requests $pairs] lenient
 
         # Keep the members that pass where they were sampled
         set ids [lmap candidate $group {dict get $candidate id}]
         set passed {}
         foreach candidate [gathered] {
-            if {[dict get $candidate id] in $ids && [robust $condition $corners sampled $candidate]} {
+            if {[dict get $candidate id] in $ids && [robust $conditions $corners sampled $candidate]} {
                 lappend passed $candidate
             }
         }
@@ -115,14 +258,12 @@ proc ishlobe::size::walk_mismatch {scope} {
         set pairs {}
         foreach candidate $passed {
             foreach corner $corners {
-                if {![dict exists $candidate mismatch $corner]} {
-                    lappend pairs [list $candidate $corner]
-                }
+                lappend pairs [list $candidate $corner ""]
             }
         }
-        samples $pairs $count
+        samples mismatch [condition_requests $pairs] lenient
         foreach candidate [gathered] {
-            if {[dict get $candidate id] in $ids && [robust $condition $corners all $candidate]} {
+            if {[dict get $candidate id] in $ids && [robust $conditions $corners all $candidate]} {
                 return
             }
         }

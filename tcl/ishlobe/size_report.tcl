@@ -5,12 +5,18 @@ package require csv
 package require ishlobe::size::choice
 package provide ishlobe::size::report 0.1
 
+# Give the decimals of a figure in a unit, for the report or for the CSV
+proc ishlobe::size::digits {unit {where report}} {
+    set table [expr {$where eq "csv" ? {nA 5} : {mV 1 uA 2 nA 4}}]
+    return [expr {[dict exists $table $unit] ? [dict get $table $unit] : 3}]
+}
+
 # Format one figure of a summary
-proc ishlobe::size::shown {entry} {
+proc ishlobe::size::shown {entry {unit mV}} {
     if {[dict get $entry kind] eq "error"} {
         return [dict get $entry figure]
     }
-    return [format %.1f [dict get $entry figure]]
+    return [format %.[digits $unit]f [dict get $entry figure]]
 }
 
 # Format one figure as {kind value}, or a dash where there is none
@@ -23,6 +29,18 @@ proc ishlobe::size::cell {pair {digits 1}} {
         return [format %.${digits}f $value]
     }
     return $value
+}
+
+# Name a fault's devices and width, as the report gives them
+proc ishlobe::size::fault_devices {devices width} {
+    return "[join $devices { and }] at [string map {$ {}} $width] um"
+}
+
+# Say how a Cell M condition reads
+proc ishlobe::size::condition_words {condition rows} {
+    set unit [dict get $rows [dict get $condition row] unit]
+    return "[dict get $condition row] mean minus 3 sigma at least [format %g [dict get $condition min]] $unit\
+        over [dict get $condition samples] seeds"
 }
 
 # Read the figures of one netlist from a values.csv that signoff left
@@ -82,27 +100,28 @@ proc ishlobe::size::figure_table {rows corners candidate} {
             if {$pair ne "" && ![lindex [judge [dict get $rows $name] {*}$pair] 0]} {
                 set mark " (missed)"
             }
-            append text " [cell $pair]$mark |"
+            append text " [cell $pair [digits [dict get $rows $name unit]]]$mark |"
         }
         append text "\n"
     }
     return $text
 }
 
-# Write the table of a candidate's mismatch samples
-proc ishlobe::size::spread_table {candidate count corners} {
-    set text "| Corner | Mean (mV) | Sigma (mV) | Mean minus 3 sigma (mV) | Least (mV) |\n|---|---|---|---|---|\n"
+# Write the table of a candidate's mismatch samples of one row
+proc ishlobe::size::spread_table {candidate name count corners unit} {
+    set text "| Corner | Mean ($unit) | Sigma ($unit) | Mean minus 3 sigma ($unit) | Least ($unit) |\n|---|---|---|---|---|\n"
+    set places [digits $unit]
     foreach corner $corners {
-        if {![dict exists $candidate mismatch $corner]} {
+        if {![dict exists $candidate mismatch $name $corner]} {
             continue
         }
-        set spread [spread [dict get $candidate mismatch $corner] $count]
+        set spread [spread [dict get $candidate mismatch $name $corner] $count]
         if {[dict get $spread kind] eq "error"} {
             append text "| $corner | [dict get $spread figure] | | | |\n"
             continue
         }
-        append text [format "| %s | %.1f | %.1f | %.1f | %.1f |\n" $corner [dict get $spread mean] \
-            [dict get $spread sigma] [dict get $spread low] [dict get $spread least]]
+        append text [format "| %s | %.${places}f | %.${places}f | %.${places}f | %.${places}f |\n" $corner \
+            [dict get $spread mean] [dict get $spread sigma] [dict get $spread low] [dict get $spread least]]
     }
     return $text
 }
@@ -120,8 +139,10 @@ proc ishlobe::size::fault_table {rows corners faults candidate} {
             }
             lassign [dict get $candidate faults $name $corner] kind value
             if {$kind eq "value"} {
-                set caught [expr {[lindex [judge [dict get $rows [lindex $fault 3]] value $value] 0] ? "" : " (caught)"}]
-                append text " [format %.1f $value] mV$caught |"
+                set row [dict get $rows [lindex $fault 3]]
+                set caught [expr {[lindex [judge [unbarred $row] value $value] 0] ? "" : " (caught)"}]
+                set unit [dict get $row unit]
+                append text " [format %.[digits $unit]f $value] $unit$caught |"
             } else {
                 append text " $value |"
             }
@@ -129,23 +150,23 @@ proc ishlobe::size::fault_table {rows corners faults candidate} {
         append text "\n"
     }
     foreach fault $faults {
-        lassign $fault name device width row
+        lassign $fault name devices width row
         if {![dict exists $candidate faults $name]} {
             append text "\n$name was not simulated on this candidate.\n"
             continue
         }
         set verdict [catch_verdict [dict get $rows $row] [dict get $candidate faults $name]]
-        append text "\n$name ($device at [string map {$ {}} $width] um): [fault_words $verdict].\n"
+        append text "\n$name ([fault_devices $devices $width]): [fault_words $verdict [dict get $rows $row unit]].\n"
     }
     return $text
 }
 
 # Say whether a fault is caught, with its least figure or the reason there is none
-proc ishlobe::size::fault_words {verdict} {
+proc ishlobe::size::fault_words {verdict {unit mV}} {
     set word [expr {[dict get $verdict caught] ? "caught" : "no catch"}]
     set least [dict get $verdict least]
     if {$least ne ""} {
-        return [format "%s, %.1f mV at %s" $word [lindex $least 1] [lindex $least 0]]
+        return [format "%s, %.[digits $unit]f %s at %s" $word [lindex $least 1] $unit [lindex $least 0]]
     }
     return "$word ([regsub {^[^:]*: } [lindex [dict get $verdict reasons] 0] {}])"
 }
@@ -168,9 +189,9 @@ proc ishlobe::size::report {folder} {
     set crossings [dict get $run crossings]
     set candidates [gathered]
     set options [dict get $run options]
-    set condition [dict get $block mismatch]
-    set count [dict get $condition samples]
+    set conditions [dict get $block mismatch]
     set faults [dict get $block faults]
+    set groups [groups_of $block]
     set scope [expr {[dict get $options quick] ? "sampled" : "all"}]
     set parameters [lmap entry [dict get $block widths] {lindex $entry 0}]
     set limit [dict get $run most_area]
@@ -216,17 +237,18 @@ proc ishlobe::size::report {folder} {
         dict set verdicts $id $verdict
         set fields [list $id {*}[dict values [dict get $candidate widths]] [format %.4f [dict get $candidate area]] $verdict]
         foreach {name figure} $figures {
+            set unit [dict get $rows $name unit]
             foreach corner [list {*}$corners {*}$crossings] {
                 if {[dict exists $candidate figures $corner $figure]} {
                     lassign [dict get $candidate figures $corner $figure] kind value
-                    lappend fields [expr {$kind eq "error" ? $value : [format %.3f $value]}]
+                    lappend fields [expr {$kind eq "error" ? $value : [format %.[digits $unit csv]f $value]}]
                 } else {
                     lappend fields ""
                 }
             }
             if {[dict exists $summary rows $name]} {
                 set entry [dict get $summary rows $name]
-                lappend fields [shown $entry] [dict get $entry corner]
+                lappend fields [shown $entry $unit] [dict get $entry corner]
             } else {
                 lappend fields "" ""
             }
@@ -255,26 +277,77 @@ proc ishlobe::size::report {folder} {
         append text "| [lindex $entry 1] ([lindex $entry 0]) | [lindex $values 0] to [lindex $values end], [llength $values] values |\n"
     }
     append text "\nOf [dict get $run combinations] combinations, [llength $candidates] fit the area limit by the area model.\n"
-    if {[llength [dict get $run screens]]} {
-        append text "Every candidate was screened at [join [dict get $run screens] { and }], the worst corners of the smallest one,\
+    if {[dict get $block layout] eq ""} {
+        append text "The area model of [dict get $block cell] is written from the design rules and is not yet calibrated,\
+            because the leaf is not drawn.\n"
+    }
+    set screens [dict get $run screens]
+    if {[llength $screens] == 1} {
+        append text "Every candidate was screened at [join [lindex $screens 0 1] { and }], the worst corners of the smallest one,\
+            with the write sweep in [format %g [expr {1000 * [dict get $step screen]}]] mV steps.\
+            The candidates that passed were confirmed at every corner in [format %g [expr {1000 * [dict get $step confirm]}]] mV steps.\n"
+    } elseif {[llength $screens]} {
+        append text "Every candidate was screened at the worst corners of the smallest one,\
+            [join [lmap item $screens {format "%s at %s" [join [lindex $item 0] /] [join [lindex $item 1] { and }]}] {, }],\
             with the write sweep in [format %g [expr {1000 * [dict get $step screen]}]] mV steps.\
             The candidates that passed were confirmed at every corner in [format %g [expr {1000 * [dict get $step confirm]}]] mV steps.\n"
     }
 
+    # Groups of widths
+    if {[llength $groups] > 1} {
+        append text "\nEach recipe is simulated over the widths of its own devices only, with the other widths at their least\
+            value, and a candidate takes the figures of its widths in each group:\n\n| Widths | Recipes | Combinations simulated |\n|---|---|---|\n"
+        foreach item $groups {
+            lassign $item group benches
+            append text "| [join $group /] | [join $benches {, }] | [dict size [projections $candidates $group]] |\n"
+        }
+    }
+
     # Rows
     append text "\n## Rows\n\n| Row | Limit | Judged |\n|---|---|---|\n"
+    set barred {}
     dict for {name row} $rows {
-        set bound [expr {[dict exists $row min] ? "at least [dict get $row min]" : "at most [dict get $row max]"}]
-        set where [expr {[area_row $row] ? "here, by the area model" : "here, at every corner and crossing"}]
-        append text "| $name | $bound [dict get $row unit] | $where |\n"
+        set spec [unbarred $row]
+        set unit [dict get $row unit]
+        set bound [expr {[dict exists $spec min] ? "at least [dict get $spec min]" : "at most [dict get $spec max]"}]
+        append bound " $unit"
+        if {[dict exists $row bar]} {
+            set asked [expr {[dict exists $row min] ? [dict get $row min] : [dict get $row max]}]
+            append bound ", asked [format %g $asked] $unit on the schematic"
+            lappend barred $name $row
+        }
+        if {[area_row $row]} {
+            set where "here, by the area model"
+        } elseif {[sampled_row $row]} {
+            set taken [expr {[dict get $row statistic] eq "3sigma"
+                ? "mean [expr {[dict exists $row min] ? "minus" : "plus"} ] 3 sigma"
+                : "every sample"}]
+            set where "here, $taken of seeds 1 to [dict get $row samples] at every corner and crossing"
+        } else {
+            set where "here, at every corner and crossing"
+        }
+        append text "| $name | $bound | $where |\n"
     }
     foreach {name reason} [dict get $table others] {
         append text "| $name | | $reason |\n"
     }
+    foreach {name row} $barred {
+        set bar [dict get $row bar]
+        append text "\nThe sizing asks [format %g [expr {100 * ([dict get $bar factor] - 1)}]]% more than the\
+            specification of $name on the schematic, because [dict get $bar reason].\n"
+    }
+    set sampled [lmap {name row} $rows {
+        if {![sampled_row $row]} continue
+        set name
+    }]
+    if {[llength $sampled]} {
+        append text "\n[join $sampled { and }] [expr {[llength $sampled] > 1 ? "are" : "is"}] taken as signoff takes\
+            [expr {[llength $sampled] > 1 ? "them" : "it"}], over fixed seeds on the mismatch sections of the kit,\
+            each sample a deck of its own with the widths written out.\n"
+    }
 
     # Cells
-    set row_m [dict get $condition row]
-    set m_text "[dict get $condition row] mean minus 3 sigma at least [dict get $condition min] mV over $count seeds"
+    set m_text [join [lmap condition $conditions {condition_words $condition $rows}] { and }]
     append text "\n## Cells\n\nEach cell is the smallest candidate inside $limit um2 that meets every row at every corner and its own condition.\n\n"
     append text "| Cell | Condition | Widths (um) | Area (um2) | Note |\n|---|---|---|---|---|\n"
     append text [cell_line A "none" $A "no candidate meets every row"]
@@ -302,37 +375,55 @@ proc ishlobe::size::report {folder} {
     if {$A ne ""} {
         append text "\n## Cell M\n\n"
         append text "The candidates that meet the table were walked smallest first, each sampled at its worst corner of\
-            $row_m with seeds 1 to $count on the schematic, mismatch sections of the kit.\
-            A sample whose butterfly gives an error code is a miss of its candidate.\n\n"
-        append text "| # | Widths | Area (um2) | Corner | Mean (mV) | Sigma (mV) | Mean minus 3 sigma (mV) | Least (mV) |\n|---|---|---|---|---|---|---|---|\n"
-        foreach candidate $candidates {
-            set id [dict get $candidate id]
-            if {![dict exists $run walked $id]} {
-                continue
-            }
-            set corner [dict get $run walked $id]
-            set spread [spread [dict get $candidate mismatch $corner] $count]
-            if {[dict get $spread kind] eq "error"} {
-                append text "| $id | [widths $candidate] | [format %.4f [dict get $candidate area]] | $corner | [dict get $spread figure] | | | |\n"
-            } else {
-                append text [format "| %s | %s | %.4f | %s | %.1f | %.1f | %.1f | %.1f |\n" $id [widths $candidate] \
-                    [dict get $candidate area] $corner [dict get $spread mean] [dict get $spread sigma] \
-                    [dict get $spread low] [dict get $spread least]]
+            every condition's row on the schematic, mismatch sections of the kit.\
+            A sample whose run fails or whose butterfly gives an error code is a miss of its candidate.\n"
+        foreach condition $conditions {
+            set name [dict get $condition row]
+            set count [dict get $condition samples]
+            set unit [dict get $rows $name unit]
+            set places [digits $unit]
+            append text "\n[condition_words $condition $rows]:\n\n"
+            append text "| # | Widths | Area (um2) | Corner | Mean ($unit) | Sigma ($unit) | Mean minus 3 sigma ($unit) | Least ($unit) |\n|---|---|---|---|---|---|---|---|\n"
+            foreach candidate $candidates {
+                set id [dict get $candidate id]
+                if {![dict exists $run walked $id $name]} {
+                    continue
+                }
+                set corner [dict get $run walked $id $name]
+                set spread [spread [dict get $candidate mismatch $name $corner] $count]
+                if {[dict get $spread kind] eq "error"} {
+                    append text "| $id | [widths $candidate] | [format %.4f [dict get $candidate area]] | $corner | [dict get $spread figure] | | | |\n"
+                } else {
+                    append text [format "| %s | %s | %.4f | %s | %.${places}f | %.${places}f | %.${places}f | %.${places}f |\n" \
+                        $id [widths $candidate] [dict get $candidate area] $corner [dict get $spread mean] \
+                        [dict get $spread sigma] [dict get $spread low] [dict get $spread least]]
+                }
             }
         }
         if {$M ne ""} {
-            append text "\nCell M is candidate [dict get $M id]: [describe $M].\n\n"
-            append text [spread_table $M $count $corners]
+            append text "\nCell M is candidate [dict get $M id]: [describe $M].\n"
+            foreach condition $conditions {
+                set name [dict get $condition row]
+                append text "\nIts $name over seeds 1 to [dict get $condition samples]:\n\n"
+                append text [spread_table $M $name [dict get $condition samples] $corners [dict get $rows $name unit]]
+            }
             if {$scope ne "all"} {
-                append text "\nThe quick grid samples Cell M at its worst corner only.\n"
+                append text "\nThe quick grid samples Cell M at its worst corners only.\n"
             }
         } else {
-            set near [closest $candidates [list ishlobe::size::mismatch_distance $condition $corners $scope]]
+            set near [closest $candidates [list ishlobe::size::mismatch_distance $conditions $corners $scope]]
             append text "\nNo candidate inside $limit um2 meets the Cell M condition"
             if {$near ne ""} {
-                set verdict [mismatch_verdict $near $condition $corners $scope]
-                append text ". The closest is [describe $near], which misses it at\
-                    [join [lmap {corner why} [dict get $verdict missed] {format "%s (%s)" $corner $why}] {, }]"
+                set missed {}
+                foreach condition $conditions {
+                    set verdict [mismatch_verdict $near $condition $corners $scope]
+                    foreach {corner why} [dict get $verdict missed] {
+                        lappend missed [expr {[llength $conditions] > 1
+                            ? [format "%s at %s (%s)" [dict get $condition row] $corner $why]
+                            : [format "%s (%s)" $corner $why]}]
+                    }
+                }
+                append text ". The closest is [describe $near], which misses it at [join $missed {, }]"
             }
             append text ".\n"
         }
@@ -365,27 +456,28 @@ proc ishlobe::size::report {folder} {
     # Cell T
     if {$A ne ""} {
         append text "\n## Cell T\n\n"
-        append text "The planted faults are simulated as signoff plants them, one device each, on the candidates that meet the table,\
+        append text "The planted faults are simulated as signoff plants them, on the candidates that meet the table,\
             smallest first, until Cell T. Each fault case at each corner is a deck of its own, so a failed run costs that case only,\
             and a failed run, an error code or a case not simulated is no catch.\n\n"
-        append text "| Fault | Device | Width |\n|---|---|---|\n"
+        append text "| Fault | Devices | Width | Row |\n|---|---|---|---|\n"
         foreach fault $faults {
-            lassign $fault name device width row
-            append text "| $name | $device | [string map {$ {}} $width] um |\n"
+            lassign $fault name devices width row
+            append text "| $name | [join $devices {, }] | [string map {$ {}} $width] um | $row |\n"
         }
-        append text "\n| # | Widths | Area (um2) |[join [lmap fault $faults {lindex $fault 0}] { |}] |\n|---|---|---|[string repeat ---| [llength $faults]]\n"
+        append text "\n| # | Widths | Area (um2) | [join [lmap fault $faults {lindex $fault 0}] { | }] |\n|---|---|---|[string repeat ---| [llength $faults]]\n"
         foreach candidate $candidates {
-            if {![dict size [dict get $candidate faults]]} {
+            if {![dict exists $run planted [dict get $candidate id]]} {
                 continue
             }
             append text "| [dict get $candidate id] | [widths $candidate] | [format %.4f [dict get $candidate area]] |"
             foreach fault $faults {
-                lassign $fault name device width row
+                lassign $fault name devices width row
                 if {![dict exists $candidate faults $name]} {
                     append text " - |"
                     continue
                 }
-                append text " [fault_words [catch_verdict [dict get $rows $row] [dict get $candidate faults $name]]] |"
+                append text " [fault_words [catch_verdict [dict get $rows $row] [dict get $candidate faults $name]] \
+                    [dict get $rows $row unit]] |"
             }
             append text "\n"
         }
@@ -399,16 +491,18 @@ proc ishlobe::size::report {folder} {
                 append text ". The closest is [describe $near], on which"
                 set words {}
                 foreach fault $faults {
-                    lassign $fault name device width row
+                    lassign $fault name devices width row
                     set verdict [catch_verdict [dict get $rows $row] [dict get $near faults $name]]
                     if {[dict get $verdict caught]} {
                         continue
                     }
                     set least [dict get $verdict least]
+                    set unit [dict get $rows $row unit]
                     if {$least eq ""} {
                         lappend words "$name is no catch ([regsub {^[^:]*: } [lindex [dict get $verdict reasons] 0] {}])"
                     } else {
-                        lappend words [format "%s gives at least %.1f mV at %s" $name [lindex $least 1] [lindex $least 0]]
+                        lappend words [format "%s gives at least %.[digits $unit]f %s at %s" $name [lindex $least 1] \
+                            $unit [lindex $least 0]]
                     }
                 }
                 append text " [join $words {, and }]"
@@ -433,8 +527,13 @@ proc ishlobe::size::report {folder} {
                 append text "It is Cell $label.\n"
             }
         }
-        if {[dict size [dict get $draw mismatch]]} {
-            append text "\nIts $row_m over seeds 1 to $count on the schematic:\n\n[spread_table $draw $count $corners]"
+        append text "\nIts figures at every corner:\n\n[figure_table $rows $corners $draw]"
+        foreach condition $conditions {
+            set name [dict get $condition row]
+            if {[dict exists $draw mismatch $name]} {
+                append text "\nIts $name over seeds 1 to [dict get $condition samples] on the schematic:\n\n"
+                append text [spread_table $draw $name [dict get $condition samples] $corners [dict get $rows $name unit]]
+            }
         }
         set failed [misses $rows $crossings $draw]
         if {[llength $failed]} {
@@ -454,11 +553,12 @@ proc ishlobe::size::report {folder} {
                     foreach candidate [finalists] {
                         if {[dict exists $candidate figures $crossing $figure]
                                 && [lindex [judge $row {*}[dict get $candidate figures $crossing $figure]] 0]} {
-                            set mend "[describe $candidate], [cell [dict get $candidate figures $crossing $figure]] [dict get $row unit]"
+                            set mend "[describe $candidate], [cell [dict get $candidate figures $crossing $figure] \
+                                [digits [dict get $row unit]]] [dict get $row unit]"
                             break
                         }
                     }
-                    append text "| $crossing | $name | [cell $pair] | $mend |\n"
+                    append text "| $crossing | $name | [cell $pair [digits [dict get $row unit]]] | $mend |\n"
                 }
             }
         } else {
@@ -468,6 +568,9 @@ proc ishlobe::size::report {folder} {
 
     # Drawn leaf
     append text "\n## Drawn leaf\n\n"
+    if {[dict get $block layout] eq ""} {
+        append text "[dict get $block cell] has no drawn leaf yet, so its schematic stands for it here.\n"
+    }
     set match ""
     foreach candidate $candidates {
         if {[dict get $candidate widths] eq $drawn} {
@@ -475,7 +578,8 @@ proc ishlobe::size::report {folder} {
         }
     }
     set words [lmap parameter $parameters {format "%s %s" $parameter [dict get $drawn $parameter]}]
-    append text "The drawn leaf (`[dict get $block schematic]`) has [join $words {, }].\n"
+    set what [expr {[dict get $block layout] eq "" ? "Its schematic" : "The drawn leaf"}]
+    append text "$what (`[dict get $block schematic]`) has [join $words {, }].\n"
     if {$draw ne ""} {
         if {[dict get $draw widths] eq $drawn} {
             set labels {}
@@ -491,7 +595,7 @@ proc ishlobe::size::report {folder} {
     }
     set values [file join build signoff $title spec values.csv]
     set extracted [extracted $values]
-    if {$match ne ""} {
+    if {$match ne "" && [dict get $block layout] ne ""} {
         set candidate $match
         append text "\nIts schematic figures from this sweep are set beside the extracted ones"
         if {[dict size $extracted]} {
@@ -546,7 +650,7 @@ proc ishlobe::size::report {folder} {
         foreach {name figure} $figures {
             if {[dict exists $summary rows $name]} {
                 set entry [dict get $summary rows $name]
-                append text " [shown $entry] ([dict get $entry corner]) |"
+                append text " [shown $entry [dict get $rows $name unit]] ([dict get $entry corner]) |"
             } else {
                 append text " |"
             }

@@ -50,7 +50,7 @@ proc ishlobe::spread::samples {folder bench corner figure} {
     return [list [lindex $numbers 0] $values]
 }
 
-# Count, mean, sample sigma, mean minus 3 sigma and least of a list of values
+# Count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of a list of values
 proc ishlobe::spread::statistics {values} {
     if {[llength $values] < 2} {
         error "[llength $values] values, at least 2 are needed for a sigma"
@@ -68,7 +68,8 @@ proc ishlobe::spread::statistics {values} {
     }
     set sigma [expr {sqrt($squares / ($count - 1))}]
     return [dict create count $count mean $mean sigma $sigma low [expr {$mean - 3.0 * $sigma}] \
-        least [tcl::mathfunc::min {*}$values]]
+        high [expr {$mean + 3.0 * $sigma}] least [tcl::mathfunc::min {*}$values] \
+        greatest [tcl::mathfunc::max {*}$values]]
 }
 
 # Statistics of each disjoint set of size values, in order, then of all values

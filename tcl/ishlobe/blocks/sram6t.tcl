@@ -8,7 +8,9 @@ namespace eval ishlobe::blocks::sram6t {
         name sram6t \
         cell sram6t_cell \
         schematic cells/sram6t_cell.spice \
+        layout layout/sram6t_cell.mag \
         limits signoff/sram6t.limits.toml \
+        report build/sizing \
         rows {hold_snm read_snm write_margin cell_area} \
         area ishlobe::area::sram6t \
         post ishlobe::blocks::sram6t::post \
@@ -21,14 +23,19 @@ namespace eval ishlobe::blocks::sram6t {
         {wax access {XAX0 XAX1} 0.42 1.26 0.035 {0.42 0.525 0.63}}
     }
 
-    # Recipes as {bench deck}, and the write sweep's step when screening and confirming (V)
+    # Recipes as {bench deck}, the devices that each one measures, and the
+    # write sweep's step when screening and confirming (V)
     dict set block recipes {snm benches/snm.sp write benches/write.sp}
-    dict set block step {parameter write_step screen 0.005 confirm 0.001}
+    dict set block devices {
+        snm {XPU0 XPD0 XAX0 XPU1 XPD1 XAX1}
+        write {XPU0 XPD0 XAX0 XPU1 XPD1 XAX1}
+    }
+    dict set block step {parameter write_step screen 0.005 confirm 0.001 figures write_margin}
 
     # Cell M condition: read SNM mean minus 3 sigma over fixed-seed samples on the schematic
-    dict set block mismatch {row read_snm min 100 samples 200}
+    dict set block mismatch {{row read_snm min 100 samples 200}}
 
-    # Planted faults as signoff plants them, as {name device width row}, the
+    # Planted faults as signoff plants them, as {name devices width row}, the
     # width in terms of the candidate's widths
     dict set block faults {
         {access_widened XAX0 {2 * $wpd} read_snm}
