@@ -17,6 +17,7 @@ setup:
 
 size: setup
 	tclsh bin/ishlobe size
+	tclsh bin/ishlobe size --block sram8t
 
 layout: setup $(ARRAY)
 

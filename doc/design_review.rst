@@ -477,7 +477,11 @@ built. The figures of the signoff run come from
      - ``signoff run signoff/sram8t.toml`` at commit c245e9e holds the row on
        the schematic: 68.796 uA at ss_hot, mean minus 3 sigma of 40 samples,
        above the 68.25 uA that the 5% asks (``doc/sram8t_cell.rst``). The
-       extracted row waits for the leaf (``sram8t:spec:read_current``).
+       8T block of the sizing tool asks the same 68.25 uA and names the
+       0.595 um read port, the narrowest over it (62.127 uA at 0.56 um), and
+       ``size:sizing_bar_either_side`` holds 68.24 and 68.26 uA either side
+       of it. The extracted row waits for the leaf
+       (``sram8t:spec:read_current``).
    * - R30
      - A read strip beside the QB-side n strip sits under the Q gate poly,
        which inverts the read.
@@ -486,8 +490,10 @@ built. The figures of the signoff run come from
      - The schematic puts XRD's gate on QB
        (``sram8t:schematic_is_the_sized_cell``), and
        ``sram8t:flipped_state_reads_nothing`` holds that a cell storing
-       Q = 1 reads no current. The layout half waits for LVS of the 8T leaf
-       (``unbuilt:sram8t_leaf``).
+       Q = 1 reads no current. The 8T area model places the read strip
+       beside the Q-side n strip, under the QB poly
+       (``size:area_model_8t_by_hand``). The layout half waits for LVS of
+       the 8T leaf (``unbuilt:sram8t_leaf``).
 
 R2. Smallest cell against a testable pull-down
 ----------------------------------------------

@@ -53,6 +53,22 @@ namespace eval ishlobe::area {
     # two contacts (licon.1), the mcon space (mcon.2) and the diffusion
     # around them (licon.5a)
     variable source_end [expr {2 * 0.17 + 0.19 + 2 * 0.04}]
+
+    # Across the 8T cell, what the read port adds after the Q-side n strip.
+    # The QB poly that gates the pull-down crosses the read strip on its way
+    # to the p strip, so XRD needs no poly of its own. The RWL poly contact
+    # sits right of the read strip at the height of the RWL track, where the p
+    # strip beside it has no diffusion, so it adds nothing across.
+    variable read_across {
+        {0.27 "Q-side n strip to the read strip (diff/tap.3)"}
+        {rstrip "read strip, as wide as both read devices"}
+    }
+
+    # Down the 8T cell, what the RWL track adds between the word-line band and the upper pads
+    variable read_down {
+        {0.14 "metal1 space (m1.2)"}
+        {0.14 "RWL metal1 track, widened for its mcon only beside the pads (m1.1)"}
+    }
 }
 
 # Check one width (um)
@@ -114,5 +130,21 @@ proc ishlobe::area::sram6t {pulldown pullup access {contacts {n 1 p 1}}} {
         jog [expr {abs($pulldown - $access) > 1e-9 ? $jog : 0.0}]]
     set width [chain $across $sizes]
     set height [chain $down $sizes]
+    return [dict create width $width height $height area [expr {$width * $height}]]
+}
+
+# Bounding box of the lone 8T cell as a dict of width, height and area (um, um2)
+#
+# The core is the 6T cell, and both read devices share one strip at the read width.
+proc ishlobe::area::sram8t {pulldown pullup access read {contacts {n 1 p 1}}} {
+    variable across
+    variable down
+    variable read_across
+    variable read_down
+    set read [width read $read]
+    set core [sram6t $pulldown $pullup $access $contacts]
+    set extra [dict create rstrip $read]
+    set width [expr {[dict get $core width] + [chain $read_across $extra]}]
+    set height [expr {[dict get $core height] + [chain $read_down $extra]}]
     return [dict create width $width height $height area [expr {$width * $height}]]
 }

@@ -1,0 +1,327 @@
+# Sizing tool tests of the 8T block: groups of widths, rows over samples and the sizing bar
+
+package require ishlobe::size
+package require ishlobe::area
+
+namespace eval size8t_tests {
+    variable corners {tt ss_hot}
+    variable core0 {wpd 0.420 wpu 0.420 wax 0.420}
+    variable core1 {wpd 0.455 wpu 0.420 wax 0.420}
+}
+
+# Load the 8T block and its table at two corners
+proc size8t_tests::table {} {
+    variable corners
+    set block [ishlobe::size::block sram8t]
+    set table [ishlobe::size::table [dict get $block limits] [dict get $block rows] [dict get $block bars]]
+    dict set table corners [dict filter [dict get $table corners] key {*}$corners]
+    return [list $block $table]
+}
+
+# Make 40 samples whose mean minus 3 sigma is low, in alternate seeds a step either side of the mean
+proc size8t_tests::samples {low {step 1.0}} {
+    set sigma [expr {$step * sqrt(40.0 / 39.0)}]
+    set mean [expr {$low + 3.0 * $sigma}]
+    set result [dict create]
+    for {set seed 1} {$seed <= 40} {incr seed} {
+        dict set result $seed [list value [expr {$mean + ($seed % 2 ? $step : -$step)}]]
+    }
+    return $result
+}
+
+# Make one candidate from a core, a read width, an area, the core's write margin and the read current's statistic
+proc size8t_tests::candidate {id core read area write current {leakage {}}} {
+    variable corners
+    set candidate [dict create id $id widths [dict merge $core [list wrd $read]] area $area]
+    if {$leakage eq ""} {
+        set leakage [samples 0.1 0.01]
+    }
+    foreach corner $corners {
+        dict set candidate figures $corner [dict create hold_snm {value 600} read_snm {value 600} \
+            write_margin [list value $write]]
+        dict set candidate samples read_current $corner [samples $current]
+        dict set candidate samples read_leakage $corner $leakage
+    }
+    return $candidate
+}
+
+# Load made-up candidates of the 8T block into a study, and gather them
+proc size8t_tests::gather {candidates} {
+    lassign [table] block table
+    set options [dict create crossings {} area 10.5 drawn {} out build/tests/size/groups]
+    size_tests::load $block $table [lmap candidate $candidates {dict remove $candidate samples}] $options
+    foreach candidate $candidates {
+        if {![dict exists $candidate samples]} {
+            continue
+        }
+        dict for {figure corners} [dict get $candidate samples] {
+            set key [ishlobe::size::projection $candidate {wrd}]
+            dict set ::ishlobe::size::run draws $figure $key $corners
+        }
+    }
+    return [ishlobe::size::gathered]
+}
+
+# Name the rows that a gathered candidate misses
+proc size8t_tests::missed {candidate} {
+    variable corners
+    lassign [table] block table
+    set summary [ishlobe::size::summary [dict get $table rows] $corners $candidate]
+    set result {}
+    dict for {name entry} [dict get $summary rows] {
+        if {![dict get $entry met]} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+case size groups_combine_both_orders {
+    set corners $size8t_tests::corners
+    set core0 $size8t_tests::core0
+    set core1 $size8t_tests::core1
+
+    # core1 misses write margin, and the 0.56 um read port misses the sizing bar
+    set figures {}
+    foreach {id core read area} [list 1 $core0 0.560 10.0 2 $core1 0.595 10.1 3 $core0 0.595 10.2 4 $core1 0.560 10.3] {
+        set write [expr {$core eq $core0 ? 500 : 249.9}]
+        set current [expr {$read eq "0.560" ? 68.24 : 68.26}]
+        lappend figures [size8t_tests::candidate $id $core $read $area $write $current]
+    }
+    lassign [size8t_tests::table] block table
+    set rows [dict get $table rows]
+    foreach order [list $figures [lreverse $figures]] {
+        set gathered [size8t_tests::gather $order]
+        set chosen [ishlobe::size::choose $rows $corners $gathered]
+        if {$chosen eq "" || [dict get $chosen id] != 3} {
+            error "chose [expr {$chosen eq "" ? "none" : [dict get $chosen id]}], expected 3"
+        }
+        foreach candidate $gathered {
+            set expected [dict get {1 read_current 2 write_margin 3 {} 4 {write_margin read_current}} [dict get $candidate id]]
+            if {[size8t_tests::missed $candidate] ne $expected} {
+                error "candidate [dict get $candidate id] misses '[size8t_tests::missed $candidate]', expected '$expected'"
+            }
+        }
+    }
+
+    # A core's figures reach every candidate that holds it, whatever its read port
+    foreach candidate $gathered {
+        if {[dict get $candidate widths wpd] eq "0.420"
+                && [dict get $candidate figures ss_hot write_margin] ne {value 500}} {
+            error "candidate [dict get $candidate id] lacks the write margin of its core"
+        }
+    }
+    note "Cell A is the 0.420 core with the 0.595 um read port"
+}
+
+case size sizing_bar_either_side {
+    lassign [size8t_tests::table] block table
+    set row [dict get $table rows read_current]
+    expect_near "bar" [dict get $row min] 68.25 1e-9
+    expect_near "specification" [dict get [ishlobe::size::unbarred $row] min] 65.0 1e-9
+
+    # Just under and just over the bar, as figures and through the statistic of 40 samples
+    foreach {value met} {68.24 0 68.26 1} {
+        if {[lindex [ishlobe::size::judge $row value $value] 0] != $met} {
+            error "$value uA judged [expr {$met ? "missed" : "met"}] against 68.25 uA"
+        }
+        set figure [ishlobe::size::sampled_figure $row [size8t_tests::samples $value]]
+        expect_near "statistic at $value" [lindex $figure 1] $value 1e-9
+        if {[lindex [ishlobe::size::judge $row {*}$figure] 0] != $met} {
+            error "the samples at $value uA judged [expr {$met ? "missed" : "met"}]"
+        }
+    }
+
+    # A fault is caught under the specification's 65 uA, not under the bar, at either corner
+    foreach entries {{tt {value 120} ss_hot {value 66.0}} {ss_hot {value 66.0} tt {value 120}}} {
+        if {[dict get [ishlobe::size::catch_verdict $row $entries] caught]} {
+            error "66 uA counts as a catch, though signoff passes it"
+        }
+    }
+    foreach entries {{tt {value 120} ss_hot {value 64.9}} {ss_hot {value 64.9} tt {value 120}}} {
+        set verdict [ishlobe::size::catch_verdict $row $entries]
+        if {![dict get $verdict caught] || [lindex [dict get $verdict least] 0] ne "ss_hot"} {
+            error "64.9 uA at ss_hot gives [dict get $verdict caught] at [dict get $verdict least]"
+        }
+    }
+
+    # Every leakage sample must hold, so the greatest counts, wherever it lies
+    set leakage [dict get $table rows read_leakage]
+    foreach {value met} {3.999 1 4.001 0} {
+        foreach seed {1 40} {
+            set samples [size8t_tests::samples 0.1 0.01]
+            dict set samples $seed [list value $value]
+            set figure [ishlobe::size::sampled_figure $leakage $samples]
+            if {[lindex $figure 1] != $value || [lindex [ishlobe::size::judge $leakage {*}$figure] 0] != $met} {
+                error "leakage $value nA at seed $seed gives $figure"
+            }
+        }
+    }
+}
+
+case size sample_missing_or_garbled_fails {
+    lassign [size8t_tests::table] block table
+    set row [dict get $table rows read_current]
+
+    # A seed that is missing is an error of the row, so the candidate misses it
+    set samples [size8t_tests::samples 90]
+    dict unset samples 17
+    set figure [ishlobe::size::sampled_figure $row $samples]
+    if {$figure ne {error {seed 17 not simulated}}} {
+        error "a missing seed gives $figure"
+    }
+    if {[lindex [ishlobe::size::judge $row {*}$figure] 0]} {
+        error "a row with a missing seed is met"
+    }
+
+    # A sample log that is garbled, or lacks a figure, stops a stage that must have every sample
+    size8t_tests::gather [list [size8t_tests::candidate 1 $size8t_tests::core0 0.595 10.2 500 80]]
+    set task [dict create stage screen corner ss_hot seed 1 count 40 key {wrd 0.595} bench read mode strict \
+        wanted {read_current read_leakage} shown {read_current {low uA} read_leakage {greatest nA}} post 0 \
+        candidates [list {id 1 widths {wpd 0.420 wpu 0.420 wax 0.420 wrd 0.595}}] subject "wrd 0.595" \
+        name garbled folder build/tests/size/garbled status 0]
+    foreach {output pattern} {
+        "sizing candidate 0\nread_current = 8o.2\nread_leakage = 0.01\nsizing batch end\n" "SIZE_BATCH: *'8o.2', not a number"
+        "sizing candidate 0\nread_leakage = 0.01\nsizing batch end\n" "SIZE_FIGURE: candidate 0 printed no read_current*"
+        "sizing candidate 0\nread_current = 80.2\nread_leakage = 0.01\n" "SIZE_BATCH: *no end of batch*"
+    } {
+        expect_error {ishlobe::size::sampled [dict replace $task output $output]} $pattern
+    }
+
+    # In the Cell M walk the same log is an error of that sample, never a value
+    dict set task mode lenient
+    dict set task wanted read_current
+    ishlobe::size::sampled [dict replace $task output "sizing candidate 0\nread_leakage = 0.01\nsizing batch end\n"]
+    lassign [dict get $::ishlobe::size::run draws read_current {wrd 0.595} ss_hot 1] kind value
+    if {$kind ne "error"} {
+        error "a sample with no read_current is stored as $kind $value"
+    }
+    note "lenient: $value"
+}
+
+case size recipe_device_not_in_template_fails {
+    expect_error {ishlobe::size::block tests/cases/misnamed_device_block.tcl} \
+        "SIZE_BLOCK: recipe read of * names XRB, which the template lacks"
+    set block [ishlobe::size::block sram8t]
+    foreach {bench expected} {snm {wpd wpu wax} write {wpd wpu wax} read wrd} {
+        if {[ishlobe::size::group $block $bench] ne $expected} {
+            error "recipe $bench runs over [ishlobe::size::group $block $bench], expected $expected"
+        }
+    }
+}
+
+# A recipe's deck must not change with the widths outside its group
+case size group_deck_ignores_other_widths {
+    set block [ishlobe::size::block sram8t]
+    set corner [ishlobe::sim::corner ss_hot signoff/sram8t.limits.toml]
+    dict set corner name ss_hot
+    set header [ishlobe::sim::header $corner 1 1]
+    foreach {bench first second} {
+        read {wpd 0.420 wpu 0.420 wax 0.420 wrd 0.595} {wpd 0.490 wpu 0.455 wax 0.455 wrd 0.595}
+        snm {wpd 0.490 wpu 0.420 wax 0.420 wrd 0.420} {wpd 0.490 wpu 0.420 wax 0.420 wrd 0.630}
+    } {
+        set decks {}
+        foreach widths [list $first $second] {
+            set key [ishlobe::size::projection [dict create widths $widths] [ishlobe::size::group_of_bench $block $bench]]
+            set candidate [ishlobe::size::representative $block $key 1]
+            lappend decks [ishlobe::size::single [ishlobe::size::bench_block $block $bench] $corner $candidate 0.001 $header]
+        }
+        if {[lindex $decks 0] ne [lindex $decks 1]} {
+            error "the $bench deck differs between $first and $second"
+        }
+    }
+    if {![regexp -line {^XRD RN QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.420 l=0.15$} [lindex $decks 0]]} {
+        error "the core deck does not hold the read port at its least width"
+    }
+}
+
+case size area_model_8t_by_hand {
+    # 6T all-minimum 4.385 x 1.66 um, plus 0.27 + 0.595 um across and 0.14 + 0.14 um down
+    set area [ishlobe::area::sram8t 0.42 0.42 0.42 0.595]
+    expect_near "width" [expr {1000 * [dict get $area width]}] 5250.0 1e-6
+    expect_near "height" [expr {1000 * [dict get $area height]}] 1940.0 1e-6
+    expect_near "area" [expr {1000 * [dict get $area area]}] 10185.0 1e-6
+    foreach core {{0.42 0.42 0.42} {0.49 0.455 0.42}} {
+        set six [ishlobe::area::sram6t {*}$core]
+        set eight [ishlobe::area::sram8t {*}$core 0.63]
+        expect_near "added across on $core" [expr {1000 * ([dict get $eight width] - [dict get $six width])}] 900.0 1e-6
+        expect_near "added down on $core" [expr {1000 * ([dict get $eight height] - [dict get $six height])}] 280.0 1e-6
+    }
+    expect_error {ishlobe::area::sram8t 0.42 0.42 0.42 0.41} "read width '0.41' is not a number of at least 0.42 um"
+    expect_error {ishlobe::area::sram8t 0.42 0.42 0.42 0.5975} "read width 0.5975 um is off the 0.005 um grid"
+
+    # The area filter just inside and just past the drawn cell's area
+    set block [ishlobe::size::block sram8t]
+    set smallest [dict get [ishlobe::area::sram8t 0.42 0.42 0.42 0.56] area]
+    foreach {limit count} [list [expr {$smallest + 1e-6}] 1 [expr {$smallest - 1e-6}] 0] {
+        set kept [lindex [ishlobe::size::grid $block 1 $limit] 1]
+        if {[llength $kept] != $count} {
+            error "[llength $kept] candidates inside $limit um2, expected $count"
+        }
+    }
+    note "[format %.4f [dict get $area area]] um2 at the drawn widths"
+}
+
+case size read_sample_as_signoff {
+    ishlobe::size::begin [dict create quick 1 jobs 2 block sram8t out build/tests/size/read_sample]
+    set block [ishlobe::size::block sram8t]
+    set drawn [dict create id 1 widths [ishlobe::size::drawn $block]]
+    ishlobe::size::samples check [list [list $drawn read ss_hot 2 {read_current read_leakage}]] strict
+
+    # signoff sim takes no fewer than 2 samples, and exits 1 where they miss a row
+    set folder build/signoff/sram8t.sim.read/spec/read
+    file delete -force $folder
+    lassign [run_command signoff sim signoff/sram8t.toml read --schematic --corner ss_hot --samples 2] status output
+    if {$status ni {0 1} || ![string match "*read_current=*" $output]} {
+        error "signoff sim exited $status: [first_line $output]"
+    }
+    set shown {}
+    foreach seed {1 2} {
+        set log [read_text $folder/ss_hot_sample_$seed/run.log]
+        foreach figure {read_current read_leakage} {
+            if {![regexp -line "^$figure = (\\S+)\\s*$" $log -> theirs]} {
+                error "signoff sim printed no $figure for seed $seed"
+            }
+            set key [ishlobe::size::projection $drawn {wrd}]
+            lassign [dict get $::ishlobe::size::run draws $figure $key ss_hot $seed] kind ours
+            if {$kind ne "value" || $ours ne $theirs} {
+                error "$figure of seed $seed at ss_hot: the tool has '$ours', signoff sim '$theirs'"
+            }
+            lappend shown "$figure $ours"
+        }
+    }
+    note "seeds 1 and 2 at ss_hot: [join $shown {, }], as signoff sim prints them"
+}
+
+case size study_of_two_read_ports {
+    lassign [size_tests::size --quick -j 2 --block tests/cases/sram8t_tiny_block.tcl] status output
+    if {$status != 0} {
+        error "exit $status: [first_line [lindex [split $output \n] end]]"
+    }
+    set folder build/tests/size/sram8t_tiny
+    if {![string match "*size: Cell A is wpd 0.420, wpu 0.420, wax 0.420, wrd 0.665 *" $output]} {
+        error "the study names another Cell A: [lsearch -inline -glob [split $output \n] {size: Cell A*}]"
+    }
+
+    # The grid and the drawn 0.595 um port hold one core, which was simulated once
+    set lines [split [string trim [read_text $folder/candidates.csv]] \n]
+    set header [split [lindex $lines 0] ,]
+    set column [lsearch $header hold_snm:ss_hot]
+    set holds [lsort -unique [lmap line [lrange $lines 1 end] {lindex [split $line ,] $column}]]
+    if {[llength $lines] != 4 || [llength $holds] != 1 || ![string is double -strict [lindex $holds 0]]} {
+        error "[expr {[llength $lines] - 1}] candidates, hold SNM at ss_hot over them: $holds"
+    }
+    set report [read_text $folder/report.md]
+    foreach pattern {
+        "*| wpd/wpu/wax | snm, write | 1 |*"
+        "*| wrd | read | 3 |*"
+        "*| read_current | at least 65 uA, asked 68.25 uA on the schematic |*"
+        "*not yet calibrated, because the leaf is not drawn.*"
+        "*read_port_narrowed (XRD and XRA at 0.42 um): caught*"
+    } {
+        if {![string match $pattern $report]} {
+            error "the report lacks [string trim $pattern *]"
+        }
+    }
+    note "Cell A wrd 0.665, hold SNM [lindex $holds 0] mV at ss_hot for both read ports"
+}
