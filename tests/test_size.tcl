@@ -452,7 +452,7 @@ proc size_tests::expect_choice {candidates condition expected {corners ""}} {
 }
 
 namespace eval size_tests {
-    variable condition {row read_snm min 100 samples 5}
+    variable condition {row read_snm min 100 samples 5 unit mV}
     variable conditions [list $condition]
     variable crossings {sf_cold_1v62 fs_hot_1v98}
     variable faults {

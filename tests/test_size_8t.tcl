@@ -81,12 +81,18 @@ case size groups_combine_both_orders {
     set core0 $size8t_tests::core0
     set core1 $size8t_tests::core1
 
-    # core1 misses write margin, and the 0.56 um read port misses the sizing bar
+    # core1 misses write margin, and the 0.56 um read port misses the sizing bar.
+    # Candidate 3 brings no figures of its own: its core's come from candidate
+    # 1, and its read port's from candidate 2.
     set figures {}
     foreach {id core read area} [list 1 $core0 0.560 10.0 2 $core1 0.595 10.1 3 $core0 0.595 10.2 4 $core1 0.560 10.3] {
         set write [expr {$core eq $core0 ? 500 : 249.9}]
         set current [expr {$read eq "0.560" ? 68.24 : 68.26}]
-        lappend figures [size8t_tests::candidate $id $core $read $area $write $current]
+        set candidate [size8t_tests::candidate $id $core $read $area $write $current]
+        if {$id == 3} {
+            set candidate [dict remove $candidate figures samples]
+        }
+        lappend figures $candidate
     }
     lassign [size8t_tests::table] block table
     set rows [dict get $table rows]
@@ -104,13 +110,13 @@ case size groups_combine_both_orders {
         }
     }
 
-    # A core's figures reach every candidate that holds it, whatever its read port
-    foreach candidate $gathered {
-        if {[dict get $candidate widths wpd] eq "0.420"
-                && [dict get $candidate figures ss_hot write_margin] ne {value 500}} {
-            error "candidate [dict get $candidate id] lacks the write margin of its core"
-        }
+    # Candidate 3 holds the write margin of its core and the read current of its read port
+    set third [lsearch -inline -index 1 [lmap candidate $gathered {list $candidate [dict get $candidate id]}] 3]
+    set third [lindex $third 0]
+    if {[dict get $third figures ss_hot write_margin] ne {value 500}} {
+        error "candidate 3 lacks the write margin of its core: [dict get $third figures ss_hot]"
     }
+    expect_near "read current of candidate 3" [lindex [dict get $third figures ss_hot read_current] 1] 68.26 1e-9
     note "Cell A is the 0.420 core with the 0.595 um read port"
 }
 
@@ -201,7 +207,7 @@ case size sample_missing_or_garbled_fails {
 
 case size recipe_device_not_in_template_fails {
     expect_error {ishlobe::size::block tests/cases/misnamed_device_block.tcl} \
-        "SIZE_BLOCK: recipe read of * names XRB, which the template lacks"
+        "SIZE_BLOCK: recipe read of tests/cases/misnamed_device_block.tcl names XRB, which the template lacks"
     set block [ishlobe::size::block sram8t]
     foreach {bench expected} {snm {wpd wpu wax} write {wpd wpu wax} read wrd} {
         if {[ishlobe::size::group $block $bench] ne $expected} {
@@ -232,6 +238,68 @@ case size group_deck_ignores_other_widths {
     }
     if {![regexp -line {^XRD RN QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.420 l=0.15$} [lindex $decks 0]]} {
         error "the core deck does not hold the read port at its least width"
+    }
+}
+
+case size conditions_of_one_group_share_a_deck {
+    set block [ishlobe::size::block sram6t]
+    dict set block mismatch {{row hold_snm min 450 samples 3 unit mV} {row read_snm min 100 samples 3 unit mV}}
+    set corners [dict create ff_hot {name ff_hot process ff vdd 1.98 temp 125}]
+    set candidate {id 1 widths {wpd 0.420 wpu 0.420 wax 0.420} area 7.2791}
+    size_tests::load $block [dict create corners $corners rows $size_tests::rows others {}] [list $candidate] \
+        [dict create crossings {} area 8.0 drawn {} out build/tests/size/share]
+    set requests [list [list $candidate snm ff_hot 3 hold_snm] [list $candidate snm ff_hot 3 read_snm]]
+
+    # Both rows come from each seed's one deck, whichever is asked first
+    foreach order [list $requests [lreverse $requests]] {
+        set tasks [ishlobe::size::draw_tasks mismatch $order lenient]
+        if {[llength $tasks] != 3} {
+            error "[llength $tasks] decks for 3 seeds"
+        }
+        foreach task $tasks {
+            if {[lsort [dict get $task wanted]] ne {hold_snm read_snm}} {
+                error "seed [dict get $task seed] gives [dict get $task wanted]"
+            }
+        }
+    }
+
+    # A seed that holds one figure already runs for the other alone, and one that holds both not at all
+    set key [dict get $candidate widths]
+    dict set ::ishlobe::size::run draws hold_snm $key ff_hot 1 {value 600}
+    dict set ::ishlobe::size::run draws hold_snm $key ff_hot 2 {value 600}
+    dict set ::ishlobe::size::run draws read_snm $key ff_hot 2 {value 200}
+    set tasks [ishlobe::size::draw_tasks mismatch $requests lenient]
+    set wanted [lmap task $tasks {list [dict get $task seed] [dict get $task wanted]}]
+    if {[lsort -index 0 $wanted] ne {{1 read_snm} {3 {hold_snm read_snm}}}} {
+        error "decks for $wanted"
+    }
+}
+
+case size closest_to_cell_m_by_share_of_bound {
+    set conditions {{row hold_snm min 450 samples 5 unit mV} {row read_current min 68.25 samples 5 unit uA}}
+    set corners {ss_hot}
+    proc sampled_at {id hold current} {
+        set candidate [size_tests::candidate $id 10.2 {ss_hot 600}]
+        set candidate [size_tests::sampled $candidate ss_hot [lrepeat 5 0] hold_snm]
+        set candidate [size_tests::sampled $candidate ss_hot [lrepeat 5 0] read_current]
+        foreach {row centre} [list hold_snm $hold read_current $current] {
+            set values [list [expr {$centre - 1}] $centre $centre $centre [expr {$centre + 1}]]
+            set candidate [size_tests::sampled $candidate ss_hot $values $row]
+        }
+        return $candidate
+    }
+
+    # Mean minus 3 sigma sits 2.12 below each centre: P misses hold SNM by 2%,
+    # Q misses the read current by 12%, so P is the closer in spite of the larger gap in its unit
+    set spread 2.1213203
+    set near [sampled_at 1 [expr {441 + $spread}] [expr {75 + $spread}]]
+    set far [sampled_at 2 [expr {470 + $spread}] [expr {60 + $spread}]]
+    size_tests::expect_closest [list $near $far] [list ishlobe::size::mismatch_distance $conditions $corners all] 1
+
+    # A miss is named in its row's unit
+    set verdict [ishlobe::size::mismatch_verdict $far [lindex $conditions 1] $corners all]
+    if {[dict get $verdict missed] ne {ss_hot {60.00 uA}}} {
+        error "read current missed [dict get $verdict missed]"
     }
 }
 
@@ -311,7 +379,14 @@ case size study_of_two_read_ports {
     if {[llength $lines] != 4 || [llength $holds] != 1 || ![string is double -strict [lindex $holds 0]]} {
         error "[expr {[llength $lines] - 1}] candidates, hold SNM at ss_hot over them: $holds"
     }
+    # One core at ss_hot and the three crossings, the crossings twice for the
+    # fine step. Over 3 seeds: the 3 read ports at ss_hot, the one that meets
+    # the table at the crossings, the core's hold SNM for Cell M and the fault
+    # on that port, 24 samples.
     set report [read_text $folder/report.md]
+    if {![string match "*It simulated 7 candidate-corners in 14 batches, 24 mismatch samples and 1 fault cases*" $report]} {
+        error "the report counts [lindex [regexp -inline {It simulated [^.]*} $report] 0]"
+    }
     foreach pattern {
         "*| wpd/wpu/wax | snm, write | 1 |*"
         "*| wrd | read | 3 |*"

@@ -389,6 +389,7 @@ proc ishlobe::size::conditions {block rows} {
             }
             dict set condition min [dict get $rows $name min]
         }
+        dict set condition unit [dict get $rows $name unit]
         foreach key {min samples} {
             if {![string is double -strict [dict get $condition $key]]} {
                 fail SIZE_BLOCK "the mismatch condition of $name has $key '[dict get $condition $key]', not a number"
@@ -550,5 +551,6 @@ proc ishlobe::size::size {options} {
     foreach name {A M X T draw} {
         dict set result $name [expr {[dict exists $run cells $name] ? [dict get $run cells $name] : ""}]
     }
+    dict set result samples [sample_lines [dict get $result draw]]
     return $result
 }

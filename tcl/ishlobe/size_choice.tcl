@@ -213,8 +213,9 @@ proc ishlobe::size::mismatch_verdict {candidate condition corners scope} {
             continue
         }
         if {[dict get $spread low] < [dict get $condition min]} {
+            set unit [dict get $condition unit]
             dict set result met 0
-            dict lappend result missed $corner [format "%.1f mV" [dict get $spread low]]
+            dict lappend result missed $corner [format "%.[digits $unit]f %s" [dict get $spread low] $unit]
         }
         if {$worst eq "" || ([dict get [lindex $worst 1] kind] eq "value"
                 && [dict get $spread low] < [dict get [lindex $worst 1] low])} {
@@ -338,7 +339,7 @@ proc ishlobe::size::before {left right} {
     return 0
 }
 
-# Distance from Cell M: the lowest mean minus 3 sigma over its bound, negated, an error counting as none
+# Distance from Cell M: the largest shortfall of mean minus 3 sigma as a share of its bound, an error counting as none
 proc ishlobe::size::mismatch_distance {conditions corners scope candidate} {
     if {![dict exists $candidate mismatch] || ![dict size [dict get $candidate mismatch]]} {
         return {}
@@ -350,7 +351,8 @@ proc ishlobe::size::mismatch_distance {conditions corners scope candidate} {
         if {$worst eq "" || [dict get [lindex $worst 1] kind] eq "error"} {
             return [list Inf]
         }
-        set gap [expr {[dict get $condition min] - [dict get [lindex $worst 1] low]}]
+        set scale [expr {[dict get $condition min] != 0 ? abs([dict get $condition min]) : 1.0}]
+        set gap [expr {([dict get $condition min] - [dict get [lindex $worst 1] low]) / $scale}]
         set distance [expr {max($distance, $gap)}]
     }
     return [list $distance]

@@ -68,7 +68,7 @@ proc ishlobe::size::block {name} {
             lappend named $device "width [lindex $entry 0]"
         }
     }
-    foreach {bench path} [dict get $block recipes] {
+    foreach bench [dict keys [dict get $block recipes]] {
         if {![dict exists $block devices $bench] || ![llength [dict get $block devices $bench]]} {
             fail SIZE_BLOCK "$path names no devices for recipe $bench"
         }

@@ -40,18 +40,56 @@ proc ishlobe::size::subject {block candidate parameters} {
 # Write the decks of seeds 1 to count, given as {candidate bench corner count figures} requests
 #
 # Each seed is a deck of its own with the widths written out, because a deck
-# that holds .option seed=N draws the same numbers again on every reset. A
-# seed whose figures are all known for the request's group widths is not run
-# again. With mode strict a failed run stops the study; with mode lenient it
-# is an error of that sample.
+# that holds .option seed=N draws the same numbers again on every reset.
+# Requests for one recipe over the same group widths share each seed's deck,
+# which gives all their figures, and a seed whose figures are all known is
+# not run again. With mode strict a failed run stops the study; with mode
+# lenient it is an error of that sample.
 proc ishlobe::size::draw_tasks {label requests mode} {
     variable run
     set block [dict get $run block]
     set step [dict get $block step confirm]
-    set tasks {}
-    set seen [dict create]
+
+    # Gather the figures that each seed of each recipe and group widths must give
+    set wanted [dict create]
     foreach request $requests {
         lassign $request candidate bench corner count figures
+        if {![llength $figures]} {
+            fail SIZE_BLOCK "a request for samples of $bench names no figure"
+        }
+        set parameters [group_of_bench $block $bench]
+        set key [projection $candidate $parameters]
+        for {set seed 1} {$seed <= $count} {incr seed} {
+            set missing [lmap figure $figures {
+                if {[dict exists $run draws $figure $key $corner $seed]} continue
+                set figure
+            }]
+            if {![llength $missing]} {
+                continue
+            }
+            set slot [list $key $bench $corner $seed]
+            if {![dict exists $wanted $slot]} {
+                dict set wanted $slot [dict create candidate $candidate count $count figures {} \
+                    parameters $parameters]
+            }
+            set known [dict get $wanted $slot figures]
+            foreach figure $missing {
+                if {$figure ni $known} {
+                    lappend known $figure
+                }
+            }
+            dict set wanted $slot figures $known
+            dict set wanted $slot count [expr {max($count, [dict get $wanted $slot count])}]
+        }
+    }
+
+    # Write one deck for each seed
+    set tasks {}
+    dict for {slot entry} $wanted {
+        lassign $slot key bench corner seed
+        set figures [dict get $entry figures]
+        set count [dict get $entry count]
+        set candidate [representative $block $key [dict get $entry candidate id]]
         set shown [dict create]
         foreach figure $figures {
             dict for {name row} [dict get $run table rows] {
@@ -64,39 +102,17 @@ proc ishlobe::size::draw_tasks {label requests mode} {
                 }
             }
         }
-        if {![llength $figures]} {
-            fail SIZE_BLOCK "a request for samples of $bench names no figure"
-        }
-        set parameters [group_of_bench $block $bench]
-        set key [projection $candidate $parameters]
-        set candidate [representative $block $key [dict get $candidate id]]
-        set settings [dict get $run settings $corner]
-        set recipe [bench_block $block $bench]
         set post [expr {[llength [lmap figure $figures {
             if {$figure ni [dict get $block derived]} continue
             set figure
         }]] > 0}]
-        for {set seed 1} {$seed <= $count} {incr seed} {
-            if {[dict exists $seen [list $key $corner $seed]]} {
-                continue
-            }
-            set known 1
-            foreach figure $figures {
-                if {![dict exists $run draws $figure $key $corner $seed]} {
-                    set known 0
-                }
-            }
-            if {$known} {
-                continue
-            }
-            dict set seen [list $key $corner $seed] 1
-            set header [ishlobe::sim::header $settings $seed 1]
-            lappend tasks [dict create stage $label corner $corner seed $seed count $count key $key \
-                bench $bench mode $mode wanted $figures shown $shown post $post candidates [list $candidate] \
-                subject [subject $block $candidate $parameters] finish ishlobe::size::sampled \
-                name $label/$corner/c[dict get $candidate id]_${bench}_s$seed \
-                deck [single $recipe $settings $candidate $step $header]]
-        }
+        set settings [dict get $run settings $corner]
+        set header [ishlobe::sim::header $settings $seed 1]
+        lappend tasks [dict create stage $label corner $corner seed $seed count $count key $key \
+            bench $bench mode $mode wanted $figures shown $shown post $post candidates [list $candidate] \
+            subject [subject $block $candidate [dict get $entry parameters]] finish ishlobe::size::sampled \
+            name $label/$corner/c[dict get $candidate id]_${bench}_s$seed \
+            deck [single [bench_block $block $bench] $settings $candidate $step $header]]
     }
     return $tasks
 }

@@ -179,6 +179,40 @@ proc ishlobe::size::cell_line {label condition candidate missing} {
     return "| $label | $condition | [widths $candidate] | [format %.4f [dict get $candidate area]] | |\n"
 }
 
+# Say a cell's rows over mismatch samples and its Cell M rows at their worst corners, a line each
+proc ishlobe::size::sample_lines {candidate} {
+    variable run
+    set rows [dict get $run table rows]
+    set corners [dict keys [dict get $run table corners]]
+    set candidate [lookup $candidate]
+    if {$candidate eq ""} {
+        return {}
+    }
+    set lines {}
+    set summary [summary $rows $corners $candidate]
+    dict for {name row} $rows {
+        if {[sampled_row $row] && [dict exists $summary rows $name]} {
+            set entry [dict get $summary rows $name]
+            set taken [expr {[dict get $row statistic] eq "3sigma" ? "mean [expr {[dict exists $row min] ? "minus" : "plus"}] 3 sigma" : "worst sample"}]
+            lappend lines "$name, $taken of seeds 1 to [dict get $row samples]: [shown $entry [dict get $row unit]]\
+                [dict get $row unit] at [dict get $entry corner]"
+        }
+    }
+    foreach condition [dict get $run block mismatch] {
+        set name [dict get $condition row]
+        set unit [dict get $rows $name unit]
+        set worst [dict get [mismatch_verdict $candidate $condition $corners sampled] worst]
+        if {$worst eq ""} {
+            continue
+        }
+        lassign $worst corner spread
+        lappend lines "$name, mean minus 3 sigma of seeds 1 to [dict get $condition samples]:\
+            [expr {[dict get $spread kind] eq "error" ? [dict get $spread figure]
+                : "[format %.[digits $unit]f [dict get $spread low]] $unit"}] at $corner"
+    }
+    return $lines
+}
+
 # Write report.md and candidates.csv
 proc ishlobe::size::report {folder} {
     variable run
