@@ -6,14 +6,13 @@ the read bit line RBL to VSS, the read access device XRA under the read word
 line RWL and the read driver XRD under QB. A read does not touch the storage
 nodes, so it cannot flip the cell, and the core is free of the read-stability
 ratio. The cell exists on the schematic only (``cells/sram8t_cell.spice``,
-hand-written). Its leaf, its 4x4 array and its sizing by the tool come later,
-and every row is held on the schematic until the leaf is drawn (see What waits
-for the leaf).
+hand-written). Its leaf and its 4x4 array come later, and every row is held
+on the schematic until the leaf is drawn (see What waits for the leaf).
 
-The widths are those of the plan's pre-study: the all-minimum core, every core
-device at 0.42 um, and a read width of 0.595 um for both read devices, which
-share one diffusion strip. Every device is 0.15 um long. The sizing issue
-confirms or changes them.
+The widths are those that the sizing study names (see Sizing): the
+all-minimum core, every core device at 0.42 um, and a read width of 0.595 um
+for both read devices, which share one diffusion strip. Every device is
+0.15 um long.
 
 Ports and devices
 -----------------
@@ -284,6 +283,91 @@ of 40 samples, runs from 555.543 mV at ff_hot to 641.280 mV at tt_cold
 631.740 mV). ``signoff`` prints the row as 616.1726 mV at tt: the row has no
 limit, so it names no worst corner and gives the first one.
 
+Sizing
+------
+
+``bin/ishlobe size --block sram8t`` sizes the cell from the block description
+``tcl/ishlobe/blocks/sram8t.tcl``. The core takes the 6T grid (0.42 um to
+1.26 um for the pull-down and access devices, to 0.84 um for the pull-up) and
+the read port 0.42 um to 0.84 um, all in 0.035 um steps. The snm and write
+recipes are simulated over the core's widths and the read recipe over the read
+width, because the read driver's gate draws no DC current from QB. Of the
+105,625 combinations, 210 fit in 10.5 um2 by the area model, and they need 55
+cores and 10 read widths. read_current and read_leakage are taken over seeds 1
+to 40 at each corner, as ``signoff`` takes them, and read_current is asked at
+68.25 uA on the schematic, 5% above the specification, for the extraction loss
+that the leaf will bring.
+
+The figures below come from ``make size`` on a clean clone of commit
+7a795e6 with 8 jobs (the report is ``build/sizing/sram8t/report.md``), where
+the study took 409 s of wall time and 3058 s of CPU time. Every core meets
+the core rows at every corner, so the read port alone decides the table. The
+read current at ss_hot, its worst corner at every width, is mean minus 3 sigma
+of seeds 1 to 40:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read width (um)
+     - read_current at ss_hot (uA)
+     - Verdict
+   * - 0.42
+     - 37.965
+     - misses 65 uA
+   * - 0.525
+     - 56.668
+     - misses 65 uA
+   * - 0.56
+     - 62.127
+     - misses 65 uA
+   * - 0.595
+     - 68.796
+     - meets the 68.25 uA bar
+   * - 0.63
+     - 75.371
+     - meets the 68.25 uA bar
+
+The smallest candidate that meets the table is the all-minimum core with a
+0.595 um read port, 10.185 um2, and it is Cell A, Cell M, Cell X and Cell T at
+once, so it is the cell to draw. It is the cell of ``cells/sram8t_cell.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Condition
+     - What the study found on the cell to draw
+   * - M
+     - read_current mean minus 3 sigma of at least 68.25 uA and hold SNM of
+       at least 450 mV over seeds 1 to 200 at every corner
+     - read_current 70.35 uA at ss_hot (mean 83.71, sigma 4.45 uA) against
+       68.80 uA over seeds 1 to 40; hold SNM 567.2 mV at ff_hot
+   * - X
+     - every row met at the 12 corner crossings
+     - met; the least figures are read_current 70.29 uA at fs_hot_1v62,
+       write margin 439.7 mV at fs_hot_1v62 and hold SNM 581.7 mV at
+       sf_cold_1v62
+   * - T
+     - read_port_narrowed fails read_current
+     - caught at ss_cold (48.84 uA) and ss_hot (37.96 uA)
+
+The read current's sigma is small against its mean, so the 200 samples move
+the figure by 1.55 uA at ss_hot, and upward: seeds 1 to 40 are a low set here
+too. Read SNM equals hold SNM at every corner and crossing, because the read
+butterfly is the hold butterfly with the read port on. So Cell X exists for
+the 8T, where the 6T cell misses it at sf and -40 C.
+
+**Area model.** ``ishlobe::area::sram8t`` adds to the 6T leaf a read strip at
+the read width, 0.27 um from the Q-side n strip (diff/tap.3), and a metal1
+track for RWL with its space, 0.28 um in height (m1.1, m1.2). The QB poly
+that gates XPD0 crosses the read strip on its way to the p strip and gates
+XRD. The RWL poly contact sits right of the read strip at the height of its
+track, where the p strip beside it has no diffusion, so it adds no width. At
+the drawn widths the model gives 5.25 um by 1.94 um, 10.185 um2, against
+10.5 um2. The plan's estimate of 9.4 to 9.6 um2 left out the RWL track. The
+model is written from the rules and not yet calibrated, because the leaf is
+not drawn; it must equal ``signoff``'s area of the drawn leaf within 1%.
+
 Second simulations
 ------------------
 
@@ -344,10 +428,9 @@ Each of these is a row of ``signoff/pending``, which CI prints.
   items wait for the leaf. The extraction loss of the read port is not known
   yet; the drawn 6T leaf lost 3.9% of its read current to extraction at
   ss_hot, and the schematic keeps 5.8%.
-- ``sram8t:spec:cell_area``: the leaf has no area yet.
+- ``sram8t:spec:cell_area``: the leaf has no area yet. The area model gives
+  10.185 um2 at the drawn widths (see Sizing).
 - ``sram8t:spec:pattern_errors``: the 4x4 array and its pattern bench.
-- ``unbuilt:sram8t_sizing``: the block description of the sizing tool, which
-  confirms or changes these widths.
 - ``unbuilt:sram8t_leaf``: the leaf with its DRC, LVS and extraction, the
   layout half of read_port_narrowed and the read_port_bypassed fault.
 - ``unbuilt:sram8t_array``: the 4x4 array with the load of a 128-cell column.
