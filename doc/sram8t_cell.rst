@@ -364,9 +364,10 @@ that gates XPD0 crosses the read strip on its way to the p strip and gates
 XRD. The RWL poly contact sits right of the read strip at the height of its
 track, where the p strip beside it has no diffusion, so it adds no width. At
 the drawn widths the model gives 5.25 um by 1.94 um, 10.185 um2, against
-10.5 um2. The plan's estimate of 9.4 to 9.6 um2 left out the RWL track. The
-model is written from the rules and not yet calibrated, because the leaf is
-not drawn; it must equal ``signoff``'s area of the drawn leaf within 1%.
+10.5 um2. A first estimate of 9.4 to 9.6 um2, from the read strip alone,
+left out the RWL track. The model is written from the rules and not yet
+calibrated, because the leaf is not drawn. It must equal ``signoff``'s area
+of the drawn leaf within 1%.
 
 Second simulations
 ------------------

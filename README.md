@@ -61,7 +61,7 @@ A row over mismatch samples (read_current and read_leakage of the 8T) is taken a
 
 The 8T area model adds to the 6T leaf a read strip at the read width, 0.27 um from the Q-side n strip (diff/tap.3), and a metal1 RWL track with its space, 0.28 um in height (m1.1, m1.2). The QB poly that gates XPD0 crosses the read strip and gates XRD. The model is written from the rules and is not calibrated until the leaf is drawn, and the report says so.
 
-`make size` on a clean clone of commit 7a795e6 with 8 jobs took 13 min 55 s of wall time for both studies. The 6T study took 423.5 s of wall time and 3201 s of CPU time: 138 s for the table, 181 s for the mismatch walk, 60 s for the crossings and 44 s for the faults. It ran the same 1670 candidate-corners, 3600 mismatch samples and 756 fault cases as at commit 456e050, where it took 5 min 45 s and 2403 s of CPU time, so this run was over the plan's goal of 5 minutes. It reports Cell A at 0.42/0.42/0.42 um (pull-down, pull-up, access), Cell M at 0.49/0.42/0.42 um, no Cell X inside 8 um2 and Cell T at 0.595/0.42/0.56 um, and names Cell M as the cell to draw. The drawn leaf is Cell M, and the report names it so.
+`make size` on a clean clone of commit 7a795e6 with 8 jobs took 13 min 55 s of wall time for both studies. The 6T study took 423.5 s of wall time and 3201 s of CPU time: 138 s for the table, 181 s for the mismatch walk, 60 s for the crossings and 44 s for the faults. It ran the same 1670 candidate-corners, 3600 mismatch samples and 756 fault cases as at commit 456e050, where it took 5 min 45 s and 2403 s of CPU time, so this run was over the 6T study's goal of 5 minutes on 8 cores. It reports Cell A at 0.42/0.42/0.42 um (pull-down, pull-up, access), Cell M at 0.49/0.42/0.42 um, no Cell X inside 8 um2 and Cell T at 0.595/0.42/0.56 um, and names Cell M as the cell to draw. The drawn leaf is Cell M, and the report names it so.
 
 The 8T study took 409.2 s of wall time and 3058 s of CPU time: 118 s for the table, 136 s for the mismatch walk, 141 s for the crossings and 9 s for the faults. It simulated 488 candidate-corners of the core and 7200 samples, most of them the read port's at the 7 corners and 12 crossings. It names the all-minimum core with a 0.595 um read port (10.185 um2 by the area model) as Cell A, Cell M, Cell X and Cell T, and so as the cell to draw, which is the cell of `cells/sram8t_cell.spice`. Its read current at ss_hot is 68.80 uA over seeds 1 to 40 and 70.35 uA over seeds 1 to 200, mean minus 3 sigma, against the 68.25 uA asked. The 0.56 um port gives 62.13 uA. Its figures are in `doc/sram8t_cell.rst` (Sizing).
 
