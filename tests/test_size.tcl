@@ -646,7 +646,7 @@ proc size_tests::load {block table candidates options} {
                     set bench ""
                     dict for {name row} $rows {
                         if {[ishlobe::size::measure $row] eq $figure} {
-                            set bench [lindex [split [dict get $row figure] .] 0]
+                            set bench [ishlobe::size::owner $row]
                         }
                     }
                     set key [ishlobe::size::projection $candidate [ishlobe::size::group_of_bench $block $bench]]
@@ -658,7 +658,7 @@ proc size_tests::load {block table candidates options} {
             dict for {name corners} [dict get $candidate mismatch] {
                 set row [dict get $rows $name]
                 set key [ishlobe::size::projection $candidate \
-                    [ishlobe::size::group_of_bench $block [lindex [split [dict get $row figure] .] 0]]]
+                    [ishlobe::size::group_of_bench $block [ishlobe::size::owner $row]]]
                 dict set run draws [ishlobe::size::measure $row] $key $corners
                 dict set run walked [dict get $candidate id] $name [lindex [dict keys $corners] 0]
             }

@@ -31,7 +31,7 @@ proc ishlobe::size::printed {block rows given} {
 # Keep only the rows whose figures a recipe gives
 proc ishlobe::size::rows_of {rows bench} {
     return [dict filter $rows script {name row} {
-        expr {[lindex [split [dict get $row figure] .] 0] eq $bench}
+        expr {[owner $row] eq $bench}
     }]
 }
 
@@ -134,7 +134,7 @@ proc ishlobe::size::gathered {} {
                 continue
             }
             set figure [measure $row]
-            set key [projection $candidate [group_of_bench $block [lindex [split [dict get $row figure] .] 0]]]
+            set key [projection $candidate [group_of_bench $block [owner $row]]]
             if {![dict exists $run draws $figure $key]} {
                 continue
             }
@@ -149,7 +149,7 @@ proc ishlobe::size::gathered {} {
         foreach condition [dict get $block mismatch] {
             set row [dict get $rows [dict get $condition row]]
             set figure [measure $row]
-            set key [projection $candidate [group_of_bench $block [lindex [split [dict get $row figure] .] 0]]]
+            set key [projection $candidate [group_of_bench $block [owner $row]]]
             if {[dict exists $run draws $figure $key]} {
                 dict set mismatch [dict get $condition row] [dict get $run draws $figure $key]
             }
@@ -172,7 +172,7 @@ proc ishlobe::size::gathered {} {
 # Key a fault case by the widths of the group whose recipe gives its row
 proc ishlobe::size::fault_key {block rows fault candidate} {
     set row [dict get $rows [lindex $fault 3]]
-    return [projection $candidate [group_of_bench $block [lindex [split [dict get $row figure] .] 0]]]
+    return [projection $candidate [group_of_bench $block [owner $row]]]
 }
 
 # Candidates that meet every row at every corner, smallest first
@@ -473,7 +473,7 @@ proc ishlobe::size::sweep {} {
     foreach item [groups_of [dict get $run block]] {
         lassign $item parameters benches
         set own [dict filter $rows script {name row} {
-            expr {[lindex [split [dict get $row figure] .] 0] in $benches}
+            expr {[owner $row] in $benches}
         }]
         set screens [screens $own $corners $smallest]
         lappend plan [list $parameters $screens]

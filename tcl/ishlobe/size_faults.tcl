@@ -69,7 +69,7 @@ proc ishlobe::size::plant {candidates corners} {
         foreach case [cases $block $candidate] fault [dict get $block faults] {
             lassign $case name devices width row skip
             set key [fault_key $block $rows $fault $candidate]
-            set parameters [group_of_bench $block [lindex [split [dict get $rows $row figure] .] 0]]
+            set parameters [group_of_bench $block [owner [dict get $rows $row]]]
             set subject [representative $block $key [dict get $candidate id]]
             set recipe [bench_of $block [dict get $rows $row]]
             set figure [measure [dict get $rows $row]]

@@ -21,6 +21,11 @@ proc ishlobe::size::measure {row} {
     return [lindex [split [dict get $row figure] .] end]
 }
 
+# Name the bench that gives a row's figure (snm of snm.hold_snm)
+proc ishlobe::size::owner {row} {
+    return [lindex [split [dict get $row figure] .] 0]
+}
+
 # Test whether a row's figure is the cell area, which the area model gives
 proc ishlobe::size::area_row {row} {
     return [string match *.area_um2 [dict get $row figure]]

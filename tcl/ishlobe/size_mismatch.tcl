@@ -17,7 +17,7 @@ proc ishlobe::size::bench_block {block bench} {
 
 # Keep only the recipe of the bench that gives a row's figure
 proc ishlobe::size::bench_of {block row} {
-    set bench [lindex [split [dict get $row figure] .] 0]
+    set bench [owner $row]
     if {![dict exists $block recipes $bench]} {
         fail SIZE_BLOCK "no recipe of [dict get $block name] gives [dict get $row figure]"
     }
@@ -191,13 +191,19 @@ proc ishlobe::size::spread_words {figure spread shown} {
         return "$figure [dict get $spread figure]"
     }
     set places [digits $unit]
-    set words [dict get {low "mean minus 3 sigma" high "mean plus 3 sigma" least least greatest greatest} $statistic]
+    set words [statistic_words $statistic]
     set text [format "mean %.${places}f %s, sigma %.${places}f %s, %s %.${places}f %s" \
         [dict get $spread mean] $unit [dict get $spread sigma] $unit $words [dict get $spread $statistic] $unit]
     if {[llength [dict get $run block mismatch]] > 1 || [llength [groups_of [dict get $run block]]] > 1} {
         set text "$figure $text"
     }
     return $text
+}
+
+# Say a statistic of samples in words
+proc ishlobe::size::statistic_words {statistic} {
+    return [dict get {low "mean minus 3 sigma" high "mean plus 3 sigma" least "least sample"
+        greatest "greatest sample"} $statistic]
 }
 
 # Name the statistic and unit in which a row's samples are shown
@@ -219,7 +225,7 @@ proc ishlobe::size::condition_requests {pairs} {
     set requests {}
     foreach condition [dict get $block mismatch] {
         set row [dict get $rows [dict get $condition row]]
-        set bench [lindex [split [dict get $row figure] .] 0]
+        set bench [owner $row]
         foreach pair $pairs {
             lassign $pair candidate corner name
             if {$name ne "" && $name ne [dict get $condition row]} {

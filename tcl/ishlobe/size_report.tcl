@@ -193,7 +193,7 @@ proc ishlobe::size::sample_lines {candidate} {
     dict for {name row} $rows {
         if {[sampled_row $row] && [dict exists $summary rows $name]} {
             set entry [dict get $summary rows $name]
-            set taken [expr {[dict get $row statistic] eq "3sigma" ? "mean [expr {[dict exists $row min] ? "minus" : "plus"}] 3 sigma" : "worst sample"}]
+            set taken [statistic_words [lindex [shown_as $row] 0]]
             lappend lines "$name, $taken of seeds 1 to [dict get $row samples]: [shown $entry [dict get $row unit]]\
                 [dict get $row unit] at [dict get $entry corner]"
         }
