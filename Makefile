@@ -21,9 +21,9 @@ size: setup
 
 layout: setup $(ARRAY)
 
-$(ARRAY): layout/array.tcl layout/sram6t_cell.mag
+$(ARRAY): layout/array.tcl layout/sram6t_cell.mag tcl/ishlobe/tile.tcl tcl/ishlobe/blocks/sram6t.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl 8 8 sram6t_array </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl sram6t 8 8 sram6t_array </dev/null
 	@test -f $@ || { echo "layout: array.tcl wrote no $@" >&2; exit 1; }
 
 signoff: setup layout

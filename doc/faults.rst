@@ -271,10 +271,10 @@ Broken cell in the array
 ------------------------
 
 ``tests/faults/broken_cell.patch`` changes ``layout/array.tcl`` and nothing
-else. After the leaves are placed, the patched script paints a 0.17 um wide
-strap of local interconnect over the leaf of row 5, column 2, from the local
-interconnect of the pull-down's source contact up to the Q row, across the
-pull-down gate.
+else. After the leaves are placed in a tile of the 6T leaf, the patched
+script paints a 0.17 um wide strap of local interconnect over the leaf of
+row 5, column 2, from the local interconnect of the pull-down's source
+contact up to the Q row, across the pull-down gate.
 That cell's Q node is then tied to VSS, and the other 63 cells are as drawn.
 The fault's ``build = "make layout"`` rebuilds the array from the patched
 script in the copy. In a patched scratch copy, ``signoff run ... --only

@@ -57,21 +57,54 @@ Building
 .. code-block:: console
 
    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-       layout/array.tcl 8 8 sram6t_array
+       layout/array.tcl sram6t 8 8 sram6t_array
+
+The first argument names a block of the sizing tool, and the script reads the
+leaf's cell, its layout file and the tile's ports from that block's
+description in ``tcl/ishlobe/blocks/``. The ``tile`` key names the ports that
+run along a column and those that run along a row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Leaf
+     - Column ports
+     - Row ports
+   * - sram6t
+     - ``layout/sram6t_cell.mag``
+     - BL, BLB
+     - WL
+   * - sram8t
+     - ``layout/sram8t_cell.mag``
+     - BL, BLB, RBL
+     - WWL, RWL
+
+VDD and VSS are shared by every leaf. The script finds the description next
+to itself (``tcl/`` beside ``layout/``) and the leaf from the working
+directory, which must be the project root. An unknown block stops it with
+exit status 2, and a block with no drawn leaf with exit status 1. The name of
+the tile defaults to ``BLOCK_array_ROWSxCOLUMNS``.
 
 The script reads the pitch from the leaf's abutment box (the FIXED_BBOX
 property of ``layout/sram6t_cell.mag``, 4.13 um by 1.025 um) and the layer and
 rectangle of each port label from the leaf, so a redrawn leaf tiles without a
 change to the script. It stops with an error where the leaf has no FIXED_BBOX
-or lacks one of the ports BL, BLB, WL, VDD and VSS. The array's own abutment
-box is 33.04 um by 8.2 um (270.928 um2, 4.2333 um2 a bit).
+or lacks one of the ports that the block names. The array's own abutment box
+is 33.04 um by 8.2 um (270.928 um2, 4.2333 um2 a bit).
 
 ``cells/array_netlist.tcl`` types out the matching netlist, one
 ``sram6t_cell`` instance a bit and no ``m=``:
 
 .. code-block:: console
 
-   tclsh cells/array_netlist.tcl 8 8 cells/sram6t_array.spice
+   tclsh cells/array_netlist.tcl sram6t 8 8 cells/sram6t_array.spice
+
+It takes the same block name. The tile's ports come column by column, each
+column's ports in the block's order, then row by row, then VDD and VSS, as
+the labels of the layout do. Each instance lists its nets in the order of the
+leaf's own ``.subckt`` line in the block's schematic, so the 8T tile reads
+``Xbit_r0_c0 BL0 BLB0 WWL0 RBL0 RWL0 VDD VSS sram8t_cell``.
 
 The output is committed, and the ``tile`` suite of ``make test`` fails when it
 differs from a fresh run. The same suite tiles a stretched leaf
@@ -101,6 +134,19 @@ stretched leaf's schematic (``tests/cases/sram6t_cell_stretched.spice``), passed
 ``signoff``'s DRC and LVS in a scratch configuration (run once, not part of
 CI). The script as it was before it read the leaf's box failed both on that
 leaf, with the leaves overlapping by 0.14 um in x and 0.05 um in y.
+
+The ``tile`` suite builds a 2x2 tile of each drawn leaf and runs DRC and LVS
+on it with ``tests/cases/sram8t_tile.toml``, which names the tile
+``BLOCK_array_2x2`` and reads the tile's netlist together with the leaf's
+schematic. It holds the 8T leaf by default, and ``-D block=sram6t`` selects
+the 6T leaf:
+
+.. code-block:: console
+
+   signoff run tests/cases/sram8t_tile.toml --only drc,lvs
+
+The configuration has no limits include, which ``--only drc,lvs`` does not
+need.
 
 Pattern test
 ------------

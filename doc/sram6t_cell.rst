@@ -496,7 +496,8 @@ takes the pitch from the leaf's FIXED_BBOX property (0 0 826 205 in Magic's
 internal units of 5 nm) and each port's label from the leaf, so the property
 must follow any redraw of the leaf. The redraw to Cell M changed the property
 and needed no change to the script. The same script builds a tile of any size
-(``array.tcl ROWS COLUMNS``), which the ``tile`` suite uses.
+and of either leaf (``array.tcl sram6t ROWS COLUMNS``), which the ``tile``
+suite uses.
 
 Results
 -------

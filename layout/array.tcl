@@ -1,9 +1,9 @@
-# Tile of the 6T leaf
+# Tile of a bit cell leaf
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       layout/array.tcl ROWS COLUMNS [NAME]
-# It writes build/layout/NAME.mag, by default sram6t_array_ROWSxCOLUMNS.mag.
+#       layout/array.tcl BLOCK ROWS COLUMNS [NAME]
+# It writes build/layout/NAME.mag, by default BLOCK_array_ROWSxCOLUMNS.mag.
 
 # read the arguments that follow this script on the command line
 set script [file tail [info script]]
@@ -16,30 +16,57 @@ foreach word $argv {
         set found 1
     }
 }
-if {[llength $arguments] < 2 || [llength $arguments] > 3
-        || ![string is integer -strict [lindex $arguments 0]]
+if {[llength $arguments] < 3 || [llength $arguments] > 4
+        || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [lindex $arguments 0]]
         || ![string is integer -strict [lindex $arguments 1]]
-        || [lindex $arguments 0] < 1 || [lindex $arguments 1] < 1
-        || ([llength $arguments] == 3
-            && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [lindex $arguments 2]])} {
-    puts stderr "array.tcl: give the numbers of rows and columns and an optional name, as in: array.tcl 2 2"
+        || ![string is integer -strict [lindex $arguments 2]]
+        || [lindex $arguments 1] < 1 || [lindex $arguments 2] < 1
+        || ([llength $arguments] == 4
+            && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [lindex $arguments 3]])} {
+    puts stderr "array.tcl: give a block, the numbers of rows and columns and an optional name, as in: array.tcl sram6t 2 2"
     exit 2
 }
-lassign $arguments rows columns name
+lassign $arguments block_name rows columns name
 if {$name eq ""} {
-    set name sram6t_array_${rows}x${columns}
+    set name ${block_name}_array_${rows}x${columns}
 }
-puts "array.tcl: building $name, $rows rows by $columns columns"
+
+# read the block's leaf and tile ports from its description, next to this script
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+if {[catch {package require ishlobe::tile} message]} {
+    puts stderr "array.tcl: cannot load the tile package: $message"
+    exit 1
+}
+try {
+    set block [ishlobe::tile::block $block_name]
+} trap {TILE TILE_NAME} {message} {
+    puts stderr "array.tcl: $message"
+    exit 2
+} trap {TILE} {message} {
+    puts stderr "array.tcl: $message"
+    exit 1
+}
+set cell [dict get $block cell]
+set leaf [dict get $block layout]
+if {$leaf eq ""} {
+    puts stderr "array.tcl: block $block_name has no drawn leaf (its layout is empty)"
+    exit 1
+}
+if {[file extension $leaf] ne ".mag" || [file rootname [file tail $leaf]] ne $cell} {
+    puts stderr "array.tcl: the leaf of block $block_name is $leaf, not a file $cell.mag"
+    exit 1
+}
+puts "array.tcl: building $name of $cell, $rows rows by $columns columns"
 
 # stop where the leaf is missing, since Magic would make an empty cell of that name
-if {![file exists layout/sram6t_cell.mag]} {
-    puts stderr "array.tcl: layout/sram6t_cell.mag is missing; run from the project root"
+if {![file exists $leaf]} {
+    puts stderr "array.tcl: $leaf is missing; run from the project root"
     exit 1
 }
 
 snap internal
-addpath layout
-load sram6t_cell
+addpath [file dirname $leaf]
+load $cell
 
 # read the abutment box
 set bbox [property FIXED_BBOX]
@@ -78,7 +105,8 @@ while {$index ne "" && $index >= 0} {
     set index [port $index next]
 }
 set names [lmap port $leaf_ports {lindex $port 0}]
-foreach needed {BL BLB WL VDD VSS} {
+set tile [dict get $block tile]
+foreach needed [concat [dict get $tile columns] [dict get $tile rows] $ishlobe::tile::supplies] {
     if {$needed ni $names} {
         puts stderr "array.tcl: the leaf has no port $needed (ports: $names)"
         exit 1
@@ -122,7 +150,7 @@ for {set row 0} {$row < $rows} {incr row} {
         set x [expr {$column * $pitch_x}]
         set y [expr {$row * $pitch_y}]
         box values $x $y $x $y
-        getcell sram6t_cell $orientation child $anchor_x $anchor_y parent $x $y
+        getcell $cell $orientation child $anchor_x $anchor_y parent $x $y
         identify bit_r${row}_c${column}
     }
 }
@@ -140,20 +168,24 @@ proc edge_port {text port row column} {
     port use $use
 }
 
-# label the bit lines in row 0, the word lines in column 0, the supplies in the corner leaf
+# label the column ports in row 0, the row ports in column 0, the supplies in the corner leaf
 set ports [dict create]
 foreach port $leaf_ports {
     dict set ports [lindex $port 0] $port
 }
 for {set column 0} {$column < $columns} {incr column} {
-    edge_port BL$column [dict get $ports BL] 0 $column
-    edge_port BLB$column [dict get $ports BLB] 0 $column
+    foreach port [dict get $tile columns] {
+        edge_port $port$column [dict get $ports $port] 0 $column
+    }
 }
 for {set row 0} {$row < $rows} {incr row} {
-    edge_port WL$row [dict get $ports WL] $row 0
+    foreach port [dict get $tile rows] {
+        edge_port $port$row [dict get $ports $port] $row 0
+    }
 }
-edge_port VDD [dict get $ports VDD] 0 0
-edge_port VSS [dict get $ports VSS] 0 0
+foreach port $ishlobe::tile::supplies {
+    edge_port $port [dict get $ports $port] 0 0
+}
 
 # set the tile's own abutment box and write it
 property FIXED_BBOX "0 0 [expr {$columns * $pitch_x}] [expr {$rows * $pitch_y}]"

@@ -40,7 +40,7 @@ namespace eval fault_tests {}
 proc fault_tests::planted {name} {
     set folder [file normalize build/tests/faults/$name]
     file delete -force $folder
-    foreach path {layout/sram6t_cell.mag cells/sram6t_cell.spice cells/sram8t_cell.spice layout/array.tcl} {
+    foreach path {layout/sram6t_cell.mag cells/sram6t_cell.spice layout/sram8t_cell.mag cells/sram8t_cell.spice layout/array.tcl} {
         file mkdir [file join $folder [file dirname $path]]
         file copy $path [file join $folder $path]
     }

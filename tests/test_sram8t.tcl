@@ -155,12 +155,82 @@ case sram8t schematic_is_the_sized_cell {
     }
 }
 
+case sram8t drawn_leaf_is_the_sized_cell {
+    set gates [fault_tests::gate_widths layout/sram8t_cell.mag]
+    if {$gates ne {nmos {0.420 0.420 0.420 0.420 0.595 0.595} pmos {0.420 0.420}}} {
+        error "drawn gates are $gates"
+    }
+}
+
+# Run the read bench at tt on the extracted leaf, whose nets Q and QB keep their labels
+case sram8t extracted_read_bench_holds_q_low {
+    lassign [run_command signoff extract signoff/sram8t.toml sram8t_cell] status log
+    if {$status != 0 || ![string match "*wrote build/extracted/sram8t_cell.spice*" $log]} {
+        error "signoff extract wrote no netlist: [first_line $log]"
+    }
+    set corner [sram8t_tests::corner tt]
+    set text [ishlobe::sim::deck $corner {build/extracted/sram8t_cell.spice} $::sram8t_tests::bench]
+    set output [ishlobe::sim::run sram8t/extracted_tt $text]
+    set vdd [expr {1000.0 * [dict get $corner vdd]}]
+    foreach word {low high} {
+        if {![regexp -line "^stored levels with RWL $word: Q (\\S+) mV, QB (\\S+) mV\\s*$" $output -> q qb]} {
+            error "the read bench printed no stored levels with RWL $word"
+        }
+        if {$q > 10 || $qb < $vdd - 10} {
+            error "with RWL $word the extracted leaf stores Q at $q mV and QB at $qb mV"
+        }
+    }
+    set current [ishlobe::sim::figure $output read_current]
+    note "Q [format %.3f $q] mV with RWL high, read_current [format %.2f $current] uA"
+}
+
 case sram8t read_port_narrowed_patch {
     set folder [fault_tests::planted read_port_narrowed]
     fault_tests::schematic_widths $folder cells/sram8t_cell.spice {XRD 0.420 XRA 0.420}
+    set gates [fault_tests::gate_widths $folder/layout/sram8t_cell.mag]
+    if {$gates ne {nmos {0.420 0.420 0.420 0.420 0.420 0.420} pmos {0.420 0.420}}} {
+        error "the faulted leaf has gates $gates"
+    }
     foreach path {layout/sram6t_cell.mag cells/sram6t_cell.spice layout/array.tcl} {
         if {[read_text $folder/$path] ne [read_text $path]} {
             error "the read-port patch changes $path"
         }
     }
+}
+
+# The strap must join the RN contact to the local interconnect of the RBL contacts
+case sram8t read_port_bypassed_patch {
+    set folder [fault_tests::planted read_port_bypassed]
+    set faulted [read_text $folder/cells/sram8t_cell.spice]
+    foreach line {"XRD RBL QB VSS VSS " "XRA RBL RWL RBL VSS "} {
+        if {[string first $line $faulted] < 0} {
+            error "the faulted schematic has no line starting '$line'"
+        }
+    }
+    fault_tests::schematic_widths $folder cells/sram8t_cell.spice {}
+    if {[fault_tests::gate_widths $folder/layout/sram8t_cell.mag] ne [fault_tests::gate_widths layout/sram8t_cell.mag]} {
+        error "the bypass changes a gate of the leaf"
+    }
+
+    set drawn [split [read_text layout/sram8t_cell.mag] \n]
+    set added {}
+    foreach line [split [read_text $folder/layout/sram8t_cell.mag] \n] {
+        if {$line ni $drawn} {
+            lappend added $line
+        }
+    }
+    if {[llength $added] != 1 || ![regexp {^rect (\d+) (\d+) (\d+) (\d+)$} [lindex $added 0] -> x1 y1 x2 y2]} {
+        error "the bypass adds '$added', not one rectangle"
+    }
+    set text [read_text layout/sram8t_cell.mag]
+    if {![regexp {rlabel locali (\d+) (\d+) (\d+) (\d+) 0 RN} $text -> nx1 ny1 nx2 ny2]} {
+        error "the drawn leaf has no RN label on local interconnect"
+    }
+    if {![regexp "<< locali >>\n(rect \[^\n\]*\n)*rect 217 227 319 243\n" $text]} {
+        error "the drawn leaf has no local interconnect under the RBL contacts where the strap expects it"
+    }
+    if {!($x1 < $nx2 && $x2 > $nx1 && $y1 == $ny2 && $y2 == 227 && $x1 >= 217 && $x2 <= 319)} {
+        error "the strap $x1 $y1 $x2 $y2 misses the RN contact or the RBL contacts"
+    }
+    note "strap $x1 $y1 $x2 $y2 across XRA"
 }

@@ -9,6 +9,7 @@ namespace eval ishlobe::blocks::sram6t {
         cell sram6t_cell \
         schematic cells/sram6t_cell.spice \
         layout layout/sram6t_cell.mag \
+        tile {columns {BL BLB} rows {WL}} \
         limits signoff/sram6t.limits.toml \
         report build/sizing \
         rows {hold_snm read_snm write_margin cell_area} \

@@ -10,7 +10,8 @@ namespace eval ishlobe::blocks::sram8t {
         name sram8t \
         cell sram8t_cell \
         schematic cells/sram8t_cell.spice \
-        layout "" \
+        layout layout/sram8t_cell.mag \
+        tile {columns {BL BLB RBL} rows {WWL RWL}} \
         limits signoff/sram8t.limits.toml \
         report build/sizing/sram8t \
         rows {hold_snm read_snm write_margin read_current read_leakage cell_area} \

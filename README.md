@@ -87,8 +87,8 @@ On the all-minimum leaf the default stayed within 0.3 mV of the extracted figure
 | Folder | Contents |
 |---|---|
 | `bin/` | the `ishlobe` command |
-| `cells/` | the hand-written schematics of the 6T leaf and the 8T cell, and `array_netlist.tcl` with the array netlist that it typed out |
-| `layout/` | the hand-drawn Magic leaf, and `array.tcl`, which tiles it; `study/` holds a leaf with two contacts on each pull-down source, kept for its extraction loss and area |
+| `cells/` | the hand-written schematics of the 6T leaf and the 8T cell, and `array_netlist.tcl` with the array netlist that it typed out (`array_netlist.tcl sram6t 8 8 cells/sram6t_array.spice`) |
+| `layout/` | the hand-drawn Magic leaves, and `array.tcl`, which tiles the leaf of a block (`array.tcl sram6t ROWS COLUMNS`); `study/` holds a leaf with two contacts on each pull-down source, kept for its extraction loss and area |
 | `benches/` | ngspice testbenches that `signoff` runs at each corner (`sram8t_*.sp` for the 8T cell), the recipes that the benches of both cells include (`butterfly.inc`, `write_trip.inc`), and `pattern_deck.tcl` with the pattern bench that it typed out |
 | `signoff/` | the sign-off configurations of both cells, the copies of the locked limits, the pending list |
 | `tcl/ishlobe/` | the project's Tcl package |
@@ -98,7 +98,7 @@ On the all-minimum leaf the default stayed within 0.3 mV of the extracted figure
 
 ## Tests
 
-`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, the groups of widths and the sizing bar of the 8T, its mismatch samples against `signoff sim`, a short study of the 8T, and the area models), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`), `retention` (the DRV search on pass and fail lists, `bin/ishlobe drv-post`, a simulated low-supply pair and a transient retention check), `crossings`, `mesh` (the path resistances on hand-written networks, and the series check on the extracted leaf), `recipes` (included files in decks, and the recipes that both cells share) and `sram8t` (the 8T read bench's stored state, its read current against a transient and its leakage against a lone device, and the read-port fault's patch). A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist for both leaves, with DRC and LVS of a 2x2 tile of each through `signoff`), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, the groups of widths and the sizing bar of the 8T, its mismatch samples against `signoff sim`, a short study of the 8T, and the area models), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`), `retention` (the DRV search on pass and fail lists, `bin/ishlobe drv-post`, a simulated low-supply pair and a transient retention check), `crossings`, `mesh` (the path resistances on hand-written networks, and the series check on the extracted leaf), `recipes` (included files in decks, and the recipes that both cells share) and `sram8t` (the 8T read bench's stored state, its read current against a transient and its leakage against a lone device, and the read-port fault's patch). A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
 
 ## Corner crossings
 
