@@ -205,6 +205,21 @@ case mesh bridge_reduced {
     note "[join [lmap resistor $network {format %.3f [lindex $resistor 2]}] {, }] ohm"
 }
 
+# A floating pair of nodes leaves a zero pivot. solvePGauss stops with an
+# ARITH error on the first right-hand side and returns Inf on the second.
+case mesh singular_network_fails {
+    set floating {{0.01 -0.01} {-0.01 0.01}}
+    foreach vector {{1.0 -1.0} {1.0 0.0}} {
+        expect_error {ishlobe::mesh::solve $floating $vector} "MESH_SINGULAR: *"
+    }
+    expect_error {ishlobe::mesh::solve {{1.0 2.0} {2.0 4.0}} {1.0 2.0}} "MESH_SINGULAR: *"
+    expect_error {ishlobe::mesh::solve {{0.0}} {1.0}} "MESH_SINGULAR: *"
+
+    # A grounded pair still solves
+    set voltages [ishlobe::mesh::solve {{0.03 -0.01} {-0.01 0.01}} {0.0 1.0}]
+    mesh_tests::near "far node" [lindex $voltages 1] 150.0 1e-9
+}
+
 case mesh reduce_unreachable {
     set netlist [ishlobe::mesh::read tests/cases/mesh_unreachable.spice]
     expect_error {ishlobe::mesh::reduce $netlist VSS {VSS__label3xt1 VSS__label3xt0}} \
@@ -312,13 +327,42 @@ case mesh command_fails_on_bad_input {
 
 # drawn leaf
 
-# Run the series check and return both read SNMs, failing on a non-zero exit
-proc mesh_tests::series_check {arguments} {
+# Give the last line that a script printed before its exit
+proc mesh_tests::last_line {output} {
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    return [lindex $lines end]
+}
+
+# Run the series check and return both figures and the output, failing on a non-zero exit
+proc mesh_tests::series_check {arguments {figure read_snm}} {
     lassign [run_command tclsh tools/series_check.tcl {*}$arguments] status output
     if {$status != 0} {
-        error "series_check: exit $status, [lindex [split [string trim $output] \n] end]"
+        error "series_check: exit $status, [mesh_tests::last_line $output]"
     }
-    return [list [ishlobe::sim::figure $output read_snm_extracted] [ishlobe::sim::figure $output read_snm_series]]
+    return [list [ishlobe::sim::figure $output ${figure}_extracted] [ishlobe::sim::figure $output ${figure}_series] $output]
+}
+
+# Require the series check to fail with its tolerance just under the difference that it printed
+proc mesh_tests::fails_tighter {arguments output} {
+    set difference [ishlobe::sim::figure $output difference]
+    set tight [format %.4f [expr {abs($difference) - 0.001}]]
+    if {$tight <= 0} {
+        error "a difference of $difference is too small to show the check failing"
+    }
+    lassign [run_command tclsh tools/series_check.tcl {*}$arguments --tolerance $tight] status text
+    if {$status != 1 || ![regexp {differ by} $text]} {
+        error "series_check with a tolerance of $tight: exit $status, [mesh_tests::last_line $text]"
+    }
+    return $tight
+}
+
+# Extract the 8T leaf
+proc mesh_tests::extract_sram8t {} {
+    lassign [run_command signoff extract signoff/sram8t.toml sram8t_cell] status output
+    if {$status != 0} {
+        error "signoff extract: exit $status, [first_line $output]"
+    }
+    return build/extracted/sram8t_cell.spice
 }
 
 case mesh leaf_series_check {
@@ -342,13 +386,9 @@ case mesh leaf_series_check {
 
     # Run both read SNMs, then again with the tolerance just under their difference
     set out [ishlobe::sim::folder mesh/series]
-    lassign [mesh_tests::series_check [list --netlist $netlist --out $out]] extracted series
+    lassign [mesh_tests::series_check [list --netlist $netlist --out $out]] extracted series output
     expect_near "series read SNM" $series $extracted 1.0
-    set tight [format %.3f [expr {abs($series - $extracted) - 0.01}]]
-    lassign [run_command tclsh tools/series_check.tcl --netlist $netlist --out $out --tolerance $tight] status output
-    if {$status == 0} {
-        error "series_check passed with a tolerance of $tight mV"
-    }
+    mesh_tests::fails_tighter [list --netlist $netlist --out $out] $output
     note "sources [join $sources {, }] ohm, read SNM extracted [format %.2f $extracted], series [format %.2f $series] mV"
 }
 
@@ -392,4 +432,112 @@ case mesh stretched_leaf_series_check {
         --out [file join $folder runs]]] extracted series
     expect_near "series read SNM" $series $extracted 1.0
     note "read SNM extracted [format %.2f $extracted], series [format %.2f $series] mV"
+}
+
+# read path of the 8T leaf
+
+namespace eval mesh_tests {
+    variable read_check {--schematic cells/sram8t_cell.spice --corner ss_hot --figure read_current}
+}
+
+# The read stack runs from RBL through XRA, RN and XRD to VSS. Each of its
+# three paths is halved and doubled in the series leaf, and each change must
+# move read_current out of the default tolerance.
+case mesh read_path_series_check {
+    set netlist [mesh_tests::extract_sram8t]
+    set out [ishlobe::sim::folder mesh/read_path]
+    set arguments [list --netlist $netlist {*}$mesh_tests::read_check --bench benches/sram8t_read.sp --out $out]
+
+    # Compare the read currents, then again with the tolerance just under their difference
+    lassign [mesh_tests::series_check $arguments read_current] extracted series output
+    if {![regexp -line {agree within (\S+) uA$} $output -> tolerance]} {
+        error "no tolerance in uA in: [mesh_tests::last_line $output]"
+    }
+    mesh_tests::fails_tighter $arguments $output
+
+    # Find the three paths in the output
+    set paths {}
+    foreach label {"RBL XRA.drain" "VSS XRD.source" "RN XRA.source to XRD.drain"} {
+        if {![regexp -line "^series_check:\\s+[string map {. \.} $label] (\\d+) ohm$" $output -> ohms]} {
+            error "no path '$label' in the output"
+        }
+        lappend paths "$label $ohms"
+    }
+
+    # Scale each path in the series leaf and run the read bench on it
+    set leaf [read_text [file join $out sram8t_cell_series.spice]]
+    set corner [ishlobe::sim::corner ss_hot]
+    set least ""
+    foreach {path names} {rbl rxra_drain vss rxrd_source rn {rrn_1 rrn_2 rrn_3}} {
+        foreach factor {0.5 2} {
+            set lines {}
+            set scaled 0
+            foreach line [split $leaf \n] {
+                set words [regexp -all -inline {\S+} $line]
+                if {[lindex $words 0] in $names} {
+                    lset words 3 [expr {$factor * [lindex $words 3]}]
+                    set line [join $words]
+                    incr scaled
+                }
+                lappend lines $line
+            }
+            if {$scaled != [llength $names]} {
+                error "the series leaf has $scaled of the resistors $names"
+            }
+            set name mesh/read_path/${path}_x$factor
+            set cell [ishlobe::sim::folder $name].spice
+            set channel [open $cell w]
+            puts -nonewline $channel [join $lines \n]
+            close $channel
+            set log [ishlobe::sim::simulate $name $corner [list $cell] benches/sram8t_read.sp]
+            set moved [expr {abs([ishlobe::sim::figure $log read_current] - $extracted)}]
+            if {$moved <= $tolerance} {
+                error "[string toupper $path] at $factor times its resistance gives read_current [format %.3f $moved] uA\
+                    from the extracted figure, within the $tolerance uA tolerance"
+            }
+            if {$least eq "" || $moved < [lindex $least 1]} {
+                set least [list "[string toupper $path] x$factor" $moved]
+            }
+        }
+    }
+
+    # Flag the read strip's two cuts in the contact split
+    lassign [run_command tclsh bin/ishlobe resistance --netlist $netlist --schematic cells/sram8t_cell.spice] status text
+    if {$status != 0 || ![regexp -line {^note: the paths to XRA\.drain, XRD\.source are below one contact cut} $text]} {
+        error "resistance: exit $status, no note on XRA.drain and XRD.source"
+    }
+    note "[join $paths {, }] ohm, read current extracted [format %.3f $extracted], series [format %.3f $series] uA,\
+        least scaled path [lindex $least 0] off by [format %.3f [lindex $least 1]] uA"
+}
+
+case mesh read_path_figure_missing {
+    set netlist [mesh_tests::extract_sram8t]
+    set out [ishlobe::sim::folder mesh/read_path_missing]
+    lassign [run_command tclsh tools/series_check.tcl --netlist $netlist {*}$mesh_tests::read_check \
+        --bench tests/cases/sram8t_read_leakage.sp --out $out] status output
+    if {$status != 1 || ![string match "*series_check: extracted: no figure read_current in the output*" $output]} {
+        error "exit $status, [mesh_tests::last_line $output]"
+    }
+    if {[regexp -line {^(read_current_\w+|difference) = } $output]} {
+        error "a figure was printed: [join [split $output \n] {; }]"
+    }
+
+    # The deck itself ran
+    if {![regexp -line {^read_leakage = (\S+)} [read_text [file join $out extracted run.log]] -> leakage]} {
+        error "the deck printed no read_leakage"
+    }
+    note "read_leakage $leakage nA, no read_current"
+}
+
+case mesh series_check_needs_tolerance {
+    lassign [run_command tclsh tools/series_check.tcl --figure read_leakage] status output
+    if {$status != 2 || ![string match "*read_leakage has no default tolerance*" $output]} {
+        error "exit $status, [first_line $output]"
+    }
+    foreach tolerance {0 -1 nan} {
+        lassign [run_command tclsh tools/series_check.tcl --tolerance $tolerance] status output
+        if {$status != 2 || ![string match "*is not a number above zero*" $output]} {
+            error "tolerance $tolerance: exit $status, [first_line $output]"
+        }
+    }
 }
