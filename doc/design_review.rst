@@ -10,8 +10,9 @@ in which one reviewer also read the landed leaf cell and the next work items.
 Findings R18 to R20 came from later reviews of the landed SNM work, R22
 from a review of the tile script against a redrawn leaf, R21 and R23 from
 reviews of the sizing study, R25, R27 and R29 from the review of the
-plan's fourth change (the redraw to Cell M and the CI budget), and R24, R26
-and R30 from reviews of the plan's 8T cell.
+plan's fourth change (the redraw to Cell M and the CI budget), R24, R26
+and R30 from reviews of the plan's 8T cell, and R32 from the review of its
+fifth change (the 8T array and the sense amplifier).
 Every finding came with its failing case. The fixes are now part of the plan.
 
 Findings
@@ -462,11 +463,14 @@ built. The figures of the signoff run come from
      - high
      - read_port_bypassed, local interconnect from RBL to RN across XRA,
        held to read_leakage.
-     - Not built yet: the fault is a patch of the drawn 8T leaf and comes
-       with it (``unbuilt:sram8t_leaf``). Its schematic partner,
-       read_port_narrowed, is a ``[[fault]]`` of ``signoff/sram8t.toml``
-       and was caught on read_current (37.965 uA at ss_hot against 65 uA,
-       ``doc/faults.rst``).
+     - read_port_bypassed is a ``[[fault]]`` of ``signoff/sram8t.toml``, a
+       patch of the drawn leaf and its schematic. The faults check of the
+       run at commit 222a330 caught it after extraction on read_leakage
+       (425669 nA at ff_cold against 4 nA, every sample over the limit),
+       and read_port_narrowed on read_current (36.489 uA at ss_hot against
+       65 uA). ``sram8t:read_port_bypassed_patch`` holds that the patch adds
+       one strap from the RN contact to the RBL contacts
+       (``doc/faults.rst``).
    * - R26
      - The 8T read current limit was set for the 6T bit line's 80 fF with
        no extraction loss, so a port sized to 55 uA swings 180 mV in
@@ -480,8 +484,9 @@ built. The figures of the signoff run come from
        8T block of the sizing tool asks the same 68.25 uA and names the
        0.595 um read port, the narrowest over it (62.127 uA at 0.56 um), and
        ``size:sizing_bar_either_side`` holds 68.24 and 68.26 uA either side
-       of it. The extracted row waits for the leaf
-       (``sram8t:spec:read_current``).
+       of it. After extraction the drawn leaf gives 66.202 uA at ss_hot
+       (run at commit 222a330), a loss of 3.77%, under the 5% margin, so
+       the bar stays (``doc/sram8t_cell.rst``, Figures at each corner).
    * - R30
      - A read strip beside the QB-side n strip sits under the Q gate poly,
        which inverts the read.
@@ -492,8 +497,29 @@ built. The figures of the signoff run come from
        ``sram8t:flipped_state_reads_nothing`` holds that a cell storing
        Q = 1 reads no current. The 8T area model places the read strip
        beside the Q-side n strip, under the QB poly
-       (``size:area_model_8t_by_hand``). The layout half waits for LVS of
-       the 8T leaf (``unbuilt:sram8t_leaf``).
+       (``size:area_model_8t_by_hand``). The drawn leaf puts XRD under the
+       QB poly, and its LVS in the run at commit 222a330 matches the
+       schematic (8 devices and 7 ports), as does that of the 2x2 tile
+       (``tile:sram8t_tile_signoff``).
+   * - R32
+     - The array and array-netlist scripts place ``sram6t_cell`` by name and
+       label only BL, BLB and WL, so the 8T array cannot be tiled, and a
+       stop inside a pattern would void the 8T array's fault.
+     - medium
+     - The leaf's name and its column and row ports come from the block
+       description; a 2x2 tile of the 8T leaf joins the tile tests; the 6T
+       array comes out the same; the 8T run stops only at a pattern's end,
+       and its fault is a patch of the array script.
+     - ``layout/array.tcl`` and ``cells/array_netlist.tcl`` take a block
+       name and read the ``tile`` key of ``tcl/ishlobe/blocks/``.
+       ``tile:sram8t_netlist_order`` holds the 8T tile's ports and instance
+       lines, ``tile:sram8t_tile_labels_match_netlist`` its labels, and
+       ``tile:sram8t_tile_signoff`` DRC and LVS of a 2x2 tile in both
+       mirrors through ``signoff``. ``tile:committed_netlist_is_current``
+       holds the 6T array netlist, which comes out byte for byte as before
+       but for its first line, and the 6T array's layout differs only in
+       its timestamp. The 8T array, its pattern bench and its fault are not
+       built yet (``unbuilt:sram8t_array``).
 
 R2. Smallest cell against a testable pull-down
 ----------------------------------------------

@@ -3,10 +3,10 @@ Planted faults
 
 Two faults are planted in the 6T leaf to show that the read SNM row catches a
 cell whose access device overpowers its pull-down, one in the 8x8 array
-to show that the pattern test catches a broken cell, and one in the 8T cell's
-schematic to show that the read current row catches a narrow read port (see
-Read port narrowed, below; the 6T paragraphs that follow are about the 6T
-faults). The leaf faults each
+to show that the pattern test catches a broken cell, and two in the 8T leaf
+to show that the read current row catches a narrow read port and the read
+leakage row a bypassed read access device (see Read port faults, below; the
+6T paragraphs that follow are about the 6T faults). The 6T leaf faults each
 change one device of the Q side, as the specification names one device in
 each ("an access device widened past the pull-down", "a pull-down narrowed").
 Each is a patch under ``tests/faults/`` that changes the drawn layout and the
@@ -41,10 +41,14 @@ every corner on the extracted netlists.
      - caught: 2 errors at every corner, the run stopped after all ones
      - none
    * - read_port_narrowed (8T)
-     - XRD and XRA at 0.42 um, under the read width of 0.595 um, on the
-       schematic
+     - XRD and XRA at 0.42 um, under the read width of 0.595 um
      - read_current
-     - caught: 37.965 uA at ss_hot, mean minus 3 sigma of 40 samples
+     - caught: 36.489 uA at ss_hot, mean minus 3 sigma of 40 samples
+     - none
+   * - read_port_bypassed (8T)
+     - local interconnect from RBL to RN across XRA
+     - read_leakage
+     - caught: 425669 nA at ff_cold, every sample over 4 nA
      - none
 
 No fault makes the design weaker. They live only in the patches, the drawn
@@ -293,19 +297,38 @@ seven corners, with the least difference at row 5, column 2 (-513.1 mV at tt,
 ``faults`` check of the signoff run in CI gave 4 errors at each corner, the
 two wrong reads of the checkerboard included.
 
-Read port narrowed
-------------------
+Read port faults
+----------------
 
-``tests/faults/read_port_narrowed.patch`` netlists the 8T cell's read driver
-XRD and read access device XRA at 0.42 um, the logic-rule minimum, instead of
-the read width of 0.595 um. The 8T leaf is not drawn yet, so the patch changes
-``cells/sram8t_cell.spice`` only, and ``signoff/sram8t.toml`` lists it with
-``fails = "spec:read_current"``. The faults check simulates read_current alone
-at every corner over seeds 1 to 40 on the faulted schematic. In the run of
-commit c245e9e it was caught: 37.965 uA at ss_hot, mean minus 3 sigma, against
-the specification's 65 uA, and 48.835 uA at ss_cold; the pre-study of the read
-stack gave 39.6 uA at ss_hot over 200 samples. ``sram8t:read_port_narrowed_patch``
-applies the patch to a copy and holds that it changes the two read devices
-and nothing else. The fault's layout half, and read_port_bypassed (local
-interconnect from RBL to RN across XRA, held to read_leakage), come with the
-8T leaf (``unbuilt:sram8t_leaf``). See ``doc/sram8t_cell.rst``.
+Both 8T faults are patches of ``layout/sram8t_cell.mag`` and
+``cells/sram8t_cell.spice`` together, listed in ``signoff/sram8t.toml``. The
+faults check plants each in a copy, extracts the leaf and simulates the named
+row alone at every corner over seeds 1 to 40. The figures below are from the
+run at commit 222a330.
+
+``tests/faults/read_port_narrowed.patch`` draws and netlists the read driver
+XRD and the read access device XRA at 0.42 um, the logic-rule minimum,
+instead of the read width of 0.595 um. In the leaf the read strip loses
+0.175 um on its n-well side, so each end keeps the one diffusion contact
+beside the Q-side strip, and local interconnect fills the place of the other.
+The fault is caught with ``fails = "spec:read_current"``: 36.489 uA at ss_hot,
+mean minus 3 sigma, against 65 uA. On the schematic alone it gave 37.965 uA
+(run of commit c245e9e), and the pre-study of the read stack 39.6 uA over
+200 samples.
+
+``tests/faults/read_port_bypassed.patch`` adds one rectangle of local
+interconnect from the RN contact up to the local interconnect of the RBL
+contacts, across the gate of XRA, so RN is tied to RBL whatever RWL does. The
+schematic puts the read driver's drain on RBL and shorts XRA, so LVS of the
+faulted copy still matches. With RWL low and Q holding 0, RBL then sinks the
+read driver's on current, and the fault is caught with
+``fails = "spec:read_leakage"``: 425669 nA at ff_cold against 4 nA, and every
+one of the 280 samples over the limit (the least 126680 nA). A short from RBL
+to QB was dropped from the plan because the read butterfly loses its end
+levels and gives no figure (review finding R24).
+
+``sram8t:read_port_narrowed_patch`` holds that the first patch narrows the
+two read gates of the leaf and the schematic and changes nothing else, and
+``sram8t:read_port_bypassed_patch`` that the second adds one rectangle that
+joins the RN contact to the RBL contacts and changes no gate. See
+``doc/sram8t_cell.rst``.

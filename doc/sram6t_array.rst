@@ -124,10 +124,11 @@ passes the kit's KLayout DRC deck and Magic's full rules, and LVS against
 not black-boxed (384 devices and 26 ports). Density and fill rules are off,
 because they apply to a finished tile, and antenna rules are not run.
 Resistance and capacitance are extracted (``parasitics = "rc"``), which gives
-3,100 resistors and 210.96 fF of wiring capacitance
+3,251 resistors and 218.67 fF of wiring capacitance
 (``sram6t_array.wiring_fF``), and the pattern test simulates that netlist. The
 array's bounding box over every layer (``sram6t_array.area_um2``) is
-285.56 um2.
+296.79 um2. These figures are from ``signoff run signoff/sram6t.toml --only
+drc,lvs,pex`` at commit 186bcc5 on the Cell M leaf.
 
 A 2x2 tile of the stretched leaf, built by the same script with the
 stretched leaf's schematic (``tests/cases/sram6t_cell_stretched.spice``), passed

@@ -5,9 +5,9 @@
 the read bit line RBL to VSS, the read access device XRA under the read word
 line RWL and the read driver XRD under QB. A read does not touch the storage
 nodes, so it cannot flip the cell, and the core is free of the read-stability
-ratio. The cell exists on the schematic only (``cells/sram8t_cell.spice``,
-hand-written). Its leaf and its 4x4 array come later, and every row is held
-on the schematic until the leaf is drawn (see What waits for the leaf).
+ratio. The schematic (``cells/sram8t_cell.spice``) is hand-written, and the
+leaf (``layout/sram8t_cell.mag``) is drawn at its widths and signed off after
+extraction. Its 4x4 array comes next (see What waits for the array).
 
 The widths are those that the sizing study names (see Sizing): the
 all-minimum core, every core device at 0.42 um, and a read width of 0.595 um
@@ -98,11 +98,54 @@ Every bulk is VSS, and VDD for the pull-ups. The read driver's gate is QB, so
 RBL falls when Q holds 0. RN, the node between the read devices, and the
 storage nodes Q and QB are inner nodes, not ports.
 
+Layout
+------
+
+The leaf (``layout/sram8t_cell.mag``) was drawn rectangle by rectangle in
+Magic on the kit's layers, with no device generator and no kit cell. It is the
+floorplan of the drawn 6T leaf (``doc/sram6t_cell.rst``, Layout) at the
+all-minimum core, with a fifth vertical diffusion strip for the read port
+0.27 um to the right of the Q-side n strip (diff/tap.3), between that strip
+and the n-well. The QB gate poly, which gates XPD0 on the Q-side strip and
+XPU0 on the p strip, crosses the read strip on its way and gates XRD there,
+in the lower gate row. XRA lies near the upper edge under a poly line of its
+own, RWL, which ends in a poly contact 0.19 um right of the read strip
+(licon.14) in the gap to the n-well. RN is the diffusion between the two read
+gates, 0.665 um long, with one contact between the gates, labelled RN on local
+interconnect; nothing else connects to it, so it carries no current.
+
+Each end of the read strip holds two diffusion contacts side by side under
+one mcon: VSS at the lower pitch line, where metal1 joins it to the Q-side
+pull-down source and the substrate tap, and RBL at the upper pitch line,
+shared with the mirrored neighbour above, as BL is. RBL runs on metal2
+between BL and VDD. The rows of metal1 are, from the bottom, the pads of the
+lower pitch line, the write word-line band over both WWL poly contacts
+(0.48 um), an RWL track of 0.14 um with its own 0.14 um spaces (m1.1, m1.2),
+and the pads of the upper pitch line. The RWL track is widened around its
+mcon only where no pad lies above it. The contacts of the upper pitch line,
+the upper ends of every strip and the n-well move up by 0.275 um against
+the 6T leaf, and the Q-side access device moves down by 0.105 um so that its
+word-line poly keeps 0.21 um (poly.2) from the end of the RWL poly beside it.
+The n tap of the upper pitch line moves right by 0.03 um to keep 0.19 um from
+the RWL poly contact.
+
+Every port is labelled on metal in the top cell (BL, BLB, RBL and VDD on
+metal2, WWL and RWL on metal1, VSS on metal2 at the cell's edge), and Q, QB and
+RN on local interconnect. Magic keeps these names on the extracted nets, so
+the nodesets of the benches (``xdut.q``, ``xdut.qb``) reach the extracted leaf.
+
+The leaf tiles by mirroring, as the 6T leaf does, at a pitch of 4.855 um by
+1.30 um (its FIXED_BBOX), so the array spends 6.3115 um2 on each bit. The lone
+leaf is larger than its pitch because it holds the shared shapes whole:
+``signoff`` measures its bounding box over every layer at 5.25 um by 1.94 um,
+10.185 um2, against the 10.5 um2 limit. A 2x2 tile in both mirrors passes DRC
+and LVS (``tile:sram8t_tile_signoff``).
+
 Benches
 -------
 
 Each bench is a plain ngspice deck that ``signoff`` runs at every corner and
-sample, on the schematic until the leaf exists.
+sample on the extracted leaf.
 
 ``benches/sram8t_snm.sp``
   The butterfly curves in hold (WWL and RWL low) and with the read port on
@@ -132,19 +175,113 @@ The read bench sets its state with a nodeset on Q and QB. A nodeset only
 guides the first operating point, which then settles in the state that the
 cell itself holds. On an extracted net the other pieces follow the labelled
 one through their resistors, as the nodesets of the write benches do on the
-extracted 6T leaf, where an ``.ic`` would fix one piece only. The 8T bench has
-not run on an extracted netlist yet, because the leaf is not drawn. The second point of the sweep
-starts from the first. The bench prints the stored levels of both points, and
+extracted 6T leaf, where an ``.ic`` would fix one piece only. On the extracted
+8T leaf the state holds in each of the 280 read runs of the sign-off (7
+corners, 40 samples): Q stays under 1.41 mV and QB at the supply, with RWL low
+and high, as read from the run logs. The second point of the sweep starts
+from the first. The bench prints the stored levels of both points, and
 ``sram8t:read_bench_holds_q_low`` checks them: at tt Q sits at 0.00004 mV and
 QB at 1800 mV with RWL low and high.
 
 Figures at each corner
 ----------------------
 
-From ``signoff run signoff/sram8t.toml`` at commit c245e9e, on the schematic
-(the items ``ROW/schematic``). Hold SNM, read SNM and write margin are nominal;
-read_current is mean minus 3 sigma and read_leakage the worst of seeds 1 to 40
-at each corner, as the specification's rows take them.
+Every row is met after extraction at every corner. The table gives each row
+at its worst corner on the schematic, from ``signoff run
+signoff/sram8t.toml`` at commit c245e9e, before the leaf was drawn (the items
+``ROW/schematic``), and after extraction, from ``signoff run
+signoff/sram8t.toml`` at commit 222a330 on the drawn leaf. Hold SNM, read SNM
+and write margin are nominal. read_current is mean minus 3 sigma and
+read_leakage the worst of seeds 1 to 40 at each corner, as the
+specification's rows take them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+   * - hold_snm
+     - at least 450 mV
+     - 660.645 mV at ss_hot
+     - 659.099 mV at ff_hot
+   * - read_snm
+     - at least 150 mV
+     - 660.645 mV at ss_hot
+     - 658.707 mV at ff_hot
+   * - write_margin
+     - at least 250 mV
+     - 529.638 mV at ss_hot
+     - 532.647 mV at ss_hot
+   * - read_current
+     - at least 65 uA
+     - 68.796 uA at ss_hot
+     - 66.202 uA at ss_hot
+   * - read_leakage
+     - at most 4 nA
+     - 0.530 nA at ff_hot (sample 8)
+     - 0.454 nA at ff_hot (sample 16)
+   * - cell_area
+     - at most 10.5 um2
+     - 10.185 um2 by the area model
+     - 10.185 um2, the drawn leaf
+
+The extracted figures at each corner, from the same run at commit 222a330:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hold_snm (mV)
+     - read_snm (mV)
+     - write_margin (mV)
+     - read_current (uA)
+     - read_leakage (nA)
+   * - tt
+     - 722.162
+     - 721.969
+     - 711.635
+     - 126.637
+     - 0.0028
+   * - tt_cold
+     - 752.260
+     - 752.070
+     - 718.608
+     - 144.336
+     - 0.0018
+   * - tt_hot
+     - 671.642
+     - 671.435
+     - 699.674
+     - 108.717
+     - 0.1277
+   * - ss_cold
+     - 713.078
+     - 713.002
+     - 547.588
+     - 85.192
+     - 0.0016
+   * - ss_hot
+     - 659.859
+     - 659.766
+     - 532.647
+     - 66.202
+     - 0.0609
+   * - ff_cold
+     - 748.593
+     - 748.175
+     - 888.649
+     - 224.214
+     - 0.0020
+   * - ff_hot
+     - 659.099
+     - 658.707
+     - 887.661
+     - 167.611
+     - 0.4537
+
+The schematic figures at each corner, from the run at commit c245e9e:
 
 .. list-table::
    :header-rows: 1
@@ -197,23 +334,41 @@ at each corner, as the specification's rows take them.
      - 869.664
      - 177.525
      - 0.5300
-   * - limit
-     - at least 450
-     - at least 150
-     - at least 250
-     - at least 65
-     - at most 4
 
-Every row is met at every corner. The least figures are hold and read SNM of
-660.645 mV at ss_hot, write margin of 529.638 mV at ss_hot, read current of
-68.796 uA at ss_hot and read leakage of 0.53 nA at ff_hot (sample 8).
+On the schematic read SNM equals hold SNM at every corner, to the last digit,
+because the read port loads QB with a gate only. After extraction it lies up
+to 0.42 mV under hold SNM (ff_cold). With RWL high the read current flows
+through a piece of VSS wiring (5 ohm) that the read strip shares with the
+Q-side pull-down, and in the read bench it lifts Q by up to 1.4 mV, read from
+the run logs. Write margin rises by 3 to 18 mV after extraction.
 
-Read SNM equals hold SNM at every corner, to the last digit: the read port
-loads QB with a gate only, so raising RWL moves neither curve.
+**Extraction loss of the read current.** The read port was sized to 5% above
+the limit on the schematic, for an extraction loss that was not known before
+the leaf existed. The drawn leaf loses 3.77% of its read current at ss_hot,
+the corner where the row binds: 66.202 uA against 68.796 uA, mean minus 3
+sigma of seeds 1 to 40, so the row keeps 1.20 uA (1.8%) above 65 uA. At the
+other corners the loss runs from 4.6% (tt_hot) to 7.7% (ff_cold), where the
+current is 1.3 to 3.4 times the limit. The loss is larger where the stack
+carries more current, because it comes from resistance in series with the
+stack. Solved over the mesh of the extracted leaf (``bin/ishlobe resistance``
+on the netlist of ``signoff extract signoff/sram8t.toml sram8t_cell``), the
+read path has 149 ohm from RBL to the drain of XRA, 134 ohm of RN diffusion
+between the two devices and 146 ohm from the source of XRD to VSS, each end
+through two diffusion contacts side by side. The loss
+at ss_hot is under the 5% that the sizing bar of ``tcl/ishlobe/blocks/sram8t.tcl``
+asks, so the bar stays at 5% and the sizing report gives the measured loss as
+its reason.
+
+The series check (``tools/series_check.tcl`` with the read bench, README,
+Read path of the 8T leaf) puts these paths in series with the schematic leaf
+and gives back the extracted read current: 80.380 uA against 80.390 uA at
+ss_hot, nominal, where the schematic gives 83.62 uA. The
+``mesh:read_path_series_check`` case of ``make test`` runs it, and fails when
+any of the three paths is halved or doubled.
 
 **Read current over mismatch.** Mean and sigma over seeds 1 to 40 (sigma with
 n - 1, which gives ``signoff``'s mean minus 3 sigma), and the least sample,
-read from the run logs of the same run.
+read from the run logs of the schematic run at commit c245e9e.
 
 .. list-table::
    :header-rows: 1
@@ -270,8 +425,8 @@ read from the run logs of the same run.
 The nominal figures come from ``signoff sim signoff/sram8t.toml read
 --schematic --samples 0`` at the same commit. ss_hot is the worst corner, as
 in the pre-study. Its mean minus 3 sigma, 68.796 uA, is 5.8% above the 65 uA
-limit and 0.55 uA above the 68.25 uA that the plan asks of the schematic
-until the leaf's own extraction loss is measured. The pre-study of the read
+limit and 0.55 uA above the 68.25 uA that the sizing bar asks of the
+schematic. The pre-study of the read
 stack alone gave 72.1 uA at this width over 40 samples; in the cell the
 driver's gate is QB and not an ideal VDD, and the samples draw the core's
 mismatch too. The least sample is seed 29 at every corner, and the largest
@@ -280,8 +435,11 @@ leakage seed 8.
 **Hold SNM over mismatch.** The stretch row hold_snm_mc, mean minus 3 sigma
 of 40 samples, runs from 555.543 mV at ff_hot to 641.280 mV at tt_cold
 (tt 616.173, tt_hot 571.614, ss_cold 612.573, ss_hot 568.321, ff_cold
-631.740 mV). ``signoff`` prints the row as 616.1726 mV at tt: the row has no
-limit, so it names no worst corner and gives the first one.
+631.740 mV) on the schematic. After extraction it runs from 542.221 mV at
+ff_hot to 630.487 mV at tt_cold (tt 607.302, tt_hot 564.969, ss_cold 605.070,
+ss_hot 571.893, ff_cold 616.909 mV), from the run at commit 222a330.
+``signoff`` prints the row at tt: the row has no limit, so it names no worst
+corner and gives the first one.
 
 Sizing
 ------
@@ -365,9 +523,9 @@ XRD. The RWL poly contact sits right of the read strip at the height of its
 track, where the p strip beside it has no diffusion, so it adds no width. At
 the drawn widths the model gives 5.25 um by 1.94 um, 10.185 um2, against
 10.5 um2. A first estimate of 9.4 to 9.6 um2, from the read strip alone,
-left out the RWL track. The model is written from the rules and not yet
-calibrated, because the leaf is not drawn. It must equal ``signoff``'s area
-of the drawn leaf within 1%.
+left out the RWL track. The drawn leaf measures exactly the model's 10.185 um2
+in ``signoff`` (see Layout), and ``size:area_model_8t_matches_signoff`` holds
+the two within 1% against the recorded figure of the drawn leaf.
 
 Second simulations
 ------------------
@@ -405,39 +563,49 @@ factor of 9.5 at ff_hot, 3.5 at ss_hot and 1.03 at tt (hand probes of the
 swapped copy). So the test holds the swapped state to no read current at tt
 and ff_hot and to under a fifth of the leakage at ff_hot.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-read_port_narrowed (``tests/faults/read_port_narrowed.patch``) netlists XRD
-and XRA at 0.42 um, the logic-rule minimum. The faults check of ``signoff``
-simulates read_current alone at every corner over seeds 1 to 40 on the
-faulted schematic and catches it: 37.96 uA at ss_hot, mean minus 3 sigma,
-against 65 uA (the pre-study gave 39.6 uA over 200 samples). Read from the
-run logs of the faulted copy, the mean minus 3 sigma is 37.965 uA at ss_hot
-and 48.835 uA at ss_cold, both under the limit, and 72.649 uA at tt_hot, the
-least of the other corners. ``sram8t:read_port_narrowed_patch`` holds that the patch
-changes the two read devices and nothing else. Its layout half, and
-read_port_bypassed, come with the leaf. See ``doc/faults.rst``.
+Each fault is a patch of the drawn leaf and its schematic together, so it
+reaches the extracted netlist, and each patch's first lines say that it is a
+deliberate test bug. The faults check of ``signoff`` plants each in a copy,
+extracts the leaf and simulates the row that the fault must fail at every
+corner over seeds 1 to 40. Both were caught in the run at commit 222a330.
 
-What waits for the leaf
------------------------
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Caught by
+   * - read_port_narrowed
+     - XRD and XRA drawn and netlisted at 0.42 um, the logic-rule minimum:
+       the read strip loses 0.175 um on its n-well side and keeps one
+       diffusion contact at each end
+     - read_current 36.489 uA at ss_hot, mean minus 3 sigma, against 65 uA
+   * - read_port_bypassed
+     - local interconnect from the RBL contacts down to the RN contact,
+       across the gate of XRA; the schematic puts the read driver's drain on
+       RBL and shorts XRA, so LVS still matches
+     - read_leakage 425669 nA at ff_cold, against 4 nA; every one of the 280
+       samples is over the limit, the least 126680 nA
+
+With the bypass, RBL sinks the read driver's on current whenever Q holds 0,
+whatever RWL does, as the plan expected (R24). ``sram8t:read_port_narrowed_patch``
+holds that the first patch narrows the two read gates in the leaf and the
+schematic and nothing else, and ``sram8t:read_port_bypassed_patch`` that the
+second adds one rectangle of local interconnect, from the RN contact to the
+local interconnect of the RBL contacts, and changes no gate. See
+``doc/faults.rst``.
+
+What waits for the array
+------------------------
 
 Each of these is a row of ``signoff/pending``, which CI prints.
 
-- ``sram8t:spec:hold_snm``, ``read_snm``, ``write_margin``, ``read_current``
-  and ``read_leakage``: the rows hold on the schematic, and their extracted
-  items wait for the leaf. The extraction loss of the read port is not known
-  yet; the drawn 6T leaf lost 3.9% of its read current to extraction at
-  ss_hot, and the schematic keeps 5.8%.
-- ``sram8t:spec:cell_area``: the leaf has no area yet. The area model gives
-  10.185 um2 at the drawn widths (see Sizing).
 - ``sram8t:spec:pattern_errors``: the 4x4 array and its pattern bench.
-- ``unbuilt:sram8t_leaf``: the leaf with its DRC, LVS and extraction, the
-  layout half of read_port_narrowed and the read_port_bypassed fault.
-- ``unbuilt:sram8t_array``: the 4x4 array with the load of a 128-cell column.
-
-``signoff`` gives DRC, LVS, extraction and LEF of the 8T configuration as not
-applicable while no cell has a layout, so they need no row yet.
+- ``unbuilt:sram8t_array``: the 4x4 array with the load of a 128-cell column,
+  its pattern bench and the read_driver_bypassed fault.
 
 Run time
 --------

@@ -313,7 +313,7 @@ case size sweep_agrees_with_signoff {
         if {$status != 0 || ![file isfile $path]} {
             error "signoff sim $bench failed: [first_line $output]"
         }
-        set reference [ishlobe::size::extracted $path schematic]
+        set reference [ishlobe::size::extracted $path $size_tests::rows schematic]
         foreach name $names {
             set ours [lindex [dict get $figures $name] 1]
             set theirs [dict get $reference $name ff_hot]

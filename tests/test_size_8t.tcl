@@ -45,10 +45,13 @@ proc size8t_tests::candidate {id core read area write current {leakage {}}} {
     return $candidate
 }
 
-# Load made-up candidates of the 8T block into a study, and gather them
-proc size8t_tests::gather {candidates} {
-    lassign [table] block table
-    set options [dict create crossings {} area 10.5 drawn {} out build/tests/size/groups]
+# Load made-up candidates of the 8T block, or of a variant of it, into a study, and gather them
+proc size8t_tests::gather {candidates {block ""} {drawn {}}} {
+    lassign [table] loaded table
+    if {$block eq ""} {
+        set block $loaded
+    }
+    set options [dict create crossings {} area 10.5 drawn $drawn out build/tests/size/groups]
     size_tests::load $block $table [lmap candidate $candidates {dict remove $candidate samples}] $options
     foreach candidate $candidates {
         if {![dict exists $candidate samples]} {
@@ -303,6 +306,17 @@ case size closest_to_cell_m_by_share_of_bound {
     }
 }
 
+# The drawn 8T leaf, measured by signoff, against the model at its widths
+case size area_model_8t_matches_signoff {
+    set measured [size_tests::recorded_area tests/fixtures/signoff_cell_area_sram8t.txt layout/sram8t_cell.mag]
+    set drawn [ishlobe::size::drawn [ishlobe::size::block sram8t]]
+    set model [dict get [ishlobe::area::sram8t {*}[dict values $drawn]] area]
+    note "model [format %.4f $model] um2, signoff $measured um2"
+    if {abs($model - $measured) > 0.01 * $measured} {
+        error "area model [format %.4f $model] um2 is more than 1% off signoff's $measured um2"
+    }
+}
+
 case size area_model_8t_by_hand {
     # 6T all-minimum 4.385 x 1.66 um, plus 0.27 + 0.595 um across and 0.14 + 0.14 um down
     set area [ishlobe::area::sram8t 0.42 0.42 0.42 0.595]
@@ -391,12 +405,198 @@ case size study_of_two_read_ports {
         "*| wpd/wpu/wax | snm, write | 1 |*"
         "*| wrd | read | 3 |*"
         "*| read_current | at least 65 uA, asked 68.25 uA on the schematic |*"
-        "*not yet calibrated, because the leaf is not drawn.*"
         "*read_port_narrowed (XRD and XRA at 0.42 um): caught*"
+        "*read_current, mean minus 3 sigma of 3 samples:\n\n| Row | Corner | Schematic (uA) | Extracted (uA) | Extraction costs (uA) |*"
+        "*read_leakage, greatest of 3 samples:\n\n| Row | Corner | Schematic (nA) | Extracted (nA) | Extraction costs (nA) |*"
     } {
         if {![string match $pattern $report]} {
             error "the report lacks [string trim $pattern *]"
         }
     }
+
+    # The leaf is drawn, so the area model is no longer called uncalibrated
+    if {[string match "*not yet calibrated*" $report]} {
+        error "the report calls the area model uncalibrated, though the block has a layout"
+    }
+
+    # The drawn 0.595 um port's schematic statistics in the leaf table are those of candidates.csv
+    set drawn [lsearch -inline -regexp [lrange $lines 1 end] {^\d+,0\.420,0\.420,0\.420,0\.595,}]
+    set fields [csv::split $drawn]
+    foreach {name unit} {read_current uA read_leakage nA} {
+        set listed [lindex $fields [lsearch $header $name:ss_hot]]
+        if {![regexp -line "^\\| $name \\| ss_hot \\| (\\S+) \\|\\s+\\|\\s+\\|$" $report -> shown]} {
+            error "the leaf table has no $name line at ss_hot with an empty extracted column"
+        }
+        if {![string is double -strict $listed] || abs($shown - $listed) > 0.51 * 10.0 ** -[ishlobe::size::digits $unit]} {
+            error "$name at ss_hot: leaf table $shown $unit, candidates.csv '$listed'"
+        }
+    }
     note "Cell A wrd 0.665, hold SNM [lindex $holds 0] mV at ss_hot for both read ports"
+}
+
+# Write a values.csv as signoff writes it, from the lines below its header
+proc size8t_tests::values {name lines} {
+    set path build/tests/size/values/$name.csv
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join [list row,where,value,unit,netlist {*}$lines] \n]
+    close $channel
+    return $path
+}
+
+# Make the lines of a row judged on every sample, one a value in sample order
+proc size8t_tests::sample_lines {name corner unit values} {
+    set lines {}
+    set sample 0
+    foreach value $values {
+        lappend lines "$name,$corner sample [incr sample],$value,$unit,layout"
+    }
+    return $lines
+}
+
+case size extracted_sampled_rows_either_order {
+    lassign [size8t_tests::table] block table
+    set rows [dict get $table rows]
+
+    # Mean minus 3 sigma of a min row, whichever of the two lines comes first
+    set low {read_current,"tt, 3sigma of 40 samples",70.5,uA,layout}
+    set high {read_current,"tt, 3sigma of 40 samples",95.5,uA,layout}
+    foreach order [list [list $low $high] [list $high $low]] {
+        set figures [ishlobe::size::extracted [size8t_tests::values sigma $order] $rows]
+        if {[dict get $figures read_current tt] != 70.5} {
+            error "read_current at tt is [dict get $figures read_current tt] with the lines [join $order { then }]"
+        }
+    }
+
+    # The greatest sample of a max row, as the first line and as the last
+    set others {}
+    for {set sample 1} {$sample < 40} {incr sample} {
+        lappend others [format %.3f [expr {0.05 + 0.001 * $sample}]]
+    }
+    foreach {place values} [list first [list 0.9 {*}$others] last [list {*}$others 0.9]] {
+        set path [size8t_tests::values worst_$place [size8t_tests::sample_lines read_leakage ff_hot nA $values]]
+        set figure [dict get [ishlobe::size::extracted $path $rows] read_leakage ff_hot]
+        if {$figure != 0.9} {
+            error "read_leakage at ff_hot is $figure with the worst sample $place"
+        }
+    }
+    note "mean minus 3 sigma 70.5 uA in both orders, worst sample 0.9 nA first and last"
+}
+
+case size extracted_garbled_fails {
+    lassign [size8t_tests::table] block table
+    set rows [dict get $table rows]
+    set high {read_current,"tt, 3sigma of 40 samples",95.5,uA,layout}
+    set samples [size8t_tests::sample_lines read_leakage tt nA [lrepeat 40 0.05]]
+    foreach {name lines pattern} [list \
+        letter [list {read_current,"tt, 3sigma of 40 samples",7O.5,uA,layout} $high] \
+            "SIZE_EXTRACTED: line 2 of * gives read_current the value '7O.5', not a finite number" \
+        empty [lreplace $samples 6 6 {read_leakage,tt sample 7,,nA,layout}] \
+            "SIZE_EXTRACTED: line 8 of * gives read_leakage the value '', not a finite number" \
+        nan [lreplace $samples 6 6 {read_leakage,tt sample 7,nan,nA,layout}] \
+            "SIZE_EXTRACTED: line 8 of * gives read_leakage the value 'nan', not a finite number" \
+        fields [list {read_current,tt,70.5,uA} $high] \
+            "SIZE_EXTRACTED: line 2 of * has 4 fields, not row, where, value, unit and netlist" \
+        unit [list {read_current,"tt, 3sigma of 40 samples",70.5,mA,layout} $high] \
+            "SIZE_EXTRACTED: line 2 of * gives read_current in 'mA', and the row is in uA" \
+        nominal [list {read_current,tt,70.5,uA,layout}] \
+            "SIZE_EXTRACTED: line 2 of * gives read_current at 'tt', and the row takes the 3sigma of its samples" \
+        lone [list $high] \
+            "SIZE_EXTRACTED: * gives read_current at tt in 1 lines, not mean minus and plus 3 sigma" \
+        fewer [list {read_current,"tt, 3sigma of 5 samples",70.5,uA,layout}] \
+            "SIZE_EXTRACTED: line 2 of * takes read_current over 5 samples, and the row over 40" \
+        short [lrange $samples 0 end-1] \
+            "SIZE_EXTRACTED: * gives read_leakage at tt for 39 samples, and the row takes 40" \
+        beyond [list {*}$samples {read_leakage,tt sample 41,0.05,nA,layout}] \
+            "SIZE_EXTRACTED: line 42 of * gives read_leakage at sample 41, and the row takes samples 1 to 40" \
+    ] {
+        expect_error {ishlobe::size::extracted [size8t_tests::values garbled_$name $lines] $rows} $pattern
+    }
+
+    # A row that the sizing does not judge is not read
+    set path [size8t_tests::values unjudged [list {pattern_errors,tt,none,,layout} {*}$samples]]
+    if {[dict keys [ishlobe::size::extracted $path $rows]] ne "read_leakage"} {
+        error "a values.csv with a garbled pattern_errors line gives [dict keys [ishlobe::size::extracted $path $rows]]"
+    }
+}
+
+# tests/fixtures/values_sram8t_extracted.csv is spec/values.csv of a signoff
+# run of signoff/sram8t.toml on the drawn leaf, copied as it was written
+case size extracted_by_hand {
+    lassign [size8t_tests::table] block table
+    set figures [ishlobe::size::extracted tests/fixtures/values_sram8t_extracted.csv [dict get $table rows]]
+
+    # ss_hot gives 66.20228 and 95.47524 uA, so the mean is 80.83876 uA and 3 sigma 14.63648 uA
+    expect_near "read_current at ss_hot" [dict get $figures read_current ss_hot] 66.20228286198791 1e-9
+    expect_near "mean at ss_hot" [expr {[dict get $figures read_current ss_hot] + 14.63648}] 80.83876 1e-5
+
+    # Sample 16 leaks most at ff_hot, 0.453742 nA, ahead of 0.428864 nA at sample 36
+    expect_near "read_leakage at ff_hot" [dict get $figures read_leakage ff_hot] 0.453742 1e-12
+    expect_near "read_leakage at ss_hot" [dict get $figures read_leakage ss_hot] 0.0608764 1e-12
+    expect_near "hold_snm at ss_hot" [dict get $figures hold_snm ss_hot] 659.859 1e-9
+    if {[dict exists $figures hold_snm_mc]} {
+        error "the stretch row hold_snm_mc is read, though the sizing does not judge it"
+    }
+    note "ss_hot read current 66.20 uA, ff_hot leakage 0.4537 nA"
+}
+
+# Write the report of one made-up candidate at the drawn widths, with a layout
+# or none, and a values.csv of signoff where the report looks for it
+proc size8t_tests::leaf_report {layout values} {
+    variable core0
+    lassign [table] block table
+    dict set block name sram8t_leaf_report
+    dict set block layout $layout
+    dict set block mismatch [ishlobe::size::conditions $block [dict get $table rows]]
+    set target build/signoff/sram8t_leaf_report/spec/values.csv
+    file mkdir [file dirname $target]
+    file copy -force $values $target
+    set candidate [candidate 1 $core0 0.595 10.185 500 70.0]
+    gather [list $candidate] $block [dict get $candidate widths]
+    set folder build/tests/size/leaf_report
+    ishlobe::size::report $folder
+    return [read_text $folder/report.md]
+}
+
+case size leaf_table_in_row_units {
+    set text [size8t_tests::leaf_report layout/sram8t_cell.mag tests/fixtures/values_sram8t_extracted.csv]
+
+    # The schematic's greatest leakage sample, against 0.0608764 nA extracted at ss_hot
+    lassign [size8t_tests::table] block table
+    set leakage [lindex [ishlobe::size::sampled_figure [dict get $table rows read_leakage] \
+        [size8t_tests::samples 0.1 0.01]] 1]
+    set leak [format "| read_leakage | ss_hot | %.4f | 0.0609 | %.4f |" $leakage [expr {0.0608764 - $leakage}]]
+
+    # 70 uA on the schematic, 66.20228 uA extracted: 3.80 uA, 5.4% of 70 uA
+    foreach pattern [list \
+        "*| Row | Corner | Schematic (mV) | Extracted (mV) | Extraction costs (mV) |\n|---|---|---|---|---|\n| hold_snm | tt | 600.0 | 722.2 | -122.2 |*" \
+        "*| write_margin | ss_hot | 500.0 | 532.6 | -32.6 |*" \
+        "*read_current, mean minus 3 sigma of 40 samples:\n\n| Row | Corner | Schematic (uA) | Extracted (uA) | Extraction costs (uA) |*" \
+        "*| read_current | ss_hot | 70.00 | 66.20 | 3.80 (5.4%) |*" \
+        "*read_leakage, greatest of 40 samples:\n\n| Row | Corner | Schematic (nA) | Extracted (nA) | Extraction costs (nA) |*" \
+        "*$leak*" \
+        "*The cost of read_leakage, which has an upper bound, is the rise that extraction brings.*" \
+    ] {
+        if {![string match $pattern $text]} {
+            error "the report lacks [string trim $pattern *]"
+        }
+    }
+    if {[string match "*not yet calibrated*" $text]} {
+        error "the report calls the area model uncalibrated, though the block has a layout"
+    }
+
+    # With no layout the schematic stands for the leaf, and the area model is uncalibrated
+    set text [size8t_tests::leaf_report "" tests/fixtures/values_sram8t_extracted.csv]
+    foreach pattern {
+        "*The area model of sram8t_cell is written from the design rules and is not yet calibrated, because the leaf is not drawn.*"
+        "*sram8t_cell has no drawn leaf yet, so its schematic stands for it here.*"
+    } {
+        if {![string match $pattern $text]} {
+            error "the report without a layout lacks [string trim $pattern *]"
+        }
+    }
+    if {[string match "*Extraction costs*" $text]} {
+        error "the report without a layout sets extracted figures beside the schematic"
+    }
+    note "read_current at ss_hot 70.00 uA on the schematic, 66.20 uA extracted, 3.80 uA (5.4%)"
 }

@@ -8,6 +8,7 @@ package require ishlobe::size::choice
 package require ishlobe::size::mismatch
 package require ishlobe::size::crossings
 package require ishlobe::size::faults
+package require ishlobe::size::tables
 package require ishlobe::size::report
 package provide ishlobe::size 0.1
 

@@ -3,215 +3,8 @@
 package require Tcl 8.6
 package require csv
 package require ishlobe::size::choice
+package require ishlobe::size::tables
 package provide ishlobe::size::report 0.1
-
-# Give the decimals of a figure in a unit, for the report or for the CSV
-proc ishlobe::size::digits {unit {where report}} {
-    set table [expr {$where eq "csv" ? {nA 5} : {mV 1 uA 2 nA 4}}]
-    return [expr {[dict exists $table $unit] ? [dict get $table $unit] : 3}]
-}
-
-# Format one figure of a summary
-proc ishlobe::size::shown {entry {unit mV}} {
-    if {[dict get $entry kind] eq "error"} {
-        return [dict get $entry figure]
-    }
-    return [format %.[digits $unit]f [dict get $entry figure]]
-}
-
-# Format one figure as {kind value}, or a dash where there is none
-proc ishlobe::size::cell {pair {digits 1}} {
-    if {$pair eq ""} {
-        return -
-    }
-    lassign $pair kind value
-    if {$kind eq "value"} {
-        return [format %.${digits}f $value]
-    }
-    return $value
-}
-
-# Name a fault's devices and width, as the report gives them
-proc ishlobe::size::fault_devices {devices width} {
-    return "[join $devices { and }] at [string map {$ {}} $width] um"
-}
-
-# Say how a Cell M condition reads
-proc ishlobe::size::condition_words {condition rows} {
-    set unit [dict get $rows [dict get $condition row] unit]
-    return "[dict get $condition row] mean minus 3 sigma at least [format %g [dict get $condition min]] $unit\
-        over [dict get $condition samples] seeds"
-}
-
-# Read the figures of one netlist from a values.csv that signoff left
-proc ishlobe::size::extracted {path {netlist layout}} {
-    set result [dict create]
-    if {![file isfile $path]} {
-        return $result
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    foreach line [lrange $lines 1 end] {
-        lassign [csv::split $line] row where value unit kind
-        if {$kind eq $netlist && [string is double -strict $value]} {
-            dict set result $row $where $value
-        }
-    }
-    return $result
-}
-
-# Find a candidate by id among the gathered ones
-proc ishlobe::size::lookup {candidate} {
-    if {$candidate eq ""} {
-        return ""
-    }
-    foreach entry [gathered] {
-        if {[dict get $entry id] == [dict get $candidate id]} {
-            return $entry
-        }
-    }
-    return ""
-}
-
-# Name a candidate by its widths alone, as pull-down/pull-up/access
-proc ishlobe::size::widths {candidate} {
-    return [join [dict values [dict get $candidate widths]] /]
-}
-
-# Write the table of a candidate's figures at some corners
-proc ishlobe::size::figure_table {rows corners candidate} {
-    variable run
-    set names {}
-    dict for {name row} $rows {
-        if {![area_row $row]} {
-            lappend names $name
-        }
-    }
-    set text "| Corner | Process | VDD (V) | Temperature (C) | [join $names { | }] |\n"
-    append text "|[string repeat ---| [expr {4 + [llength $names]}]]\n"
-    foreach corner $corners {
-        set settings [dict get $run settings $corner]
-        append text "| $corner | [dict get $settings process] | [dict get $settings vdd] | [dict get $settings temp] |"
-        foreach name $names {
-            set figure [measure [dict get $rows $name]]
-            set pair [expr {[dict exists $candidate figures $corner $figure] ? [dict get $candidate figures $corner $figure] : ""}]
-            set mark ""
-            if {$pair ne "" && ![lindex [judge [dict get $rows $name] {*}$pair] 0]} {
-                set mark " (missed)"
-            }
-            append text " [cell $pair [digits [dict get $rows $name unit]]]$mark |"
-        }
-        append text "\n"
-    }
-    return $text
-}
-
-# Write the table of a candidate's mismatch samples of one row
-proc ishlobe::size::spread_table {candidate name count corners unit} {
-    set text "| Corner | Mean ($unit) | Sigma ($unit) | Mean minus 3 sigma ($unit) | Least ($unit) |\n|---|---|---|---|---|\n"
-    set places [digits $unit]
-    foreach corner $corners {
-        if {![dict exists $candidate mismatch $name $corner]} {
-            continue
-        }
-        set spread [spread [dict get $candidate mismatch $name $corner] $count]
-        if {[dict get $spread kind] eq "error"} {
-            append text "| $corner | [dict get $spread figure] | | | |\n"
-            continue
-        }
-        append text [format "| %s | %.${places}f | %.${places}f | %.${places}f | %.${places}f |\n" $corner \
-            [dict get $spread mean] [dict get $spread sigma] [dict get $spread low] [dict get $spread least]]
-    }
-    return $text
-}
-
-# Write the table of both planted faults' figures on a candidate at every corner
-proc ishlobe::size::fault_table {rows corners faults candidate} {
-    set text "| Corner | [join [lmap fault $faults {lindex $fault 0}] { | }] |\n|---|[string repeat ---| [llength $faults]]\n"
-    foreach corner $corners {
-        append text "| $corner |"
-        foreach fault $faults {
-            set name [lindex $fault 0]
-            if {![dict exists $candidate faults $name $corner]} {
-                append text " - |"
-                continue
-            }
-            lassign [dict get $candidate faults $name $corner] kind value
-            if {$kind eq "value"} {
-                set row [dict get $rows [lindex $fault 3]]
-                set caught [expr {[lindex [judge [unbarred $row] value $value] 0] ? "" : " (caught)"}]
-                set unit [dict get $row unit]
-                append text " [format %.[digits $unit]f $value] $unit$caught |"
-            } else {
-                append text " $value |"
-            }
-        }
-        append text "\n"
-    }
-    foreach fault $faults {
-        lassign $fault name devices width row
-        if {![dict exists $candidate faults $name]} {
-            append text "\n$name was not simulated on this candidate.\n"
-            continue
-        }
-        set verdict [catch_verdict [dict get $rows $row] [dict get $candidate faults $name]]
-        append text "\n$name ([fault_devices $devices $width]): [fault_words $verdict [dict get $rows $row unit]].\n"
-    }
-    return $text
-}
-
-# Say whether a fault is caught, with its least figure or the reason there is none
-proc ishlobe::size::fault_words {verdict {unit mV}} {
-    set word [expr {[dict get $verdict caught] ? "caught" : "no catch"}]
-    set least [dict get $verdict least]
-    if {$least ne ""} {
-        return [format "%s, %.[digits $unit]f %s at %s" $word [lindex $least 1] $unit [lindex $least 0]]
-    }
-    return "$word ([regsub {^[^:]*: } [lindex [dict get $verdict reasons] 0] {}])"
-}
-
-# Write the line of one cell in the summary table
-proc ishlobe::size::cell_line {label condition candidate missing} {
-    if {$candidate eq ""} {
-        return "| $label | $condition | none | | $missing |\n"
-    }
-    return "| $label | $condition | [widths $candidate] | [format %.4f [dict get $candidate area]] | |\n"
-}
-
-# Say a cell's rows over mismatch samples and its Cell M rows at their worst corners, a line each
-proc ishlobe::size::sample_lines {candidate} {
-    variable run
-    set rows [dict get $run table rows]
-    set corners [dict keys [dict get $run table corners]]
-    set candidate [lookup $candidate]
-    if {$candidate eq ""} {
-        return {}
-    }
-    set lines {}
-    set summary [summary $rows $corners $candidate]
-    dict for {name row} $rows {
-        if {[sampled_row $row] && [dict exists $summary rows $name]} {
-            set entry [dict get $summary rows $name]
-            set taken [statistic_words [lindex [shown_as $row] 0]]
-            lappend lines "$name, $taken of seeds 1 to [dict get $row samples]: [shown $entry [dict get $row unit]]\
-                [dict get $row unit] at [dict get $entry corner]"
-        }
-    }
-    foreach condition [dict get $run block mismatch] {
-        set name [dict get $condition row]
-        set unit [dict get $rows $name unit]
-        set worst [dict get [mismatch_verdict $candidate $condition $corners sampled] worst]
-        if {$worst eq ""} {
-            continue
-        }
-        lassign $worst corner spread
-        lappend lines "$name, mean minus 3 sigma of seeds 1 to [dict get $condition samples]:\
-            [expr {[dict get $spread kind] eq "error" ? [dict get $spread figure]
-                : "[format %.[digits $unit]f [dict get $spread low]] $unit"}] at $corner"
-    }
-    return $lines
-}
 
 # Write report.md and candidates.csv
 proc ishlobe::size::report {folder} {
@@ -627,37 +420,16 @@ proc ishlobe::size::report {folder} {
             append text "It is not the cell to draw, so the leaf is to be redrawn at [widths $draw].\n"
         }
     }
-    set values [file join build signoff $title spec values.csv]
-    set extracted [extracted $values]
     if {$match ne "" && [dict get $block layout] ne ""} {
-        set candidate $match
+        set values [file join build signoff $title spec values.csv]
+        set extracted [extracted $values $rows]
         append text "\nIts schematic figures from this sweep are set beside the extracted ones"
         if {[dict size $extracted]} {
-            append text " of the last signoff run (`$values`).\n\n"
+            append text " of the last signoff run (`$values`).\n"
         } else {
-            append text ". No signoff run was found (`$values`), so the extracted column is empty.\n\n"
+            append text ". No signoff run was found (`$values`), so the extracted column is empty.\n"
         }
-        append text "| Row | Corner | Schematic (mV) | Extracted (mV) | Extraction costs (mV) |\n|---|---|---|---|---|\n"
-        foreach {row figure} $figures {
-            foreach corner $corners {
-                set schematic ""
-                set kind ""
-                if {[dict exists $candidate figures $corner $figure]} {
-                    lassign [dict get $candidate figures $corner $figure] kind value
-                    set schematic [expr {$kind eq "error" ? $value : [format %.1f $value]}]
-                }
-                set layout ""
-                set cost ""
-                if {[dict exists $extracted $row $corner]} {
-                    set measured [dict get $extracted $row $corner]
-                    set layout [format %.1f $measured]
-                    if {$kind eq "value"} {
-                        set cost [format %.1f [expr {$value - $measured}]]
-                    }
-                }
-                append text "| $row | $corner | $schematic | $layout | $cost |\n"
-            }
-        }
+        append text [leaf_table $rows $figures $corners $match $extracted]
     }
 
     # Time by stage

@@ -39,10 +39,10 @@ namespace eval ishlobe::blocks::sram8t {
     }
     dict set block step {parameter write_step screen 0.005 confirm 0.001 figures write_margin}
 
-    # Ask the schematic for 5% more read current than the specification, until
-    # the 8T leaf's own extraction loss is measured
+    # Ask the schematic for 5% more read current than the specification, which
+    # covers the extraction loss of the drawn leaf at ss_hot
     dict set block bars {
-        read_current {factor 1.05 reason "the drawn 6T leaf loses 3.9% of its read current to extraction at ss_hot, and the 8T leaf is not drawn yet"}
+        read_current {factor 1.05 reason "the drawn 8T leaf loses 3.77% of its read current to extraction at ss_hot, where the row binds (68.796 uA on the schematic, 66.202 uA extracted, mean minus 3 sigma of seeds 1 to 40, signoff run at commit 222a330)"}
     }
 
     # Cell M conditions: mean minus 3 sigma over fixed-seed samples on the

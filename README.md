@@ -1,6 +1,6 @@
 # ishlobe
 
-ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`, drawn at the widths of Cell M of the sizing study (0.49/0.42/0.42 um, pull-down, pull-up, access). Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners. The second block is the 8x8 array `sram6t_array`, which `layout/array.tcl` tiles from the drawn leaf and which the write-and-read pattern test of `benches/pattern.sp` judges after extraction (`doc/sram6t_array.rst`). The third is the 8T bit cell `sram8t_cell`, the 6T core at 0.42 um with a read port of two 0.595 um nfets on a read bit line, the widths that the sizing study of the 8T names. It exists on its hand-written schematic (`cells/sram8t_cell.spice`) and is held there by `signoff/sram8t.toml` until its leaf is drawn (`doc/sram8t_cell.rst`).
+ishlobe is a set of SRAM blocks for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under ordinary logic rules, with a Tcl sizing tool that drives ngspice. The first block is the 6T bit cell `sram6t_cell`, drawn at the widths of Cell M of the sizing study (0.49/0.42/0.42 um, pull-down, pull-up, access). Its schematic is hand-written, its layout is drawn by hand in Magic, and it is signed off on the extracted netlist against the specification's table at seven corners. The second block is the 8x8 array `sram6t_array`, which `layout/array.tcl` tiles from the drawn leaf and which the write-and-read pattern test of `benches/pattern.sp` judges after extraction (`doc/sram6t_array.rst`). The third is the 8T bit cell `sram8t_cell`, the 6T core at 0.42 um with a read port of two 0.595 um nfets on a read bit line, the widths that the sizing study of the 8T names. Its schematic is hand-written, its leaf (`layout/sram8t_cell.mag`) is drawn by hand in Magic on the floorplan of the 6T leaf, and `signoff/sram8t.toml` signs it off on the extracted netlist at the same seven corners (`doc/sram8t_cell.rst`). Its 4x4 array is not built yet.
 
 Hold and read static noise margins are measured by the project's own extractor, a Tcl implementation of the Static Noise Margin Parametric Test note, which `bin/ishlobe snm-post` runs on the butterfly curves of `benches/snm.sp` (and `benches/sram8t_snm.sp` for the 8T cell, which shares its recipe, `benches/butterfly.inc`). `tools/snm_rotated.py` computes the same margins by the rotated-axes method, as an independent check. The data retention voltage comes from `benches/drv.sp`, which runs the hold butterfly at supplies from 800 mV down, 50 mV steps to the first loss and then 5 mV steps, and `bin/ishlobe drv-post`, which judges every supply's curves with the same extractor and prints the DRV one step above the highest supply that lost the state (`doc/sram6t_cell.rst`, Data retention).
 
@@ -41,7 +41,7 @@ The study runs in four stages, each in a file of its own under `tcl/ishlobe/`.
 | crossings | `size_crossings.tcl` | The candidates that meet the table are simulated at the crossings, with the write sweep in 5 mV steps, and those within one step of every row, Cell A and Cell M again in 1 mV steps. |
 | faults | `size_faults.tcl` | Every fault is planted at every corner on the candidates that meet the table, smallest first, until Cell T, and on Cell A and the cell to draw. |
 
-The grid, the decks and batches, the choice of each cell and the report are in `size_grid.tcl`, `size_batch.tcl`, `size_choice.tcl` and `size_report.tcl`. In the table and crossing stages each ngspice process loops over a batch of candidates with `alterparam` and `reset`, and each recipe (`benches/snm.sp`, `benches/write.sp`) has a deck of its own. A mismatch sample or a fault case is a deck of its own, with the widths written out. A deck with `.option seed=N` draws the same numbers again on every `reset`, and widths given as parameters draw another stream than the same widths written out, so a sample deck holds one candidate and takes the draw that `signoff sim --schematic` takes for that seed. A sample whose butterfly gives an error code, and a fault case whose run fails, count as misses.
+The grid, the decks and batches, the choice of each cell, the report and its tables are in `size_grid.tcl`, `size_batch.tcl`, `size_choice.tcl`, `size_report.tcl` and `size_tables.tcl`. In the table and crossing stages each ngspice process loops over a batch of candidates with `alterparam` and `reset`, and each recipe (`benches/snm.sp`, `benches/write.sp`) has a deck of its own. A mismatch sample or a fault case is a deck of its own, with the widths written out. A deck with `.option seed=N` draws the same numbers again on every `reset`, and widths given as parameters draw another stream than the same widths written out, so a sample deck holds one candidate and takes the draw that `signoff sim --schematic` takes for that seed. A sample whose butterfly gives an error code, and a fault case whose run fails, count as misses.
 
 | Option | Effect |
 |---|---|
@@ -59,7 +59,7 @@ Each recipe names the devices that it measures, and the tool simulates it only o
 
 A row over mismatch samples (read_current and read_leakage of the 8T) is taken as `signoff` takes it: seeds 1 to 40 at each corner, one deck a sample with the widths written out, read_current as mean minus 3 sigma and read_leakage as the worst sample. Its samples are run once for each group's widths and corner, and the Cell M walk adds seeds 41 to 200 to the same ones. A sample that fails or prints no figure stops the table and crossing stages, as a failed batch does. Until the 8T leaf is drawn the block asks the schematic for 5% more read current than the specification's 65 uA (68.25 uA), because the drawn 6T leaf loses 3.9% of its read current to extraction at ss_hot, and the report says so. A planted fault is judged against the specification's bound, as `signoff` judges it.
 
-The 8T area model adds to the 6T leaf a read strip at the read width, 0.27 um from the Q-side n strip (diff/tap.3), and a metal1 RWL track with its space, 0.28 um in height (m1.1, m1.2). The QB poly that gates XPD0 crosses the read strip and gates XRD. The model is written from the rules and is not calibrated until the leaf is drawn, and the report says so.
+The 8T area model adds to the 6T leaf a read strip at the read width, 0.27 um from the Q-side n strip (diff/tap.3), and a metal1 RWL track with its space, 0.28 um in height (m1.1, m1.2). The QB poly that gates XPD0 crosses the read strip and gates XRD. At the drawn widths the model gives 10.185 um2, which is the area that `signoff` measures on the drawn leaf.
 
 `make size` on a clean clone of commit 7a795e6 with 8 jobs took 13 min 55 s of wall time for both studies. The 6T study took 423.5 s of wall time and 3201 s of CPU time: 138 s for the table, 181 s for the mismatch walk, 60 s for the crossings and 44 s for the faults. It ran the same 1670 candidate-corners, 3600 mismatch samples and 756 fault cases as at commit 456e050, where it took 5 min 45 s and 2403 s of CPU time, so this run was over the 6T study's goal of 5 minutes on 8 cores. It reports Cell A at 0.42/0.42/0.42 um (pull-down, pull-up, access), Cell M at 0.49/0.42/0.42 um, no Cell X inside 8 um2 and Cell T at 0.595/0.42/0.56 um, and names Cell M as the cell to draw. The drawn leaf is Cell M, and the report names it so.
 
@@ -67,9 +67,11 @@ The 8T study took 409.2 s of wall time and 3058 s of CPU time: 118 s for the tab
 
 ## Path resistance of the extracted leaf
 
-`bin/ishlobe resistance` reads the R/C mesh that `signoff extract signoff/sram6t.toml sram6t_cell` writes to `build/extracted/sram6t_cell.spice` and prints the two-point resistance from every port and labelled node (Q, QB) to each device terminal on its net, solved over the whole mesh of the net. Each extracted device is paired with its schematic device by model, width, length and nets, so the rows carry the schematic names (for example `VSS XPD0.source 234`). Each row also splits the resistance into the diffusion or poly contact that the kit's Magic extraction charges (read from `sky130A.tech` under `$PDK_ROOT`) and the remainder in diffusion, local interconnect and metal. The split counts one contact cut a terminal, as the drawn leaf has; on the study leaf with two contacts on each pull-down source it overstates the contact part of those two rows. `--netlist`, `--schematic` and `--tech` name other files. A missing or garbled netlist, a resistor of zero or less, a device that the extraction lacks and a terminal with no resistor path to its port each stop the command with a `MESH_` error.
+`bin/ishlobe resistance` reads the R/C mesh that `signoff extract signoff/sram6t.toml sram6t_cell` writes to `build/extracted/sram6t_cell.spice` and prints the two-point resistance from every port and labelled node (Q, QB) to each device terminal on its net, solved over the whole mesh of the net. Each extracted device is paired with its schematic device by model, width, length and nets, so the rows carry the schematic names (for example `VSS XPD0.source 234`). Each row also splits the resistance into the diffusion or poly contact that the kit's Magic extraction charges (read from `sky130A.tech` under `$PDK_ROOT`) and the remainder in diffusion, local interconnect and metal. The split counts one contact cut a terminal, as the drawn 6T leaf has. It overstates the contact part where a terminal has two cuts side by side, which is the case for the pull-down sources of the study leaf and for both ends of the 8T read strip (RBL at the XRA drain, VSS at the XRD source). The two read strip rows come out below one cut, with remainders of about -36 and -39 ohm, and the command names such rows in a note under the table. `--netlist`, `--schematic` and `--tech` name other files. A missing or garbled netlist, a resistor of zero or less, a device that the extraction lacks and a terminal with no resistor path to its port each stop the command with a `MESH_` error.
 
 `tclsh tools/series_check.tcl` writes the schematic leaf with these resistances to `build/mesh/sram6t_cell_series.spice`, runs `benches/snm.sp` at ff_hot on it and on the extracted netlist, and fails when the two read SNMs differ by more than 1 mV. Each path of a port is placed as a resistor in series with its terminal. The storage nodes are not, because the mesh joins the access source and the pull-down drain directly (about 91 ohm) and not through the Q label, so a resistor from the label to each terminal puts the read SNM 7.4 mV above the extracted figure at ff_hot. Instead, the mesh of each labelled net is reduced to resistors between its label and its terminals, which keeps every two-point resistance among them. `--nets` and `--reduce` choose other nets (`none` for none), and `--corner` picks another corner.
+
+`--bench` and `--figure` run another bench and compare another figure. An SNM (`read_snm`, `hold_snm`) is taken from the butterfly curves that the bench writes, as `snm-post` takes it, and any other figure from the `name = value` line that the bench prints. A run that fails, or that prints the figure without a finite number or not at all, fails the check before any figure is printed. `--tolerance` sets the limit in the figure's unit. It is 1 mV for an SNM and 0.02 uA for read_current by default, and any other figure needs it.
 
 The drawn leaf and the all-minimum leaf drawn before it give these read SNMs at ff_hot.
 
@@ -81,6 +83,36 @@ The drawn leaf and the all-minimum leaf drawn before it give these read SNMs at 
 | VDD and VSS in series only | | 200.74 |
 
 On the all-minimum leaf the default stayed within 0.3 mV of the extracted figure at all seven corners, and the supply paths alone missed it by 1.6 mV at tt and 3.4 mV at ff_cold. The path resistances of both leaves are tabled in `doc/sram6t_cell.rst` (Extraction loss).
+
+### Read path of the 8T leaf
+
+The read current of the 8T leaf flows from RBL through XRA, RN and XRD to VSS. You check it with the read bench at ss_hot, the corner of least read current:
+
+```
+signoff extract signoff/sram8t.toml sram8t_cell
+tclsh tools/series_check.tcl --netlist build/extracted/sram8t_cell.spice --schematic cells/sram8t_cell.spice \
+    --corner ss_hot --bench benches/sram8t_read.sp --figure read_current
+```
+
+The ports are placed in series and Q, QB and RN are reduced, as on the 6T leaf. `--nets "RBL VSS" --reduce RN` models the read stack alone and gives the same figure, because the gates and bodies carry no DC current. For the same reason the bench cannot check the RWL and QB gate paths. The read stack of the leaf drawn now has these paths.
+
+| Path | Resistance (ohm) |
+|---|---|
+| RBL to XRA drain | 149 |
+| VSS to XRD source | 146 |
+| RN, two-point between XRA source and XRD drain | 134 |
+| RN reduced, XRA source to XRD drain | 153 |
+| RN reduced, label to XRA source and to XRD drain | 283 and 824 |
+
+| Netlist | read_current at ss_hot (uA) |
+|---|---|
+| schematic | 83.62 |
+| extracted | 80.39 |
+| ports in series, Q, QB and RN reduced (the default) | 80.38 |
+
+The series leaf reads 0.009 uA below the extracted one. In the mesh the read current raises the body node of XRA and XRD by about 0.4 mV through the 5.2 ohm next to the VSS label that it shares with the XRD source path, while the series leaf ties each body to VSS through a resistor of its own that carries no current. With the bodies tied into that shared piece the two figures agree within 0.001 uA.
+
+The default tolerance of 0.02 uA lies between this residue and the least change that a read stack path at half or twice its resistance makes, which is 0.031 uA for RBL at half. XRA is saturated, so its drain path matters little. VSS and RN at half or twice move the figure by 0.59 to 1.80 uA. The tolerance holds at ss_hot only. The residue is larger at the other corners, up to 0.040 uA at ff_cold, so you must give `--tolerance` there. The test of the read path halves and doubles each of the three paths in the series leaf and requires every change to exceed the tolerance.
 
 ## Layout of the repository
 
@@ -98,7 +130,7 @@ On the all-minimum leaf the default stayed within 0.3 mV of the extracted figure
 
 ## Tests
 
-`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist for both leaves, with DRC and LVS of a 2x2 tile of each through `signoff`), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, the groups of widths and the sizing bar of the 8T, its mismatch samples against `signoff sim`, a short study of the 8T, and the area models), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`), `retention` (the DRV search on pass and fail lists, `bin/ishlobe drv-post`, a simulated low-supply pair and a transient retention check), `crossings`, `mesh` (the path resistances on hand-written networks, and the series check on the extracted leaf), `recipes` (included files in decks, and the recipes that both cells share) and `sram8t` (the 8T read bench's stored state, its read current against a transient and its leakage against a lone device, and the read-port fault's patch). A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
+`make test` runs `tclsh tests/run.tcl`, which prints one line per case and closes with `N passed, N failed`. You can run one suite by name, for example `tclsh tests/run.tcl snm`, or cases by `SUITE:CASE`, where CASE may hold `*`. The suites are `snm` (the extractor), `post` (`bin/ishlobe snm-post`), `crosscheck` (the rotated-axes method and static noise sources against the extractor), `write`, `layout`, `tile` (the tile script and the array netlist for both leaves, with DRC and LVS of a 2x2 tile of each through `signoff`), `pattern` (the pattern bench's sequence, its counting, and its figures against a hand calculation and a small-signal run), `size` (the sizing tool, its choice of each cell on made-up tables, the groups of widths and the sizing bar of the 8T, its mismatch samples against `signoff sim`, a short study of the 8T, and the area models), `spread` (the mismatch statistics of `tools/mismatch_spread.tcl`), `retention` (the DRV search on pass and fail lists, `bin/ishlobe drv-post`, a simulated low-supply pair and a transient retention check), `crossings`, `mesh` (the path resistances on hand-written networks, and the series check on the extracted leaf), `recipes` (included files in decks, and the recipes that both cells share) and `sram8t` (the 8T read bench's stored state, its read current against a transient and its leakage against a lone device, the bench on the extracted leaf, and the patches of both read-port faults). A case that fails and is listed in `signoff/pending` as `tests:SUITE:CASE` is reported as a listed miss and does not fail the run.
 
 ## Corner crossings
 
