@@ -244,25 +244,52 @@ proc size_tests::recorded_area {fixture layout} {
     return $measured
 }
 
-case size area_model_matches_signoff {
-    set measured [size_tests::recorded_area tests/fixtures/signoff_cell_area.txt layout/sram6t_cell.mag]
-    set drawn [ishlobe::size::drawn [ishlobe::size::block sram6t]]
-    set model [dict get [ishlobe::area::sram6t {*}[dict values $drawn]] area]
+# Hold an area model within 1% of signoff's area of a drawn leaf
+proc size_tests::calibrated {model measured} {
     note "model [format %.4f $model] um2, signoff $measured um2"
     if {abs($model - $measured) > 0.01 * $measured} {
         error "area model [format %.4f $model] um2 is more than 1% off signoff's $measured um2"
     }
 }
 
+# Hold the area model of a block at its drawn widths against its recorded leaf
+proc size_tests::block_calibrated {name fixture} {
+    set block [ishlobe::size::block $name]
+    set measured [recorded_area $fixture [dict get $block layout]]
+    set drawn [ishlobe::size::drawn $block]
+    calibrated [dict get [[dict get $block area] {*}[dict values $drawn]] area] $measured
+}
+
+# The 1% bound on either side of a recorded area
+case size area_calibration_bounds {
+    foreach factor {0.9901 1.0099} {
+        size_tests::calibrated [expr {10.0 * $factor}] 10.0
+    }
+    foreach factor {0.9899 1.0101} {
+        expect_error {size_tests::calibrated [expr {10.0 * $factor}] 10.0} "area model * is more than 1% off*"
+    }
+    expect_error {size_tests::recorded_area tests/fixtures/signoff_cell_area.txt layout/sram8t_cell.mag} \
+        "layout/sram8t_cell.mag changed since its area was recorded*"
+
+    # write a record of the right leaf whose figure is garbled
+    set garbled build/tests/size/garbled_area.txt
+    file mkdir [file dirname $garbled]
+    set channel [open $garbled w]
+    puts $channel "layout_sha256 [lindex [exec sha256sum layout/sram8t_cell.mag] 0]"
+    puts $channel "cell_area,the bounding box of sram8t_cell,ten,um2,layout"
+    close $channel
+    expect_error {size_tests::recorded_area $garbled layout/sram8t_cell.mag} "* has no cell_area figure"
+}
+
+case size area_model_matches_signoff {
+    size_tests::block_calibrated sram6t tests/fixtures/signoff_cell_area.txt
+}
+
 # The study leaf has two contacts on each pull-down source, which widens the Q-side n strip only
 case size area_model_matches_two_contact_leaf {
     set measured [size_tests::recorded_area tests/fixtures/signoff_two_contacts_area.txt \
         layout/study/sram6t_cell_two_contacts.mag]
-    set model [dict get [ishlobe::area::sram6t 0.49 0.42 0.42 {n 2 p 1}] area]
-    note "model [format %.4f $model] um2, signoff $measured um2"
-    if {abs($model - $measured) > 0.01 * $measured} {
-        error "area model [format %.4f $model] um2 is more than 1% off signoff's $measured um2"
-    }
+    size_tests::calibrated [dict get [ishlobe::area::sram6t 0.49 0.42 0.42 {n 2 p 1}] area] $measured
 }
 
 case size area_of_second_source_contacts {

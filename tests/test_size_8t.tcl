@@ -308,13 +308,7 @@ case size closest_to_cell_m_by_share_of_bound {
 
 # The drawn 8T leaf, measured by signoff, against the model at its widths
 case size area_model_8t_matches_signoff {
-    set measured [size_tests::recorded_area tests/fixtures/signoff_cell_area_sram8t.txt layout/sram8t_cell.mag]
-    set drawn [ishlobe::size::drawn [ishlobe::size::block sram8t]]
-    set model [dict get [ishlobe::area::sram8t {*}[dict values $drawn]] area]
-    note "model [format %.4f $model] um2, signoff $measured um2"
-    if {abs($model - $measured) > 0.01 * $measured} {
-        error "area model [format %.4f $model] um2 is more than 1% off signoff's $measured um2"
-    }
+    size_tests::block_calibrated sram8t tests/fixtures/signoff_cell_area_sram8t.txt
 }
 
 case size area_model_8t_by_hand {
