@@ -453,8 +453,9 @@ width, because the read driver's gate draws no DC current from QB. Of the
 105,625 combinations, 210 fit in 10.5 um2 by the area model, and they need 55
 cores and 10 read widths. read_current and read_leakage are taken over seeds 1
 to 40 at each corner, as ``signoff`` takes them, and read_current is asked at
-68.25 uA on the schematic, 5% above the specification, for the extraction loss
-that the leaf will bring.
+68.25 uA on the schematic, 5% above the specification, which covers the
+leaf's measured extraction loss of 3.77% at ss_hot (see Figures at each
+corner).
 
 The figures below come from ``make size`` on a clean clone of commit
 7a795e6 with 8 jobs (the report is ``build/sizing/sram8t/report.md``), where
@@ -610,12 +611,18 @@ Each of these is a row of ``signoff/pending``, which CI prints.
 Run time
 --------
 
-The same run on 2 idle cores of this machine (``taskset``, nothing else on
-them) took 4.9 minutes wall and 9.2 CPU-minutes: the spec check 237 s (the
-read bench's 280 runs and the snm bench's 287 lead it) and the faults
-check 56 s. ``make check`` starts it once the 6T sign-off's spec check has
-printed its verdict, niced, beside the 6T faults check and the tests. In the
-CI run of commit c245e9e on 2 cores it took 14.1 minutes for the spec check
-(845 s) and 3.2 for the faults check (193 s), inside the 18.3 minutes of the
-6T faults check; the whole CI run took 42.9 minutes and 85.0 CPU-minutes
-(``doc/sram6t_array.rst``, Run time).
+The whole sign-off of the leaf (``signoff run signoff/sram8t.toml`` at commit
+222a330, on 4 idle cores of this machine) took 2.5 minutes of wall time and
+9.2 CPU-minutes: DRC, LVS and extraction 8 s, the spec check 99 s (280 read
+runs, 287 snm runs and the write runs on the extracted leaf) and the faults
+check 52 s. The faults check extracts each planted copy and simulates only
+the row that the fault must fail.
+
+``make check`` starts it once the 6T sign-off's spec check has printed its
+verdict, niced, beside the 6T faults check and the tests. In the CI run of
+commit 4bc94b7 on a clean clone on 2 cores, the whole run took 31.8 minutes
+(1,906 s) and 62.7 CPU-minutes. The 8T spec check took 12.6 minutes (754 s)
+and its faults check 2.3 (138 s), one after the other, beside the 6T faults
+check (13.1 minutes, 788 s) and the tests (215 cases), and the 8T chain ended
+last. The 6T spec check took 16.8 minutes (1,007 s). On the schematic, in the CI run of commit c245e9e,
+the 8T spec check had taken 14.1 minutes and its faults check 3.2.

@@ -57,7 +57,7 @@ The command prints a progress line for each batch, sampled corner and fault case
 
 Each recipe names the devices that it measures, and the tool simulates it only over the widths of those devices, with the other widths at their least value, so that one deck serves every candidate that shares them. A candidate takes the figures of its widths in each group. The 6T recipes measure all six devices, so the 6T study has one group and runs as before. In the 8T block the snm and write recipes measure the six core devices, whose gate load from the read driver draws no DC current, and the read recipe measures XRD and XRA, which see the core only through QB at the supply. The 8T grid of 210 candidates inside 10.5 um2 therefore needs 55 cores and 10 read widths.
 
-A row over mismatch samples (read_current and read_leakage of the 8T) is taken as `signoff` takes it: seeds 1 to 40 at each corner, one deck a sample with the widths written out, read_current as mean minus 3 sigma and read_leakage as the worst sample. Its samples are run once for each group's widths and corner, and the Cell M walk adds seeds 41 to 200 to the same ones. A sample that fails or prints no figure stops the table and crossing stages, as a failed batch does. Until the 8T leaf is drawn the block asks the schematic for 5% more read current than the specification's 65 uA (68.25 uA), because the drawn 6T leaf loses 3.9% of its read current to extraction at ss_hot, and the report says so. A planted fault is judged against the specification's bound, as `signoff` judges it.
+A row over mismatch samples (read_current and read_leakage of the 8T) is taken as `signoff` takes it: seeds 1 to 40 at each corner, one deck a sample with the widths written out, read_current as mean minus 3 sigma and read_leakage as the worst sample. Its samples are run once for each group's widths and corner, and the Cell M walk adds seeds 41 to 200 to the same ones. A sample that fails or prints no figure stops the table and crossing stages, as a failed batch does. The 8T block asks the schematic for 5% more read current than the specification's 65 uA (68.25 uA). The drawn 8T leaf loses 3.77% of its read current to extraction at ss_hot, where the row binds, so the margin holds, and the report gives that loss as its reason. A planted fault is judged against the specification's bound, as `signoff` judges it.
 
 The 8T area model adds to the 6T leaf a read strip at the read width, 0.27 um from the Q-side n strip (diff/tap.3), and a metal1 RWL track with its space, 0.28 um in height (m1.1, m1.2). The QB poly that gates XPD0 crosses the read strip and gates XRD. At the drawn widths the model gives 10.185 um2, which is the area that `signoff` measures on the drawn leaf.
 
