@@ -624,5 +624,19 @@ commit 4bc94b7 on a clean clone on 2 cores, the whole run took 31.8 minutes
 (1,906 s) and 62.7 CPU-minutes. The 8T spec check took 12.6 minutes (754 s)
 and its faults check 2.3 (138 s), one after the other, beside the 6T faults
 check (13.1 minutes, 788 s) and the tests (215 cases), and the 8T chain ended
-last. The 6T spec check took 16.8 minutes (1,007 s). On the schematic, in the CI run of commit c245e9e,
-the 8T spec check had taken 14.1 minutes and its faults check 3.2.
+last. The 6T spec check took 16.8 minutes (1,007 s). On the schematic, in
+the CI run of commit c245e9e, the 8T spec check had taken 14.1 minutes and its
+faults check 3.2.
+
+The CI run of commit 33da2dc, which differs from 4bc94b7 only in tests and
+documents, took 37.4 minutes (2,243 s) and 74.1 CPU-minutes on a clean clone
+on 2 cores of the same machine, which was otherwise idle: the 6T spec check
+1,214 s, the 6T faults check 900 s, the 8T spec check 850 s and its faults
+check 165 s, and 216 tests passed. The same checks took 12 to 20% longer than
+in the run of 4bc94b7. Run alone on 2 other cores of the same machine after
+it, the 8T sign-off of commit 33da2dc took 5.2 minutes and 9.8 CPU-minutes
+(spec 212 s, faults 102 s), under the 18 CPU-minutes that the plan gives the
+8T leaf and its 4x4 array, and the tests (``tclsh tests/run.tcl`` on the CI
+run's 6T pattern run at ss_hot) took 6.6 minutes and 10.7 CPU-minutes, over
+the 10 CPU-minutes that the plan gives the set-up, the array build and the
+tests together.

@@ -13,7 +13,7 @@ make size       # runs the sizing studies of the 6T and 8T cells and writes buil
 make check      # runs the sign-off of both cells, and every test of the project beside it
 ```
 
-`make size` runs `bin/ishlobe size` for each cell, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone, `signoff/sram6t.toml` and then `signoff/sram8t.toml`: DRC, LVS, extraction and the benches at every corner, for the 6T cell and the array, the 8T benches on its schematic, and the planted faults. `tools/check.sh` runs the 6T sign-off and starts the tests and the 8T sign-off once the 6T spec check has printed its verdict, so that they run beside its faults check, which leaves a core idle, and the checks of the pattern bench read its run at ss_hot. The 8T sign-off's output and then the tests' follow the 6T sign-off's, and their logs are in `build/check/`. The exit status is non-zero when either sign-off fails or a test fails. The pattern bench takes about 4 minutes of one core at each corner on the machine of the last CI run, and its planted fault runs it again at every corner one after another. That run stops after the first pattern that reads a bit wrong, which halves the chain. On 2 cores the CI run of commit c245e9e, with both configurations, took 42.9 minutes on a clean clone (85.0 CPU-minutes, see `doc/sram6t_array.rst`, Run time).
+`make size` runs `bin/ishlobe size` for each cell, the project's main job (described below). `make check` builds the 8x8 array first (`make layout`), which `layout/array.tcl` writes to `build/layout/sram6t_array.mag` from the leaf. `make signoff` runs the sign-off alone, `signoff/sram6t.toml` and then `signoff/sram8t.toml`: DRC, LVS, extraction and the benches at every corner, for the 6T cell and the array, for the drawn 8T leaf after extraction, and the planted faults. `tools/check.sh` runs the 6T sign-off and starts the tests and the 8T sign-off once the 6T spec check has printed its verdict, so that they run beside its faults check, which leaves a core idle, and the checks of the pattern bench read its run at ss_hot. The 8T sign-off's output and then the tests' follow the 6T sign-off's, and their logs are in `build/check/`. The exit status is non-zero when either sign-off fails or a test fails. The pattern bench takes about 4 minutes of one core at each corner on the machine of the last CI run, and its planted fault runs it again at every corner one after another. That run stops after the first pattern that reads a bit wrong, which halves the chain. On 2 cores the CI run of commit 33da2dc, with both configurations and the drawn 8T leaf, took 37.4 minutes on a clean clone (74.1 CPU-minutes, see `doc/sram8t_cell.rst`, Run time).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault that is not met or not built yet. CI runs `bash .ci/run`, which runs `make check` and prints that list.
 
